@@ -1,0 +1,14 @@
+lynqor input noise current
+
+.include ../spice/lynqor.spice
+.include fixture.inc
+.include photodiode.inc
+ipd vpd anode dc {ipd} ac 1
+
+.control
+noise v(out) ipd dec 20 1e6 3e8
+setplot noise2
+let in_rms_na = inoise_total*1e9
+print in_rms_na
+.endc
+.end
