@@ -1,0 +1,25 @@
+lynqor buffer headroom: ZB at no photocurrent, room above OUT at 100 uA
+
+.include ../spice/lynqor.spice
+.include fixture.inc
+.include photodiode.inc
+ipd vpd anode dc {ipd}
+
+* Z spans YR to YR + R_Z i_pd. Its lowest level (0 uA) sets ZB, which the Z buffer's sink needs
+* at 0.12 V or more; its highest (100 uA) sets OUT, which must stay 0.12 V under VDD for the O
+* buffer's source. Any error in I_F - I_X - I_0 moves Z through R_Z and YR's R_th.
+.control
+save xdut.zb out vdd
+alterparam ipd=0
+reset
+op
+let tmp = v(xdut.zb)
+set zblow = $&tmp
+alterparam ipd=100u
+reset
+op
+let out_room_v = v(vdd) - v(out)
+let zb_low_v = $zblow
+print zb_low_v out_room_v
+.endc
+.end
