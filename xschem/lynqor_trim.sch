@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1220 230 0 1 {name=lMU4s lab=VSS}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=lMU4b lab=VSS}
 T {two in series at 0.84/4: 0.28 uA a unit, about 0.75 mV at X} 1270 180 0 0 0.2 0.2 {}
 T {half-scale source into G} 1600 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -400 0 0 {name=MH L=2 W=61 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -400 0 0 {name=MH L=0.5 W=7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -160,4 +160,4 @@ C {devices/lab_pin.sym} 1720 -370 0 1 {name=lMHd lab=TP}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=lMHg lab=PB}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=lMHs lab=VDD}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=lMHb lab=VDD}
-T {W 61: equals the 16-unit sink (set on the trim bench, tt)} 1770 -420 0 0 0.2 0.2 {}
+T {L 0.5 as the PB diode MB4; W 7 equals the 16-unit sink (trim bench, tt); a small drain keeps G fast} 1770 -420 0 0 0.2 0.2 {}
