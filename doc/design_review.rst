@@ -54,7 +54,7 @@ marked *open*.
      - Separate lines: NB, PB for tails, loads and buffer currents; NQ, PQ for I_X, I_F, I_0,
        each line filtered at about 270 kHz.
      - Bench noise, row input_noise: 224 nA at tt against 150, not met (on signoff/pending).
-       Largest parts at tt: I_X (123 nA), I_F (90), I_0 (73), the fold sink MSN (51), R_Z (43).
+       Largest parts at tt: I_X (129 nA), I_F (95), I_0 (77), R_Z (66), the fold sink MSN (58).
    * - R6
      - A pfet_01v8_lvt pair sized for 1.5 mV sigma loads X with 350 fF and adds 100 nA of noise.
      - blocks input_noise
@@ -87,8 +87,8 @@ marked *open*.
      - I_F - I_X of 10 to 30 uA falls below its floor at 3 sigma and on 1-to-0 edges, and MZ
        nearly turns off.
      - likely fails eye
-     - Standing I_F - I_X, taken off Z by the quiet sink I_0: 38 uA at tt (313 - 275 uA),
-       the least current in MZ, which has no light; short of the 60 uA planned.
+     - Standing I_F - I_X, taken off Z by the quiet sink I_0: 64 uA at tt (311 - 247 uA, MZ's
+       current with no light, from a scratch operating point in hsa mode).
      - Open at the corners: bench eye and loops at 100 uA run at every corner in CI; the
        figures are in signoff/pending where they miss.
    * - T1
@@ -107,10 +107,10 @@ marked *open*.
        I_F - I_X - I_0 flows through R_Z and R_th and can push OUT above what the O buffer's
        source allows; the eye uses nominal devices and no row looks at the levels.
      - likely fails eye under mismatch
-     - Not yet. The run found the case at the other end: with no light the standing current
-       is -30 uA on average at ss_cold, with about 10 uA of spread from the bias lines' small
-       diodes, so Z sits 0.10 V under YR and ZB falls to 0.03 V. Centring it would take the
-       room from OUT at 100 uA (doc/failures.md, Open).
+     - Not yet. The run found the case at the other end: with no light YR falls about 85 mV
+       under its 50 uA level and the Z buffer drops 0.64 V, so ZB is about 0.10 V with nominal
+       devices; the standing current spreads 10 uA sigma from the bias lines' small diodes,
+       34 mV at Z (doc/failures.md, Open).
      - Bench headroom, rows headroom_zb and headroom_out (30 mismatch samples at ss_cold):
        ZB at no photocurrent (lowest 0.034 V, not met, on signoff/pending) and VDD - OUT at
        100 uA (lowest 0.163 V, met), each at least 0.12 V.

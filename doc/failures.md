@@ -63,40 +63,57 @@ Each failure met while building Lynqor: what failed, its cause, its fix. Figures
   the PRBS7 pattern is typed out over six periods by scripts/prbs7_pwl.py (benches/prbs7.inc).
 - **Trim bench lost its figures.** Each `op` makes a new plot, so vectors of the earlier codes
   vanished. Fix: each offset is kept in a variable.
-- **Eye bench: Z's level with no light depends on the time step.** With a constant 0 uA, Z a few
-  ns into a transient read 0.646, 0.654, 0.639 and 0.674 V at steps of 2, 5, 10 and 20 ps
-  (trapezoidal), against 0.667 V from the operating point; Gear at 2 and 5 ps kept 0.667, but
-  the whole eye under Gear at 5 ps ran over 20 CPU minutes. At tt the eye reads 88.0 % (199 mV)
-  at 5 ps and 88.9 % (228 mV) at 10 ps, both trapezoidal: the opening agrees within a point, the
-  settled swing does not. Kept: trapezoidal at 5 ps (the lower opening, 15 minutes a corner).
-  Not fixed: the swing figure is uncertain by about 15 %.
+- **Eye bench too slow at 5 ps steps.** Trapezoidal steps of 5 ps took 15 minutes at tt, 25 at
+  ss_cold and more than 30 at ss_hot, past the sign-off's time-out for a run. At tt the eye read
+  87.95 % (199.4 mV settled swing) at 5 ps and 87.16 % (204.8 mV) at 10 ps. Fix: 10 ps steps,
+  2.5 minutes at tt; the opening is uncertain by about a point from the step. Scratch runs made
+  outside signoff (without its hsa compatibility mode, so on other model bins) had shown Z's
+  no-light level moving 10 to 30 mV with the step; they are not taken as figures.
+- **Scratch runs on other model bins.** Decks rerun by hand from a run folder without a
+  .spiceinit holding `set ngbehavior=hsa` select other bins of the kit and gave other levels
+  (Z with no light 0.67 V against 0.82 V at tt). Fix: every scratch folder gets that .spiceinit;
+  figures in this file come from signoff's runs or from scratch runs in hsa mode.
 
 ## Open
 
 Failures seen and not fixed yet; each row stands in signoff/pending with its figure.
 
-- **Input noise 224 nA rms at tt against 150.** The quiet current sources I_X (123 nA), I_F (90),
-  I_0 (73) and the fold sink MSN (51) give most of it: long devices at moderate overdrive still
-  have too much gm for their current. Likely fix: resistor degeneration of I_X and I_0, where X
-  and Z leave room, and a lower-gm I_F.
+- **Input noise 224 nA rms at tt against 150.** Input-referred parts at tt, from a per-device
+  .noise breakdown of the noise bench rerun in hsa mode: the quiet sources I_X (129 nA), I_F
+  (95) and I_0 (77), R_Z (66), the fold sink MSN (58), G's load MPL (46), the bias reference
+  (45) and the NQ line's filter resistor (44). Long devices at moderate overdrive still have too
+  much gm for their current. Likely fix: resistor degeneration of I_X and I_0, where X and Z
+  leave room, a lower-gm I_F, and larger filter capacitors on the quiet lines.
 - **Offset sigma 18.2 mV at tt against 3.** Without a mirror, G balances independent currents
   (the PMOS load, the NMOS pair's half-tail, the fold); their mismatch over the amplifier's small
   transconductance (about 0.37 mS) dominates. The same structure gives a systematic offset that
   follows the NB to PB ratio over corners: -33.6 mV at ss_cold, +14.8 mV at ff_cold at the zero
   code, beyond the trim's reach of about 13 mV (row trim_zero).
 - **ZB too low at ss_cold under mismatch (headroom_zb, 0.034 V lowest of 30 samples).** With no
-  light, I_F - I_X - I_0 is -30 uA on average at ss_cold (-27 uA at tt: 313 - 275 - 65 uA), so Z
-  sits 0.10 V under YR and YR itself falls; the spread of the standing current is about 10 uA
-  (I_F 7 %, I_X 5 % sigma, from the small diodes that make the NQ and PQ lines), 33 mV at Z.
-  When ZB nears 0.1 V the Z buffer's sink leaves saturation, which adds to the spread. Centring
-  the standing current alone would lift OUT at 100 uA by about as much, and headroom_out has
-  only about 40 mV to give: the level plan at 1.71 V leaves little room for the 0.29 V that R_Z
-  swings plus the O buffer's pfet_01v8 threshold. Not fixed yet.
-- **Input impedance at the slow corners: 126 ohm at ss_hot, 117 at ss_cold.** The follower loop's
-  gain at 100 MHz falls with the bias currents there; met at tt and ff_cold.
+  light, YR sits at its 0 uA level, 0.75 V, about 85 mV under the level at the 50 uA average on
+  which the plan centres it (R_th about 2 kOhm at res high); the Z buffer's VGS is 0.64 V at
+  ss_cold, so ZB is about 0.10 V even with nominal devices. The standing current I_F - I_X - I_0
+  is centred (-1.5 uA mean over the 30 samples) but spreads 10 uA sigma (I_F 8 %, I_X 6 %, from
+  the small diodes that make the PQ and NQ lines): 34 mV sigma at Z. Candidates: a Z buffer
+  without body effect, YR recentred, a smaller R_th, tighter bias lines; each is weighed against
+  OUT's room at 100 uA (headroom_out, lowest 0.163 V). Figures from a scratch rerun of the 30
+  headroom samples in hsa mode with the currents printed. Not fixed yet.
+- **Input impedance at the slow corners: 126 ohm at ss_hot, 117 at ss_cold.** Met at tt and
+  ff_cold. At ss_hot Zin is already 101 ohm at 1 kHz, falls to 38 ohm near 500 kHz and rises to
+  126 ohm at 100 MHz (zin bench rerun in hsa mode with the curve printed). G's PMOS load MPL
+  (L 0.5 um) sits at 0.24 V across, against a VDsat of 0.15 V, and its 74 uS of output
+  conductance is most of G's load: the gain from X to G is about 3.3 at 1.6 kHz. Likely fix: a longer load
+  or more room for it (a lower G through a wider MC), weighed against C_X and G's capacitance.
 - **Start-up transient stalls at ss_hot, ss_cold and ff_cold.** From 0 V with uic, at about
   0.5 us of the 1 us ramp (VDD near 0.9 V, every device in weak inversion, the bias not started)
   every node chatters with steps near 1e-14 s; a run at ss_hot had not finished after 24 minutes. Tried
   without effect on a 0.8 to 1.5 us run: larger abstol and vntol, gmin 1e-10 and 1e-9, rshunt
-  1e10 and 1e12, maxord 1, KLU, and supply resistances of 1 mOhm and 2 Ohm; trapezoidal with an
-  ideal supply passed the ramp but stalled later. At tt the same bench takes 5 s.
+  1e10 and 1e12, maxord 1, KLU, trtol 50 and 1000, and supply resistances of 1 mOhm and 2 Ohm;
+  trapezoidal with an ideal supply passed the ramp but stalled later. At tt the same bench takes
+  5 s. Cause, found by swapping the corner's parameters one at a time into the tt set: only
+  sw_pw_dnw_cj, the junction capacitance of the isolated p-well to deep n-well diode (pw2dn, XDW
+  on X), makes it stall, and at tt 20 % more diode area stalls too. The kit's pw2dn model has a
+  series resistance of 900e-12 scaled by area, so ngspice puts an internal node behind about
+  1e-11 ohm. A scratch copy of the model with that resistance at 0 (outside the project) passed
+  the ramp in about 1 s at ss_cold and ff_cold. The junction is real and stays on the schematic;
+  the product uses the kit's model as it is, so the row stays open.
