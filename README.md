@@ -54,7 +54,7 @@ comes from a model. Rows not met at some corner stand in signoff/pending with th
 | z_capacitance | <= 160 fF, every corner | 46.1 fF, met | zcap |
 | input_noise | <= 150 nA rms, 1 to 300 MHz, tt | 224 nA rms, not met | noise |
 | offset_sigma | <= 3 mV sigma, 50 samples, tt | 18.2 mV, not met | offset |
-| eye_opening | >= 70 %, every corner | 87.2 %, 205 mV settled swing, met | eye |
+| eye_opening | >= 70 %, every corner | 88.8 %, 201 mV settled swing, met | eye |
 | supply_current | <= 2.5 mA, tt | 1.39 mA, met | supply |
 | loop_phase_margin | >= 45 degrees at 0, 50, 100 uA, every corner | 58.6 to 67.2 degrees, met | loops |
 | startup | >= 66 dBOhm after a 1 us ramp, every corner | 72.9 dBOhm, met at tt | startup |

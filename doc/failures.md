@@ -116,4 +116,7 @@ Failures seen and not fixed yet; each row stands in signoff/pending with its fig
   series resistance of 900e-12 scaled by area, so ngspice puts an internal node behind about
   1e-11 ohm. A scratch copy of the model with that resistance at 0 (outside the project) passed
   the ramp in about 1 s at ss_cold and ff_cold. The junction is real and stays on the schematic;
-  the product uses the kit's model as it is, so the row stays open.
+  the product uses the kit's model as it is, so the row stays open. The same model slows every
+  transient at the slow corners: 100 ns of the eye at ss_hot took 91 s with it and 3 s with the
+  scratch copy, and the whole 1.25 us eye took 28 minutes at ss_hot against 2.5 at tt. Fix for
+  the time-out: the eye runs 1 us (one whole PRBS7 period judged after YR's 600 ns).
