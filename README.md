@@ -89,8 +89,11 @@ whole, and prints signoff/pending:
 
     make test
 
-The whole test run took about 50 minutes on 8 cores (see below); the start-up bench at the
-three non-typical corners runs until the sign-off's 30-minute time-out (signoff/pending).
+The whole test run took 30.5 minutes on 8 cores from a clean clone (`bash .ci/run`, `make test`
+1825 s), ending in SIGNOFF OPEN. Most of that is the start-up bench at ss_hot, ss_cold and
+ff_cold, which runs until the sign-off's 30-minute time-out (signoff/pending, doc/failures.md).
+In that run the eye's lowest opening was 88.6 % (ff_cold), the lowest phase margin 55.1 degrees
+(ss_cold) and the lowest bandwidth 535 MHz (ss_hot), all on the schematic.
 
 ## Files
 
