@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lynqor_bias lynqor_vref lynqor_core lynqor_zbuf lynqor_obuf lynqor_trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist eye test clean
+.PHONY: all netlist eye test records clean
 
 all: netlist
 
@@ -25,13 +25,29 @@ eye: netlist
 	signoff sim signoff/lynqor.toml eye --corner tt
 	python3 scripts/eye_plot.py --file $(EYE_RUN)/eye.txt --output build/eye_tt.png
 
-# what CI runs: netlists from source, the own tests, the whole sign-off, then the open items.
-# signoff run ends in SIGNOFF OPEN (exit 0) while everything that fails stands in signoff/pending
+# what CI runs: netlists and the drawn core from source, the own tests, the whole sign-off of each
+# configuration, then the open items. signoff run ends in SIGNOFF OPEN (exit 0) while everything
+# that fails stands in signoff/pending
 JOBS ?= 8
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
-	signoff run signoff/lynqor.toml -j $(JOBS); status=$$?; \
+	status=0; for config in signoff/lynqor_core.toml signoff/lynqor.toml; do \
+	  signoff run $$config -j $(JOBS) || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# record runs outside CI (Gm, loop gain, noise parts, offset groups, crossings, MZ's floor)
+records: netlist layout
+	JOBS=$(JOBS) bash scripts/records.sh
 
 clean:
 	rm -rf build
+
+# the drawn core: Magic runs layout/lynqor_core.tcl and writes build/layout/ (cells and GDS)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+.PHONY: layout
+layout: build/layout/lynqor_core.mag
+
+build/layout/lynqor_core.mag: layout/lynqor_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ && test -s build/layout/lynqor_core.gds

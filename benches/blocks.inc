@@ -19,7 +19,7 @@ rtrim0 drive0 trim0 10k
 
 xbias vdd 0 nb pb nq pq nc pc lynqor_bias
 xvref vdd 0 y yr lynqor_vref
-xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 nb pb tn g lynqor_trim
+xtrim 0 trim4 trim3 trim2 trim1 trim0 nb tn lynqor_trim
 xzbuf vdd 0 z zb nb lynqor_zbuf
 xobuf vdd 0 zb out pb lynqor_obuf
 cout out 0 100f
@@ -28,7 +28,6 @@ cwin in 0 {cw_in}
 cwz z 0 {cw_z}
 cwzb zb 0 {cw_zb}
 cwout out 0 {cw_out}
-cwg g 0 {cw_g}
 cwtn tn 0 {cw_tn}
 cwnb nb 0 {cw_line}
 cwpb pb vdd {cw_line}

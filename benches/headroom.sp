@@ -1,15 +1,16 @@
-lynqor buffer headroom: ZB at no photocurrent, room above OUT at 100 uA
+lynqor headroom: ZB at no photocurrent, room above F and OUT at 100 uA
 
 .include ../spice/lynqor.spice
 .include fixture.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd}
 
-* Z spans YR to YR + R_Z i_pd. Its lowest level (0 uA) sets ZB, which the Z buffer's sink needs
-* at 0.12 V or more; its highest (100 uA) sets OUT, which must stay 0.12 V under VDD for the O
-* buffer's source. Any error in I_F - I_X - I_0 moves Z through R_Z and YR's R_th.
+* Z spans YR to YR + (R_Z + R_th) i_pd. Its lowest level (0 uA) sets ZB, which the Z buffer's sink
+* needs at 0.12 V or more; its highest (100 uA) sets OUT, which must stay 0.12 V under VDD for the O
+* buffer's source. F rises with the current in MZ: I_F needs 0.31 V above it. Any error in
+* I_F - I_X - I_0 moves Z through R_Z and YR's R_th.
 .control
-save xdut.zb out vdd
+save xdut.zb out vdd xdut.xcore.f
 alterparam ipd=0
 reset
 op
@@ -19,7 +20,8 @@ alterparam ipd=100u
 reset
 op
 let out_room_v = v(vdd) - v(out)
+let f_room_v = v(vdd) - v(xdut.xcore.f)
 let zb_low_v = $zblow
-print zb_low_v out_room_v
+print zb_low_v out_room_v f_room_v
 .endc
 .end

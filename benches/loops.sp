@@ -1,11 +1,11 @@
-lynqor follower loop, broken at MC's gate
+lynqor follower loop, broken at MC's gate; gain_xg is the loop gain at 100 kHz, X to G
 
 .include ../spice/lynqor.spice
 .include blocks.inc
 .include photodiode.inc
 .param vprobe=1 iprobe=0
 ipd vpd anode dc {ipd}
-xcore vdd 0 y yr in z g gc nb pb nq pq nc pc tn lynqor_core
+xcore vdd 0 y yr in z g gc nb nq pq nc pc tn lynqor_core
 
 * probe at the break: a series voltage and a shunt current, one at a time
 vprobe gc g dc 0 ac {vprobe}
@@ -35,7 +35,9 @@ foreach current 0 50u 100u
   meas ac crossover when gmag=1 fall=1
   meas ac phase find gphase when gmag=1 fall=1
   let pm_deg = 180 + phase
-  print pm_deg
+  meas ac gain_low find gmag at=1e5
+  let gain_xg = gain_low
+  print pm_deg gain_xg
   destroy all
 end
 .endc

@@ -3,13 +3,12 @@ lynqor start-up from a supply ramp
 .include ../spice/lynqor.spice
 .include photodiode.inc
 
-* supply ramp of 1 us from 0 V. The quiet line PQ settles last (its 300 kOhm filter drives the
-* gate of I_F, several pF): X reaches Y about 6 us after the ramp and Z settles by about 14 us,
-* so the 10 uA step comes at 18 us and Z is read 1.6 us later, when YR has settled too
+* supply ramp of 1 us from 0 V; lines filtered at 25 kHz settle in about 30 us and Z follows
+* the last of them, so the 10 uA step comes at 120 us and Z is read 1.6 us after it
 vsup vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vdd 0.2
 vpd vpd 0 pwl(0 0 1u {vdd})
-ipd vpd anode pwl(0 0 18u 0 18.1u 10u)
+ipd vpd anode pwl(0 0 120u 0 120.1u 10u)
 
 vtrim4 drive4 0 pwl(0 0 1u {vdd})
 rtrim4 drive4 trim4 10k
@@ -21,19 +20,30 @@ rtrim0 trim0 0 10k
 xdut vdd 0 in out trim4 trim3 trim2 trim1 trim0 lynqor
 cout out 0 100f
 
-* trapezoidal integration rings numerically on the unbiased follower loop while the supply
-* ramps (time step down to 1e-17 s, hours of CPU); Gear integration does not
 .options method=gear
 
 .control
 save xdut.z @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 2n 20u uic
-meas tran zbefore avg v(xdut.z) from=17.6u to=17.9u
-meas tran zafter avg v(xdut.z) from=19.6u to=19.9u
-meas tran istart avg @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] from=17.6u to=17.9u
-meas tran iref avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id] from=17.6u to=17.9u
-let gain_dbohm = 20*log10(abs(zafter - zbefore)/10u)
-let release_pct = 100*abs(istart)/abs(iref)
-print gain_dbohm release_pct
+* bound by count: a healthy run takes about 13000 points
+stop after 50000
+tran 10n 122u 0 10n uic
+let tend = time[length(time)-1]
+meas tran zearly avg v(xdut.z) from=109.4u to=109.9u
+meas tran zbefore avg v(xdut.z) from=119.4u to=119.9u
+meas tran zafter avg v(xdut.z) from=121.6u to=121.9u
+meas tran istart avg @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] from=119.4u to=119.9u
+meas tran iref avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id] from=119.4u to=119.9u
+* no figure from a stopped run or from Z still moving before the step
+if tend < 121.99u
+  echo startup: transient stopped at $&tend s
+else
+  if abs(zbefore - zearly) > 1m
+    echo startup: Z not settled before the step
+  else
+    let gain_dbohm = 20*log10(abs(zafter - zbefore)/10u)
+    let release_pct = 100*abs(istart)/abs(iref)
+    print gain_dbohm release_pct
+  end
+end
 .endc
 .end

@@ -4,251 +4,217 @@ K {}
 V {}
 S {}
 E {}
+T {typed out by scripts/schgen.py from lynqor_bias.dev; edit the table} -400 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
-C {devices/opin.sym} -400 -560 0 0 {name=p3 lab=NB}
-C {devices/opin.sym} -400 -540 0 0 {name=p4 lab=PB}
-C {devices/opin.sym} -400 -520 0 0 {name=p5 lab=NQ}
-C {devices/opin.sym} -400 -500 0 0 {name=p6 lab=PQ}
-C {devices/opin.sym} -400 -480 0 0 {name=p7 lab=NC}
-C {devices/opin.sym} -400 -460 0 0 {name=p8 lab=PC}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M3 L=2 W=20 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 lab=n2}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l4 lab=n2}
-T {long l mirror, low dibl} 60 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M4 L=2 W=20 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l5 lab=nbi}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l6 lab=VDD}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l7 lab=VDD}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l8 lab=n2}
-T {long l mirror, low dibl} 60 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MREF L=2 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=nbi}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l12 lab=nbi}
-T {long l, wide bin} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=2 W=32 nf=8 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l13 lab=n2}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l14 lab=rs}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l16 lab=nbi}
-T {k = 4 beta ratio} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RB W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 370 0 1 {name=l17 lab=rs}
-C {devices/lab_pin.sym} 0 430 0 1 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l19 lab=VSS}
-T {7.9 kohm sets 10 ua} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l20 lab=x}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l22 lab=VDD}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l23 lab=VSS}
-T {weak pull-up, 1 ua} 660 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MSD L=2 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -230 0 1 {name=l24 lab=x}
-C {devices/lab_pin.sym} 620 -170 0 1 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 620 -200 0 1 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l27 lab=nbi}
-T {core copy lets go} 660 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MSU L=1 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l28 lab=n2}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l29 lab=nbi}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l31 lab=x}
-T {small kick device} 660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MB1 L=2 W=60 nf=6 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -370 0 1 {name=l32 lab=nbu}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 1220 -400 0 1 {name=l34 lab=VDD}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l35 lab=n2}
-T {3x core copy, 30 ua} 1260 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=MB2 L=0.5 W=9 nf=3 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -230 0 1 {name=l36 lab=nbu}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 1220 -200 0 1 {name=l38 lab=VSS}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l39 lab=nbu}
-T {three units, wide bin} 1260 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MB4 L=0.5 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l40 lab=pbu}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l43 lab=pbu}
-T {pb unit} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MB5 L=0.5 W=3 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l44 lab=pbu}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l45 lab=pbc}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l46 lab=VSS}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l47 lab=NC}
-T {cascode, vds near mref} 1260 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MB3 L=2 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l48 lab=pbc}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l49 lab=VSS}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l51 lab=nbi}
-T {core copy, 10 ua} 1260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MQ1 L=2 W=20 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=l52 lab=nqu}
-C {devices/lab_pin.sym} 1820 -430 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 1820 -400 0 1 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l55 lab=n2}
-T {core copy, 10 ua} 1860 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MQ2 L=2 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -230 0 1 {name=l56 lab=nqu}
-C {devices/lab_pin.sym} 1820 -170 0 1 {name=l57 lab=VSS}
-C {devices/lab_pin.sym} 1820 -200 0 1 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 1780 -200 0 0 {name=l59 lab=nqu}
-T {nq unit} 1860 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MQ4 L=2 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l60 lab=pqu}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l61 lab=VDD}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l62 lab=VDD}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l63 lab=pqu}
-T {pq unit} 1860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=MQ3 L=2 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l64 lab=pqu}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l65 lab=VSS}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l66 lab=VSS}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l67 lab=nbi}
-T {core copy, 10 ua} 1860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -400 0 0 {name=MC1 L=2 W=20 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -370 0 1 {name=l68 lab=NC}
-C {devices/lab_pin.sym} 2420 -430 0 1 {name=l69 lab=VDD}
-C {devices/lab_pin.sym} 2420 -400 0 1 {name=l70 lab=VDD}
-C {devices/lab_pin.sym} 2380 -400 0 0 {name=l71 lab=n2}
-T {core copy, 10 ua} 2460 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -200 0 0 {name=MC2 L=0.5 W=3 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -230 0 1 {name=l72 lab=NC}
-C {devices/lab_pin.sym} 2420 -170 0 1 {name=l73 lab=rnc}
-C {devices/lab_pin.sym} 2420 -200 0 1 {name=l74 lab=VSS}
-C {devices/lab_pin.sym} 2380 -200 0 0 {name=l75 lab=NC}
-T {nc diode, cascode size} 2460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RNC W=0.69 L=80 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 -30 0 1 {name=l76 lab=rnc}
-C {devices/lab_pin.sym} 2400 30 0 1 {name=l77 lab=VSS}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l78 lab=VSS}
-T {37 kohm, 0.37 v lift} 2460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=CNC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 170 0 1 {name=l79 lab=NC}
-C {devices/lab_pin.sym} 2400 230 0 1 {name=l80 lab=VSS}
-T {1 pf to vss} 2460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 -400 0 0 {name=RPC W=0.69 L=83 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 -430 0 1 {name=l81 lab=VDD}
-C {devices/lab_pin.sym} 3000 -370 0 1 {name=l82 lab=rpc}
-C {devices/lab_pin.sym} 2980 -400 0 0 {name=l83 lab=VSS}
-T {39 kohm, 0.39 v drop} 3060 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -200 0 0 {name=MC3 L=0.35 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -170 0 1 {name=l84 lab=PC}
-C {devices/lab_pin.sym} 3020 -230 0 1 {name=l85 lab=rpc}
-C {devices/lab_pin.sym} 3020 -200 0 1 {name=l86 lab=VDD}
-C {devices/lab_pin.sym} 2980 -200 0 0 {name=l87 lab=PC}
-T {pc diode, mz size} 3060 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=MC4 L=2 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l88 lab=PC}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l89 lab=VSS}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l90 lab=VSS}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l91 lab=nbi}
-T {core copy, 10 ua} 3060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 200 0 0 {name=CPC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 170 0 1 {name=l92 lab=VDD}
-C {devices/lab_pin.sym} 3000 230 0 1 {name=l93 lab=PC}
-T {1 pf to vdd} 3060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 -400 0 0 {name=RFNB W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 -430 0 1 {name=l94 lab=nbu}
-C {devices/lab_pin.sym} 3600 -370 0 1 {name=l95 lab=NB}
-C {devices/lab_pin.sym} 3580 -400 0 0 {name=l96 lab=VSS}
-T {300 kohm, no dc} 3660 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -400 0 0 {name=CFNB model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 -430 0 1 {name=l97 lab=NB}
-C {devices/lab_pin.sym} 4200 -370 0 1 {name=l98 lab=VSS}
-T {2 pf, 270 khz corner} 4260 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 -150 0 0 {name=RFPB W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 -180 0 1 {name=l99 lab=pbu}
-C {devices/lab_pin.sym} 3600 -120 0 1 {name=l100 lab=PB}
-C {devices/lab_pin.sym} 3580 -150 0 0 {name=l101 lab=VSS}
-T {300 kohm, no dc} 3660 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -150 0 0 {name=CFPB model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 -180 0 1 {name=l102 lab=VDD}
-C {devices/lab_pin.sym} 4200 -120 0 1 {name=l103 lab=PB}
-T {2 pf, 270 khz corner} 4260 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 100 0 0 {name=RFNQ W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 70 0 1 {name=l104 lab=nqu}
-C {devices/lab_pin.sym} 3600 130 0 1 {name=l105 lab=NQ}
-C {devices/lab_pin.sym} 3580 100 0 0 {name=l106 lab=VSS}
-T {300 kohm, no dc} 3660 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 100 0 0 {name=CFNQ model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 70 0 1 {name=l107 lab=NQ}
-C {devices/lab_pin.sym} 4200 130 0 1 {name=l108 lab=VSS}
-T {2 pf, 270 khz corner} 4260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 350 0 0 {name=RFPQ W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 320 0 1 {name=l109 lab=pqu}
-C {devices/lab_pin.sym} 3600 380 0 1 {name=l110 lab=PQ}
-C {devices/lab_pin.sym} 3580 350 0 0 {name=l111 lab=VSS}
-T {300 kohm, no dc} 3660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 350 0 0 {name=CFPQ model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 320 0 1 {name=l112 lab=VDD}
-C {devices/lab_pin.sym} 4200 380 0 1 {name=l113 lab=PQ}
-T {2 pf, 270 khz corner} 4260 340 0 0 0.2 0.2 {}
-T {about 20 ff wire per line} 3600 600 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=NB}
+C {devices/iopin.sym} -400 -540 0 0 {name=p4 lab=PB}
+C {devices/iopin.sym} -400 -520 0 0 {name=p5 lab=NQ}
+C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=PQ}
+C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=NC}
+C {devices/iopin.sym} -400 -460 0 0 {name=p8 lab=PC}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=lM3d lab=n2}
+C {devices/lab_pin.sym} -20 0 0 0 {name=lM3g lab=n2}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=lM3s lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 1 {name=lM3b lab=VDD}
+T {long L mirror, low DIBL, 160 um2 for matching} 50 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 30 0 1 {name=lM4d lab=nbi}
+C {devices/lab_pin.sym} 380 0 0 0 {name=lM4g lab=n2}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=lM4s lab=VDD}
+C {devices/lab_pin.sym} 420 0 0 1 {name=lM4b lab=VDD}
+T {long L mirror, low DIBL, 160 um2 for matching} 450 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MREF L=4 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=lMREFd lab=nbi}
+C {devices/lab_pin.sym} 780 0 0 0 {name=lMREFg lab=nbi}
+C {devices/lab_pin.sym} 820 30 0 1 {name=lMREFs lab=VSS}
+C {devices/lab_pin.sym} 820 0 0 1 {name=lMREFb lab=VSS}
+T {long l, wide bin} 850 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M2 L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=lM2d lab=n2}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=lM2g lab=nbi}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=lM2s lab=rs}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=lM2b lab=VSS}
+T {k = 4 beta ratio} 1250 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RB W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=lRBp lab=rs}
+C {devices/lab_pin.sym} 1600 30 0 1 {name=lRBm lab=VSS}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=lRBb lab=VSS}
+T {7.9 kohm sets 10 ua} 1650 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 0 1 {name=lMSPd lab=x}
+C {devices/lab_pin.sym} -20 200 0 0 {name=lMSPg lab=VSS}
+C {devices/lab_pin.sym} 20 170 0 1 {name=lMSPs lab=VDD}
+C {devices/lab_pin.sym} 20 200 0 1 {name=lMSPb lab=VDD}
+T {weak pull-up, 1 ua} 50 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MSD L=4 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 1 {name=lMSDd lab=x}
+C {devices/lab_pin.sym} 380 200 0 0 {name=lMSDg lab=nbi}
+C {devices/lab_pin.sym} 420 230 0 1 {name=lMSDs lab=VSS}
+C {devices/lab_pin.sym} 420 200 0 1 {name=lMSDb lab=VSS}
+T {core copy lets go} 450 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MSU L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 1 {name=lMSUd lab=n2}
+C {devices/lab_pin.sym} 780 200 0 0 {name=lMSUg lab=x}
+C {devices/lab_pin.sym} 820 230 0 1 {name=lMSUs lab=nbi}
+C {devices/lab_pin.sym} 820 200 0 1 {name=lMSUb lab=VSS}
+T {small kick device} 850 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MB1 L=4 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=lMB1d lab=nbu}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=lMB1g lab=n2}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=lMB1s lab=VDD}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=lMB1b lab=VDD}
+T {3x core copy, 30 ua} 1250 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MB2 L=0.5 W=9 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=lMB2d lab=nbu}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=lMB2g lab=nbu}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=lMB2s lab=VSS}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=lMB2b lab=VSS}
+T {three units, wide bin} 1650 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MB4 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 430 0 1 {name=lMB4d lab=pbu}
+C {devices/lab_pin.sym} -20 400 0 0 {name=lMB4g lab=pbu}
+C {devices/lab_pin.sym} 20 370 0 1 {name=lMB4s lab=VDD}
+C {devices/lab_pin.sym} 20 400 0 1 {name=lMB4b lab=VDD}
+T {pb unit} 50 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MB5 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 1 {name=lMB5d lab=pbu}
+C {devices/lab_pin.sym} 380 400 0 0 {name=lMB5g lab=NC}
+C {devices/lab_pin.sym} 420 430 0 1 {name=lMB5s lab=pbc}
+C {devices/lab_pin.sym} 420 400 0 1 {name=lMB5b lab=VSS}
+T {cascode, vds near mref} 450 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MB3 L=4 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 1 {name=lMB3d lab=pbc}
+C {devices/lab_pin.sym} 780 400 0 0 {name=lMB3g lab=nbi}
+C {devices/lab_pin.sym} 820 430 0 1 {name=lMB3s lab=VSS}
+C {devices/lab_pin.sym} 820 400 0 1 {name=lMB3b lab=VSS}
+T {core copy, 10 ua} 850 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MQ1 L=4 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=lMQ1d lab=nqu}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=lMQ1g lab=n2}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=lMQ1s lab=VDD}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=lMQ1b lab=VDD}
+T {4 core copies, 40 uA} 1250 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MQ2 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=lMQ2d lab=dq2}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=lMQ2g lab=nqu}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=lMQ2s lab=SQ2}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=lMQ2b lab=VSS}
+T {4 NQ units: I_X / 9 at the density of MX, sized for matching} 1650 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MQ4 L=0.5 W=45.72 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 1 {name=lMQ4d lab=dq4}
+C {devices/lab_pin.sym} -20 600 0 0 {name=lMQ4g lab=pqu}
+C {devices/lab_pin.sym} 20 570 0 1 {name=lMQ4s lab=SQ4}
+C {devices/lab_pin.sym} 20 600 0 1 {name=lMQ4b lab=VDD}
+T {4 PQ units: I_F / 10.5 at the density of MF} 50 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MQ3 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 1 {name=lMQ3d lab=pqu}
+C {devices/lab_pin.sym} 380 600 0 0 {name=lMQ3g lab=nqu}
+C {devices/lab_pin.sym} 420 630 0 1 {name=lMQ3s lab=SQ3}
+C {devices/lab_pin.sym} 420 600 0 1 {name=lMQ3b lab=VSS}
+T {4 NQ units feed the PQ units, so I_F tracks I_X + I_0} 450 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MC1 L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 630 0 1 {name=lMC1d lab=NC}
+C {devices/lab_pin.sym} 780 600 0 0 {name=lMC1g lab=n2}
+C {devices/lab_pin.sym} 820 570 0 1 {name=lMC1s lab=VDD}
+C {devices/lab_pin.sym} 820 600 0 1 {name=lMC1b lab=VDD}
+T {core copy, 10 ua} 850 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MC2 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=lMC2d lab=NC}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=lMC2g lab=NC}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=lMC2s lab=rnc}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=lMC2b lab=VSS}
+T {nc diode, cascode size} 1250 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RNC W=0.69 L=115 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 570 0 1 {name=lRNCp lab=rnc}
+C {devices/lab_pin.sym} 1600 630 0 1 {name=lRNCm lab=VSS}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=lRNCb lab=VSS}
+T {54 kOhm, 0.54 V lift: TN near 0.45 V at ss_cold} 1650 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CNC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 770 0 1 {name=lCNCc0 lab=NC}
+C {devices/lab_pin.sym} 0 830 0 1 {name=lCNCc1 lab=VSS}
+T {1 pf to vss} 50 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RPC W=2.85 L=94 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 770 0 1 {name=lRPCp lab=VDD}
+C {devices/lab_pin.sym} 400 830 0 1 {name=lRPCm lab=rpc}
+C {devices/lab_pin.sym} 380 800 0 0 {name=lRPCb lab=VSS}
+T {10.7 kOhm at 40 uA: F near VDD - 0.37 V at 100 uA} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MC3 L=0.35 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 830 0 1 {name=lMC3d lab=PC}
+C {devices/lab_pin.sym} 780 800 0 0 {name=lMC3g lab=PC}
+C {devices/lab_pin.sym} 820 770 0 1 {name=lMC3s lab=rpc}
+C {devices/lab_pin.sym} 820 800 0 1 {name=lMC3b lab=VDD}
+T {PC diode at the density of MZ at 100 uA} 850 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MC4 L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=lMC4d lab=PC}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=lMC4g lab=nbi}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=lMC4s lab=VSS}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=lMC4b lab=VSS}
+T {4 core copies, 40 uA, sized for matching} 1250 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=CPC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 770 0 1 {name=lCPCc0 lab=VDD}
+C {devices/lab_pin.sym} 1600 830 0 1 {name=lCPCc1 lab=PC}
+T {1 pf to vdd} 1650 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RFNB W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 970 0 1 {name=lRFNBp lab=nbu}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=lRFNBm lab=NB}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=lRFNBb lab=VSS}
+T {640 kOhm, no DC} 50 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=CFNB model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 400 970 0 1 {name=lCFNBc0 lab=NB}
+C {devices/lab_pin.sym} 400 1030 0 1 {name=lCFNBc1 lab=VSS}
+T {10 pF, 25 kHz corner} 450 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RFPB W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 970 0 1 {name=lRFPBp lab=pbu}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=lRFPBm lab=PB}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=lRFPBb lab=VSS}
+T {640 kOhm, no DC} 850 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CFPB model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 970 0 1 {name=lCFPBc0 lab=VDD}
+C {devices/lab_pin.sym} 1200 1030 0 1 {name=lCFPBc1 lab=PB}
+T {10 pF, 25 kHz corner} 1250 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RFNQ W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 970 0 1 {name=lRFNQp lab=nqu}
+C {devices/lab_pin.sym} 1600 1030 0 1 {name=lRFNQm lab=NQ}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=lRFNQb lab=VSS}
+T {640 kOhm, no DC} 1650 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CFNQ model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=lCFNQc0 lab=NQ}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=lCFNQc1 lab=VSS}
+T {10 pF, 25 kHz corner} 50 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RFPQ W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1170 0 1 {name=lRFPQp lab=pqu}
+C {devices/lab_pin.sym} 400 1230 0 1 {name=lRFPQm lab=PQ}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=lRFPQb lab=VSS}
+T {640 kOhm, no DC} 450 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CFPQ model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 1 {name=lCFPQc0 lab=VDD}
+C {devices/lab_pin.sym} 800 1230 0 1 {name=lCFPQc1 lab=PQ}
+T {10 pF, 25 kHz corner} 850 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RQ2 W=2 L=79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1170 0 1 {name=lRQ2p lab=SQ2}
+C {devices/lab_pin.sym} 1200 1230 0 1 {name=lRQ2m lab=VSS}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=lRQ2b lab=VSS}
+T {9 x R_X, 0.5 V at tt} 1250 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RQ3 W=2 L=79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1170 0 1 {name=lRQ3p lab=SQ3}
+C {devices/lab_pin.sym} 1600 1230 0 1 {name=lRQ3m lab=VSS}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=lRQ3b lab=VSS}
+T {as RQ2} 1650 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=RQ4 W=2 L=30.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1370 0 1 {name=lRQ4p lab=VDD}
+C {devices/lab_pin.sym} 0 1430 0 1 {name=lRQ4m lab=SQ4}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=lRQ4b lab=VSS}
+T {10.5 x R_F, 0.2 V at tt} 50 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1400 0 0 {name=RQ5 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1370 0 1 {name=lRQ5p lab=nqu}
+C {devices/lab_pin.sym} 400 1430 0 1 {name=lRQ5m lab=dq2}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=lRQ5b lab=VSS}
+T {0.4 V: MQ2 sees the drain voltage of MX} 450 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1400 0 0 {name=MQ7 L=0.35 W=100 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 1430 0 1 {name=lMQ7d lab=pqu}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=lMQ7g lab=PC}
+C {devices/lab_pin.sym} 820 1370 0 1 {name=lMQ7s lab=dq4}
+C {devices/lab_pin.sym} 820 1400 0 1 {name=lMQ7b lab=VDD}
+T {gate on PC like MZ: MQ4's drain sits at F's level} 850 1380 0 0 0.2 0.2 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {typed out by scripts/schgen.py from lynqor_core.dev; edit the table} -400 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=Y}
@@ -13,147 +14,132 @@ C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=Z}
 C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=G}
 C {devices/iopin.sym} -400 -460 0 0 {name=p8 lab=GC}
 C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=NB}
-C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=PB}
-C {devices/iopin.sym} -400 -400 0 0 {name=p11 lab=NQ}
-C {devices/iopin.sym} -400 -380 0 0 {name=p12 lab=PQ}
-C {devices/iopin.sym} -400 -360 0 0 {name=p13 lab=NC}
-C {devices/iopin.sym} -400 -340 0 0 {name=p14 lab=PC}
-C {devices/iopin.sym} -400 -320 0 0 {name=p15 lab=TN}
-T {error amplifier} 0 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MN1 L=1 W=16 nf=4 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=lMN1d lab=VDD}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=lMN1g lab=Y}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=lMN1s lab=TAILN}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=lMN1b lab=VSS}
-T {offset: 16 um2 a side} 70 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=MN2 L=1 W=16 nf=4 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -430 0 1 {name=lMN2d lab=G}
-C {devices/lab_pin.sym} 380 -400 0 0 {name=lMN2g lab=X}
-C {devices/lab_pin.sym} 420 -370 0 1 {name=lMN2s lab=TAILN}
-C {devices/lab_pin.sym} 420 -400 0 1 {name=lMN2b lab=VSS}
-T {offset: 16 um2 a side} 470 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MNT L=0.5 W=24 nf=8 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=lMNTd lab=TAILN}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=lMNTg lab=NB}
-C {devices/lab_pin.sym} 220 -170 0 1 {name=lMNTs lab=VSS}
-C {devices/lab_pin.sym} 220 -200 0 1 {name=lMNTb lab=VSS}
-T {8 NB units, 80 uA} 270 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MP1 L=0.5 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -370 0 1 {name=lMP1d lab=VSS}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=lMP1g lab=Y}
-C {devices/lab_pin.sym} 820 -430 0 1 {name=lMP1s lab=TAILP}
-C {devices/lab_pin.sym} 820 -400 0 1 {name=lMP1b lab=VDD}
-T {small: every X gate loads X} 870 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MP2 L=0.5 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -370 0 1 {name=lMP2d lab=TN}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=lMP2g lab=X}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=lMP2s lab=TAILP}
-C {devices/lab_pin.sym} 1220 -400 0 1 {name=lMP2b lab=VDD}
-T {small: every X gate loads X} 1270 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=MPT L=0.5 W=30 nf=3 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -570 0 1 {name=lMPTd lab=TAILP}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=lMPTg lab=PB}
-C {devices/lab_pin.sym} 1020 -630 0 1 {name=lMPTs lab=VDD}
-C {devices/lab_pin.sym} 1020 -600 0 1 {name=lMPTb lab=VDD}
-T {3 PB units, 30 uA} 1070 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=MSN L=0.5 W=15 nf=5 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -230 0 1 {name=lMSNd lab=TN}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=lMSNg lab=NB}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=lMSNs lab=VSS}
-C {devices/lab_pin.sym} 1220 -200 0 1 {name=lMSNb lab=VSS}
-T {5 NB units, 50 uA} 1270 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -400 0 0 {name=MCG L=0.5 W=6 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -430 0 1 {name=lMCGd lab=G}
-C {devices/lab_pin.sym} 1580 -400 0 0 {name=lMCGg lab=NC}
-C {devices/lab_pin.sym} 1620 -370 0 1 {name=lMCGs lab=TN}
-C {devices/lab_pin.sym} 1620 -400 0 1 {name=lMCGb lab=VSS}
-T {folds the p pair onto G} 1670 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -700 0 0 {name=MPL L=0.5 W=84.0 nf=10 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -670 0 1 {name=lMPLd lab=G}
-C {devices/lab_pin.sym} 1580 -700 0 0 {name=lMPLg lab=PB}
-C {devices/lab_pin.sym} 1620 -730 0 1 {name=lMPLs lab=VDD}
-C {devices/lab_pin.sym} 1620 -700 0 1 {name=lMPLb lab=VDD}
-T {10 PB units, centres X on Y} 1670 -720 0 0 0.2 0.2 {}
-T {output branch} 0 100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MC L=0.15 W=40 nf=8 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=lMCd lab=F}
-C {devices/lab_pin.sym} -20 400 0 0 {name=lMCg lab=GC}
-C {devices/lab_pin.sym} 20 430 0 1 {name=lMCs lab=X}
-C {devices/lab_pin.sym} 20 400 0 1 {name=lMCb lab=X}
-T {gm/ID 18 at 250 uA; own p-well} 70 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MX L=2 W=50 nf=25 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 670 0 1 {name=lMXd lab=X}
-C {devices/lab_pin.sym} -20 700 0 0 {name=lMXg lab=NQ}
-C {devices/lab_pin.sym} 20 730 0 1 {name=lMXs lab=VSS}
-C {devices/lab_pin.sym} 20 700 0 1 {name=lMXb lab=VSS}
-T {I_X: 25 NQ units, 250 uA} 70 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MF L=2 W=256 nf=32 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 230 0 1 {name=lMFd lab=F}
-C {devices/lab_pin.sym} 380 200 0 0 {name=lMFg lab=PQ}
-C {devices/lab_pin.sym} 420 170 0 1 {name=lMFs lab=VDD}
-C {devices/lab_pin.sym} 420 200 0 1 {name=lMFb lab=VDD}
-T {I_F: 32 PQ units, 310 uA} 470 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MZ L=0.35 W=12 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 530 0 1 {name=lMZd lab=Z}
-C {devices/lab_pin.sym} 380 500 0 0 {name=lMZg lab=PC}
-C {devices/lab_pin.sym} 420 470 0 1 {name=lMZs lab=F}
-C {devices/lab_pin.sym} 420 500 0 1 {name=lMZb lab=VDD}
-T {small drain on Z} 470 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M0 L=2 W=12 nf=6 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 670 0 1 {name=lM0d lab=Z}
-C {devices/lab_pin.sym} 780 700 0 0 {name=lM0g lab=NQ}
-C {devices/lab_pin.sym} 820 730 0 1 {name=lM0s lab=VSS}
-C {devices/lab_pin.sym} 820 700 0 1 {name=lM0b lab=VSS}
-T {I_0: 6 NQ units, 60 uA} 870 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RZ W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 470 0 1 {name=lRZp lab=Z}
-C {devices/lab_pin.sym} 1200 530 0 1 {name=lRZm lab=YR}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=lRZb lab=VSS}
-T {R_Z 2.45 kOhm sets 68 dBOhm} 1270 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 1000 0 0 {name=DW model=model__parasitic__diode_pw2dn area=80 perim=36 spiceprefix=X}
-C {devices/lab_pin.sym} 0 970 0 1 {name=lDWa lab=VDD}
-C {devices/lab_pin.sym} 0 1030 0 1 {name=lDWc lab=X}
-T {MC's p-well on deep n-well, estimated} 70 980 0 0 0.2 0.2 {}
-T {fold node TN also takes the trim sinks} 1650 140 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=NQ}
+C {devices/iopin.sym} -400 -400 0 0 {name=p11 lab=PQ}
+C {devices/iopin.sym} -400 -380 0 0 {name=p12 lab=NC}
+C {devices/iopin.sym} -400 -360 0 0 {name=p13 lab=PC}
+C {devices/iopin.sym} -400 -340 0 0 {name=p14 lab=TN}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 L=0.5 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=lMN1d lab=PLD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=lMN1g lab=Y}
+C {devices/lab_pin.sym} 20 30 0 1 {name=lMN1s lab=TAILN}
+C {devices/lab_pin.sym} 20 0 0 1 {name=lMN1b lab=VSS}
+T {Y side, feeds the local PMOS diode; 28 um2 for offset} 50 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN2 L=0.5 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=lMN2d lab=TN}
+C {devices/lab_pin.sym} 380 0 0 0 {name=lMN2g lab=X}
+C {devices/lab_pin.sym} 420 30 0 1 {name=lMN2s lab=TAILN}
+C {devices/lab_pin.sym} 420 0 0 1 {name=lMN2b lab=VSS}
+T {X side, 28 um2 a side, gm/ID about 15} 450 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNT L=0.5 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=lMNTd lab=TAILN}
+C {devices/lab_pin.sym} 780 0 0 0 {name=lMNTg lab=NB}
+C {devices/lab_pin.sym} 820 30 0 1 {name=lMNTs lab=VSS}
+C {devices/lab_pin.sym} 820 0 0 1 {name=lMNTb lab=VSS}
+T {16 NB units, 160 uA} 850 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MNC L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=lMNCd lab=G}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=lMNCg lab=NC}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=lMNCs lab=TN}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=lMNCb lab=VSS}
+T {cascode, short: small Cgs on TN} 1250 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP1 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=lMP1d lab=VSS}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=lMP1g lab=Y}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=lMP1s lab=TAILP}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=lMP1b lab=VDD}
+T {small: every X gate loads X} 1650 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 0 1 {name=lMP2d lab=TN}
+C {devices/lab_pin.sym} -20 200 0 0 {name=lMP2g lab=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=lMP2s lab=TAILP}
+C {devices/lab_pin.sym} 20 200 0 1 {name=lMP2b lab=VDD}
+T {small: every X gate loads X} 50 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MDL L=1 W=250 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 230 0 1 {name=lMDLd lab=PLD}
+C {devices/lab_pin.sym} 380 200 0 0 {name=lMDLg lab=PLD}
+C {devices/lab_pin.sym} 420 170 0 1 {name=lMDLs lab=VDD}
+C {devices/lab_pin.sym} 420 200 0 1 {name=lMDLb lab=VDD}
+T {diode, 20 fingers of 12.5 um} 450 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RPL W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 170 0 1 {name=lRPLp lab=PLD}
+C {devices/lab_pin.sym} 800 230 0 1 {name=lRPLm lab=PL}
+C {devices/lab_pin.sym} 780 200 0 0 {name=lRPLb lab=VSS}
+T {50 kOhm: the copies see DC only} 850 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=ML L=1 W=150 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=lMLd lab=G}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=lMLg lab=PL}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=lMLs lab=VDD}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=lMLb lab=VDD}
+T {G's load, 48 uA, VSD 0.2 V at ss_cold} 1250 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=MS L=1 W=75 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=lMSd lab=TN}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=lMSg lab=PL}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=lMSs lab=VDD}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=lMSb lab=VDD}
+T {source below the cascode, includes the half-scale trim} 1650 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPT L=1 W=125 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 430 0 1 {name=lMPTd lab=TAILP}
+C {devices/lab_pin.sym} -20 400 0 0 {name=lMPTg lab=PL}
+C {devices/lab_pin.sym} 20 370 0 1 {name=lMPTs lab=VDD}
+C {devices/lab_pin.sym} 20 400 0 1 {name=lMPTb lab=VDD}
+T {P tail, 40 uA} 50 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RC W=1.41 L=8.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 370 0 1 {name=lRCp lab=G}
+C {devices/lab_pin.sym} 400 430 0 1 {name=lRCm lab=GCC}
+C {devices/lab_pin.sym} 380 400 0 0 {name=lRCb lab=VSS}
+T {2 kOhm: zero near the X pole} 450 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CC model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 370 0 1 {name=lCCc0 lab=GCC}
+C {devices/lab_pin.sym} 800 430 0 1 {name=lCCc1 lab=VSS}
+T {80 fF sets the follower loop's crossover} 850 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MC L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=lMCd lab=F}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=lMCg lab=GC}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=lMCs lab=X}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=lMCb lab=X}
+T {own p-well, body on X; gm 2.4 mS at 106 uA, ss_cold} 1250 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MX L=1 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=lMXd lab=X}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=lMXg lab=NQ}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=lMXs lab=SX}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=lMXb lab=VSS}
+T {I_X: 36 NQ units} 1650 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RX W=2.85 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 570 0 1 {name=lRXp lab=SX}
+C {devices/lab_pin.sym} 0 630 0 1 {name=lRXm lab=VSS}
+C {devices/lab_pin.sym} -20 600 0 0 {name=lRXb lab=VSS}
+T {0.5 V of degeneration at tt} 50 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MF L=0.5 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 630 0 1 {name=lMFd lab=F}
+C {devices/lab_pin.sym} 380 600 0 0 {name=lMFg lab=PQ}
+C {devices/lab_pin.sym} 420 570 0 1 {name=lMFs lab=SF}
+C {devices/lab_pin.sym} 420 600 0 1 {name=lMFb lab=VDD}
+T {I_F: 42 PQ units, VSD,sat near 0.12 V} 450 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RF W=5.73 L=8.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 570 0 1 {name=lRFp lab=VDD}
+C {devices/lab_pin.sym} 800 630 0 1 {name=lRFm lab=SF}
+C {devices/lab_pin.sym} 780 600 0 0 {name=lRFb lab=VSS}
+T {0.2 V of degeneration at tt} 850 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MZ L=0.35 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=lMZd lab=Z}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=lMZg lab=PC}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=lMZs lab=F}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=lMZb lab=VDD}
+T {common gate, F to Z} 1250 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M0 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=lM0d lab=Z}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=lM0g lab=NQ}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=lM0s lab=S0}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=lM0b lab=VSS}
+T {I_0: 6 NQ units, takes I_F - I_X} 1650 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1.41 L=37 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 770 0 1 {name=lR0p lab=S0}
+C {devices/lab_pin.sym} 0 830 0 1 {name=lR0m lab=VSS}
+C {devices/lab_pin.sym} -20 800 0 0 {name=lR0b lab=VSS}
+T {0.5 V of degeneration at tt} 50 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RZ W=1.41 L=10.15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 770 0 1 {name=lRZp lab=YR}
+C {devices/lab_pin.sym} 400 830 0 1 {name=lRZm lab=Z}
+C {devices/lab_pin.sym} 380 800 0 0 {name=lRZb lab=VSS}
+T {R_Z about 2.45 kOhm} 450 780 0 0 0.2 0.2 {}

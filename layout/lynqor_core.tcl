@@ -1,0 +1,531 @@
+# lynqor_core: error amplifier, follower MC and fold, drawn from the kit's pcells
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lynqor_core.tcl
+# writes build/layout/lynqor_core.mag (cells beside it) and build/layout/lynqor_core.gds
+
+# sizes, as in xschem/lynqor_core.dev: mos {L W nf} (W total), res {W L segments}, mim {W L}
+# each extra segment adds a contact head (about 220 ohm at W 1.41): keep one where the value matters
+array set size {
+  MN  {0.5 56 14}
+  MNT {0.5 48 12}
+  MNC {0.15 8 2}
+  MP  {0.5 8 2}
+  MDL {1 250 20}
+  ML  {1 150 12}
+  MS  {1 75 6}
+  MPT {1 125 10}
+  MC  {0.15 60 12}
+  MX  {1 72 12}
+  MF  {0.5 500 50}
+  MZ  {0.35 288 24}
+  M0  {1 12 2}
+  RPL {0.35 54 6}
+  RC  {1.41 8.5 1}
+  RX  {2.85 12.5 1}
+  RF  {5.73 8.4 1}
+  R0  {1.41 37 1}
+  RZ  {1.41 10.15 1}
+  CC  {6 6}
+}
+
+# ---- helpers (um) ----
+proc f {v} {format %.3f $v}
+proc rect {layer x1 y1 x2 y2} {
+  box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+  paint $layer
+}
+proc hw {layer y x1 x2 {h 0.4}} {rect $layer [expr {min($x1,$x2)}] [expr {$y-$h/2}] [expr {max($x1,$x2)}] [expr {$y+$h/2}]}
+proc vw {layer x y1 y2 {w 0.4}} {rect $layer [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}]}
+proc cbox {layer x y a b} {rect $layer [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]}
+# vias: o = v when the lower metal runs in y, h when it runs in x
+proc v1 {x y {o v}} {
+  if {$o eq "v"} {cbox m1 $x $y 0.13 0.16; cbox m2 $x $y 0.16 0.13} else {cbox m1 $x $y 0.16 0.13; cbox m2 $x $y 0.13 0.16}
+  cbox via1 $x $y 0.13 0.13
+}
+proc v2 {x y} {cbox m2 $x $y 0.185 0.14; cbox m3 $x $y 0.25 0.25; cbox via2 $x $y 0.14 0.14}
+proc v3 {x y} {cbox m3 $x $y 0.19 0.2; cbox m4 $x $y 0.2 0.2; cbox via3 $x $y 0.16 0.16}
+proc stack {x y from to {o v}} {
+  for {set k $from} {$k < $to} {incr k} {
+    switch $k {1 {v1 $x $y $o} 2 {v2 $x $y} 3 {v3 $x $y}}
+  }
+}
+proc pin {net layer x y} {
+  box values [f $x]um [f $y]um [f $x]um [f $y]um
+  label $net FreeSans 0.3 0 0 0 c $layer
+  port make
+}
+
+# ---- devices ----
+set top lynqor_core
+proc place {cell name x y} {
+  load $::top
+  box values 0 0 0 0
+  getcell $cell child 0 0 parent [f $x]um [f $y]um
+  identify $name
+}
+# mos strip centred at (x, y); per-finger width w
+# extra: pcell options, e.g. viasrc/viadrn coverage (drains are the even columns)
+proc mos {name model L w nf x y args} {
+  set c [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $L nf $nf guard 0 topc 1 botc 1 full_metal 1 {*}$args]
+  place $c $name $x $y
+  set ::dev($name) [list $x $y $w $L $nf [pitch $L]]
+}
+# finger pitch; the kit stretches gates under 0.185 um
+proc pitch {L} {expr {max($L, 0.185) + 0.29}}
+proc g {name k} {lindex $::dev($name) $k}
+proc colx {n j} {expr {[g $n 0] + ($j - [g $n 4]/2.0) * [g $n 5]}}
+proc fgx {n k} {expr {[g $n 0] + ($k - ([g $n 4]-1)/2.0) * [g $n 5]}}
+proc pady {n s} {expr {[g $n 1] + ($s eq "t" ? 1 : -1) * ([g $n 2]/2.0 + 0.275)}}
+proc padw {n} {expr {max([g $n 3] - 0.16, 0.17) + 0.12}}
+proc span {n} {expr {[g $n 4] * [g $n 5] + 0.29}}
+# source/drain: nets per column (- for none), y of each net's m2 strap
+proc sd {n nets levels {h 0.8}} {
+  set lo [dict create]; set hi [dict create]
+  set j 0
+  foreach net $nets {
+    set x [colx $n $j]
+    if {$net ne "-"} {
+      if {![dict exists $lo $net]} {dict set lo $net $x}
+      dict set hi $net $x
+    }
+    incr j
+  }
+  foreach net [dict keys $lo] {
+    hw m2 [dict get $levels $net] [expr {[dict get $lo $net]-0.2}] [expr {[dict get $hi $net]+0.2}] $h
+  }
+  set j 0
+  foreach net $nets {
+    if {$net ne "-"} {v1 [colx $n $j] [dict get $levels $net]}
+    incr j
+  }
+}
+# gate pads of one side joined by an m1 rail
+proc grail {n s {x1 ""} {x2 ""}} {
+  set a [expr {[fgx $n 0] - [padw $n]/2}]; set b [expr {[fgx $n [expr {[g $n 4]-1}]] + [padw $n]/2}]
+  if {$x1 ne ""} {set a [expr {min($a,$x1)}]}
+  if {$x2 ne ""} {set b [expr {max($b,$x2)}]}
+  hw m1 [pady $n $s] $a $b 0.23
+}
+# gate pads of the listed fingers up to an m2 rail (two-gate strips)
+proc gvia {n s fingers {x1 ""} {x2 ""}} {
+  set a [expr {[colx $n 0]}]; set b [colx $n [g $n 4]]
+  if {$x1 ne ""} {set a [expr {min($a,$x1)}]}
+  if {$x2 ne ""} {set b [expr {max($b,$x2)}]}
+  hw m2 [pady $n $s] $a $b 0.4
+  foreach k $fingers {v1 [fgx $n $k] [pady $n $s] h}
+}
+# single-finger dummy: gate and both sides joined at the top, up to a tap row at ytap
+proc dummy {name model L w x y ytap} {
+  mos $name $model $L $w 1 $x $y
+  set p [g $name 5]
+  rect m1 [expr {$x-$p/2-0.115}] [expr {$y+$w/2-0.3}] [expr {$x+$p/2+0.115}] [expr {[pady $name t]+0.115}]
+  vw m1 $x [pady $name t] $ytap 0.3
+}
+# tap line: kind p or n, horizontal (h) or vertical (v), centre line c from a to b
+proc tap {kind o c a b {e 0.12}} {
+  set d [expr {$kind eq "p" ? "psd" : "nsd"}]; set k [expr {$kind eq "p" ? "psc" : "nsc"}]
+  if {$o eq "h"} {
+    rect $d $a [expr {$c-0.205}] $b [expr {$c+0.205}]
+    rect $k [expr {$a+$e}] [expr {$c-0.085}] [expr {$b-$e}] [expr {$c+0.085}]
+    rect li $a [expr {$c-0.205}] $b [expr {$c+0.205}]
+    rect mcon [expr {$a+$e}] [expr {$c-0.085}] [expr {$b-$e}] [expr {$c+0.085}]
+    rect m1 $a [expr {$c-0.205}] $b [expr {$c+0.205}]
+  } else {
+    rect $d [expr {$c-0.205}] $a [expr {$c+0.205}] $b
+    rect $k [expr {$c-0.085}] [expr {$a+$e}] [expr {$c+0.085}] [expr {$b-$e}]
+    rect li [expr {$c-0.205}] $a [expr {$c+0.205}] $b
+    rect mcon [expr {$c-0.085}] [expr {$a+$e}] [expr {$c+0.085}] [expr {$b-$e}]
+    rect m1 [expr {$c-0.205}] $a [expr {$c+0.205}] $b
+  }
+}
+proc ring {kind x1 y1 x2 y2} {
+  tap $kind h $y1 $x1 $x2; tap $kind h $y2 $x1 $x2
+  tap $kind v $x1 $y1 $y2 0.3; tap $kind v $x2 $y1 $y2 0.3
+}
+# vertical res_high_po, segments in series, segment 0 centred at x; cell centre at y
+# t1 at the end e (t or b) of segment 0, t2 at the far end of the last
+proc res {name w L n x y e} {
+  set c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] w $w l [expr {double($L)/$n}] nx $n guard 0 snake 0]
+  place $c $name $x $y
+  select cell $name
+  set bb [box values]
+  set bw [expr {([lindex $bb 2]-[lindex $bb 0])*0.005}]; set bh [expr {([lindex $bb 3]-[lindex $bb 1])*0.005}]
+  set rp [expr {$n > 1 ? ($bw - $w)/($n-1) : 0}]
+  move e [f [expr {($n-1)*$rp/2.0}]]um
+  set yp [expr {$bh/2 - 1.08}]
+  for {set k 0} {$k < $n-1} {incr k} {
+    set s [expr {(($k % 2 == 0) == ($e eq "t")) ? -1 : 1}]
+    hw m1 [expr {$y + $s*$yp}] [expr {$x+$k*$rp}] [expr {$x+($k+1)*$rp}] 0.6
+  }
+  set s1 [expr {$e eq "t" ? 1 : -1}]
+  set s2 [expr {($n % 2 == 0) ? $s1 : -$s1}]
+  set ::dev($name) [list [list $x [expr {$y+$s1*$yp}]] [list [expr {$x+($n-1)*$rp}] [expr {$y+$s2*$yp}]] $bh $rp]
+}
+proc t1 {n} {lindex $::dev($n) 0}
+proc t2 {n} {lindex $::dev($n) 1}
+
+cellname rename (UNNAMED) $top
+load $top
+snap internal
+
+# ---- sizes per finger ----
+foreach n [array names size] {
+  lassign $size($n) a b c
+  if {[string index $n 0] eq "M"} {set L($n) $a; set W($n) $b; set NF($n) $c} else {set RW($n) $a; set RL($n) $b; set RN($n) $c}
+}
+foreach n {MN MNT MNC MP MDL ML MS MPT MC MX MF MZ M0} {set w($n) [expr {double($W($n))/$NF($n)}]}
+foreach n {ML MS MPT} {
+  if {$L($n) != $L(MDL) || $w($n) != $w(MDL)} {error "$n must match MDL's finger (L and W/nf)"}
+}
+
+# ---- vertical plan ----
+set yo1 -1.5
+set hres 0
+foreach n {RX RZ} {set hres [expr {max($hres, double($RL($n))/$RN($n) - 0.16 + 4.32)}]}
+set yband [expr {$hres/2}]
+set ytapB [expr {$hres + 1.0}]
+set yB [expr {$ytapB + 1.2 + max($w(MX),$w(M0))/2}]
+set yA [expr {$yB + max($w(MX),$w(M0))/2 + 1.6 + $w(MN)/2 + 0.5}]
+set ytapA [expr {$yA + $w(MN)/2 + 1.0}]
+set ynw [expr {$ytapA + 1.4}]
+set yring [expr {$ynw + 0.5}]
+set wE [expr {max($w(MP), $w(MF), $w(MZ))}]
+set yE [expr {$yring + 0.8 + $wE/2 + 0.5}]
+set ytapED [expr {$yE + $wE/2 + 1.3}]
+set yD [expr {$ytapED + 1.3 + $w(MDL)/2}]
+set yringT [expr {$yD + $w(MDL)/2 + 1.3}]
+set ynwT [expr {$yringT + 0.5}]
+
+# ---- row A: MNC, N pair (ABBA, dummies), MNT ----
+set x 0.0
+set pN [pitch $L(MN)]
+mos MNC nfet_01v8_lvt $L(MNC) $w(MNC) $NF(MNC) [expr {$x + ($NF(MNC)*[pitch $L(MNC)]+0.29)/2}] $yA
+set x [expr {$x + [span MNC] + 1.4}]
+set xdl [expr {$x + $pN/2 + 0.145}]
+set x [expr {$x + $pN + 0.29 + 0.3}]
+set nN [expr {2*$NF(MN)}]
+mos MN nfet_01v8_lvt $L(MN) $w(MN) $nN [expr {$x + ($nN*$pN + 0.29)/2}] $yA
+set x [expr {$x + [span MN] + 0.3}]
+set xdr [expr {$x + $pN/2 + 0.145}]
+set x [expr {$x + $pN + 0.29 + 1.2}]
+dummy DNL nfet_01v8_lvt $L(MN) $w(MN) $xdl $yA $ytapA
+dummy DNR nfet_01v8_lvt $L(MN) $w(MN) $xdr $yA $ytapA
+mos MNT nfet_01v8_lvt $L(MNT) $w(MNT) $NF(MNT) [expr {$x + ($NF(MNT)*[pitch $L(MNT)]+0.29)/2}] $yA
+set xAend [expr {$x + [span MNT]}]
+
+# ABBA: A = MN1 (Y, drain PLD), B = MN2 (X, drain TN), sources TAILN
+proc abba {n} {
+  set f {}; for {set k 0} {$k < $n} {incr k} {lappend f [lindex {A B B A} [expr {$k % 4}]]}
+  return $f
+}
+proc abba_cols {f da db s} {
+  set c [list [expr {[lindex $f 0] eq "A" ? $da : $db}]]
+  for {set k 1} {$k < [llength $f]} {incr k} {
+    set a [lindex $f [expr {$k-1}]]; set b [lindex $f $k]
+    lappend c [expr {$a ne $b ? $s : ($a eq "A" ? $da : $db)}]
+  }
+  lappend c [expr {[lindex $f end] eq "A" ? $da : $db}]
+}
+set fN [abba $nN]
+set lv [dict create PLD [expr {$yA-1.3}] TAILN $yA TN [expr {$yA+1.3}] VSS [expr {$yA-1.3}] G [expr {$yA-1.3}]]
+sd MN [abba_cols $fN PLD TN TAILN] $lv
+set cols {}; for {set j 0} {$j <= $NF(MNT)} {incr j} {lappend cols [expr {$j % 2 ? "TAILN" : "VSS"}]}
+sd MNT $cols $lv
+set cols {}; for {set j 0} {$j <= $NF(MNC)} {incr j} {lappend cols [expr {$j % 2 ? "G" : "TN"}]}
+sd MNC $cols $lv
+# straps that run on past a strip
+hw m2 $yA [colx MN 0] [colx MNT $NF(MNT)] 0.8
+hw m2 [expr {$yA+1.3}] [colx MNC 0] [colx MN $nN] 0.8
+set fa {}; set fb {}
+for {set k 0} {$k < $nN} {incr k} {if {[lindex $fN $k] eq "A"} {lappend fa $k} else {lappend fb $k}}
+
+# ---- P pair, its trunks sit over the N pair ----
+set pP [pitch $L(MP)]
+set nP [expr {2*$NF(MP)}]
+set cxP [fgx MN [expr {$nN/2 - 2}]]
+set xMPl [expr {$cxP - ($nP*$pP+0.29)/2}]
+set xMPr [expr {$cxP + ($nP*$pP+0.29)/2}]
+set xTrX [expr {$cxP - 1.2}]
+set xTrY [expr {$cxP - 0.4}]
+set xTrTN [expr {$cxP + 0.4}]
+set xTrTP [expr {$cxP + 1.2}]
+set xTrVP [expr {$xMPl - $pP - 1.6}]
+set xTrPLD [expr {$xMPr + $pP + 1.6}]
+set xTrPL [expr {$xTrPLD + 0.8}]
+
+gvia MN t $fa $xTrY
+gvia MN b $fb $xTrX
+grail MNT t
+pin NB m1 [fgx MNT [expr {$NF(MNT)-1}]] [pady MNT t]
+# MNC: short gate, contacts alternate, joined on the left
+set xNC [expr {[colx MNC 0] - 0.6}]
+grail MNC t $xNC; grail MNC b $xNC
+vw m1 $xNC [pady MNC b] [pady MNC t] 0.23
+pin NC m1 $xNC $yA
+# MNT sources to the tap row
+foreach j [list 2 [expr {$NF(MNT)-2}]] {
+  set xv [colx MNT $j]
+  v2 $xv [expr {$yA-1.3}]
+  vw m3 $xv [expr {$yA-1.3}] $ytapA
+  stack $xv $ytapA 1 3 h
+}
+
+# ---- row B: MX under the N pair, M0 right of MC ----
+set xMX [expr {$xTrX + 2*[pitch $L(MX)]}]
+mos MX nfet_01v8 $L(MX) $w(MX) $NF(MX) $xMX $yB
+set lvB [dict create X [expr {$yB+1.5}] SX [expr {$yB-1.5}] Z [expr {$yB+1.5}] S0 [expr {$yB-1.5}]]
+set cols {}; for {set j 0} {$j <= $NF(MX)} {incr j} {lappend cols [expr {$j % 2 ? "X" : "SX"}]}
+sd MX $cols $lvB
+grail MX t
+
+# ---- MC in its isolated p-well on deep n-well ----
+set pC [pitch $L(MC)]
+set hxs [expr {$NF(MC)*$pC/2 + 0.145}]
+set hx [expr {$hxs + 1.5}]
+set hy [expr {$w(MC)/2 + 0.44 + 0.8}]
+set dx [expr {$hx + 0.205 + 0.6 + 1.03}]
+set dy [expr {$hy + 0.205 + 0.6 + 1.03}]
+set bx [expr {$xAend + 1.5 + $dx + 0.4}]
+set by $yB
+mos MC nfet_01v8_lvt $L(MC) $w(MC) $NF(MC) $bx $by
+set cols {}; for {set j 0} {$j <= $NF(MC)} {incr j} {lappend cols [expr {$j % 2 ? "F" : "X"}]}
+sd MC $cols [dict create X [expr {$by-1.2}] F [expr {$by+1.2}]]
+# body ring tied to X
+ring p [expr {$bx-$hx}] [expr {$by-$hy}] [expr {$bx+$hx}] [expr {$by+$hy}]
+hw m2 [expr {$by-1.2}] [expr {$bx-$hx}] [colx MC 0] 0.8
+v1 [expr {$bx-$hx}] [expr {$by-1.2}]
+# deep n-well, n-well frame with its tap tied to VDD, isolated p-well inside
+rect dnwell [expr {$bx-$dx}] [expr {$by-$dy}] [expr {$bx+$dx}] [expr {$by+$dy}]
+set ix [expr {$dx-1.03}]; set iy [expr {$dy-1.03}]
+set ox [expr {$dx+0.4}]; set oy [expr {$dy+0.4}]
+rect nwell [expr {$bx-$ox}] [expr {$by-$oy}] [expr {$bx+$ox}] [expr {$by-$iy}]
+rect nwell [expr {$bx-$ox}] [expr {$by+$iy}] [expr {$bx+$ox}] [expr {$by+$oy}]
+rect nwell [expr {$bx-$ox}] [expr {$by-$iy}] [expr {$bx-$ix}] [expr {$by+$iy}]
+rect nwell [expr {$bx+$ix}] [expr {$by-$iy}] [expr {$bx+$ox}] [expr {$by+$iy}]
+rect pwell [expr {$bx-$ix}] [expr {$by-$iy}] [expr {$bx+$ix}] [expr {$by+$iy}]
+set tr [expr {$dx-0.31}]; set tt [expr {$dy-0.31}]
+ring n [expr {$bx-$tr}] [expr {$by-$tt}] [expr {$bx+$tr}] [expr {$by+$tt}]
+puts "isolated p-well: area [format %.2f [expr {4*$ix*$iy}]] um2, perimeter [format %.2f [expr {4*($ix+$iy)}]] um"
+# gate GC: contacts alternate, joined on the right, out over the rings on m2
+set xgc [expr {[colx MC $NF(MC)] + 0.6}]
+grail MC t "" $xgc; grail MC b "" $xgc
+vw m1 $xgc [pady MC b] [pady MC t] 0.23
+v1 $xgc $by
+hw m2 $by $xgc [expr {$bx+$ox+0.8}]
+v2 [expr {$bx+$ox+0.8}] $by
+vw m3 [expr {$bx+$ox+0.8}] [expr {$by-0.6}] [expr {$by+0.6}]
+pin GC m3 [expr {$bx+$ox+0.8}] [expr {$by+0.4}]
+# X from the N pair's rail down to the body ring
+hw m2 [pady MN b] [colx MN $nN] [expr {$bx-$hx}]
+vw m2 [expr {$bx-$hx}] [pady MN b] [expr {$by-1.2}]
+
+# row E positions: P pair at cxP, MF, MZ
+set pF [pitch $L(MF)]; set pZ [pitch $L(MZ)]
+set xMF [expr {$xMPr + 0.3 + $pP + 0.29 + 1.2 + ($NF(MF)*$pF + 0.29)/2}]
+set xMZ [expr {$xMF + ($NF(MF)*$pF + 0.29)/2 + 1.2 + ($NF(MZ)*$pZ + 0.29)/2}]
+# M0 right of the MC block, under MZ where it fits
+set xM0 [expr {max($bx + $ox + 2.4 + ($NF(M0)*[pitch $L(M0)]+0.29)/2, $xMZ - ($NF(MZ)*$pZ)/2 + 0.6)}]
+mos M0 nfet_01v8 $L(M0) $w(M0) $NF(M0) $xM0 $yB
+set cols {}; for {set j 0} {$j <= $NF(M0)} {incr j} {lappend cols [expr {$j % 2 ? "Z" : "S0"}]}
+sd M0 $cols $lvB
+grail M0 t
+# NQ: MX and M0 gates joined on m4 over the MC block
+set xq1 [expr {[colx MX $NF(MX)] + 0.7}]
+set xq2 [expr {[colx M0 0] - 0.7}]
+hw m1 [pady MX t] [fgx MX [expr {$NF(MX)-1}]] $xq1 0.23
+hw m1 [pady M0 t] $xq2 [fgx M0 0] 0.23
+stack $xq1 [pady MX t] 1 4 h
+stack $xq2 [pady M0 t] 1 4 h
+hw m4 [pady MX t] $xq1 $xq2
+pin NQ m1 [fgx MX 0] [pady MX t]
+set xAll [expr {$xM0 + [span M0]/2}]
+
+# ---- row E: P pair (ABBA, dummies), MF, MZ ----
+set ytE $ytapED
+mos MP pfet_01v8_lvt $L(MP) $w(MP) $nP $cxP $yE
+dummy DPL pfet_01v8_lvt $L(MP) $w(MP) [expr {$xMPl - 0.3 - ($pP+0.29)/2}] $yE $ytE
+dummy DPR pfet_01v8_lvt $L(MP) $w(MP) [expr {$xMPr + 0.3 + ($pP+0.29)/2}] $yE $ytE
+# A = MP1 (Y, drain VSS), B = MP2 (X, drain TN), sources TAILP
+set fP [abba $nP]
+sd MP [abba_cols $fP VSS TN TAILP] [dict create TN [expr {$yE+1.3}] TAILP $yE VSS [expr {$yE-1.3}]]
+hw m2 [expr {$yE+1.3}] [colx MP 0] [expr {$xTrTN+0.2}] 0.8
+hw m2 $yE [colx MP 0] [expr {$xTrTP+0.2}] 0.8
+hw m2 [expr {$yE-1.3}] [expr {$xTrVP-0.2}] [colx MP $nP] 0.8
+set fa {}; set fb {}
+for {set k 0} {$k < $nP} {incr k} {if {[lindex $fP $k] eq "A"} {lappend fa $k} else {lappend fb $k}}
+gvia MP t $fa $xTrY
+gvia MP b $fb $xTrX
+
+# column metal only where the straps land (F above, SF and Z below): less coupling on F and Z
+mos MF pfet_01v8_lvt $L(MF) $w(MF) $NF(MF) $xMF $yE viasrc -30 viadrn +30
+mos MZ pfet_01v8_lvt $L(MZ) $w(MZ) $NF(MZ) $xMZ $yE viasrc +25 viadrn -25
+set yF [expr {$yE + $w(MF)/2 - 1.5}]
+set ySF [expr {$yE - $w(MF)/2 + 1.5}]
+set yZ [expr {$yE - $w(MZ)/2 + 1.0}]
+set cols {}; for {set j 0} {$j <= $NF(MF)} {incr j} {lappend cols [expr {$j % 2 ? "F" : "SF"}]}
+sd MF $cols [dict create F $yF SF $ySF]
+set cols {}; for {set j 0} {$j <= $NF(MZ)} {incr j} {lappend cols [expr {$j % 2 ? "Z" : "F"}]}
+sd MZ $cols [dict create F $yF Z $yZ]
+hw m2 $yF [colx MF 0] [colx MZ $NF(MZ)] 0.8
+hw m2 $yZ [expr {min([colx MZ 1], $xM0) - 0.2}] [expr {max([colx MZ 1], $xM0) + 0.2}] 0.8
+grail MF t
+grail MZ t
+grail MZ b
+pin PQ m1 [fgx MF 0] [pady MF t]
+pin PC m1 [fgx MZ 0] [pady MZ t]
+
+# ---- row D: the local PMOS set, interdigitated in units of two fingers ----
+set drain [dict create MDL PLD ML G MS TN MPT TAILP]
+set tl {}; set halves {}
+foreach n {MDL ML MS MPT} {
+  set u [expr {$NF($n)/2}]
+  for {set k 0} {$k < $u} {incr k} {lappend tl [list [expr {($k+0.5)/$u}] $n]}
+  if {$NF($n) % 2} {lappend halves $n}
+}
+if {[llength $halves] > 2} {error "at most two of MDL ML MS MPT may have odd fingers"}
+set fD {}; set cD {}
+if {[llength $halves] == 2} {set n [lindex $halves 1]; lappend fD $n; lappend cD [dict get $drain $n]}
+lappend cD VDD
+foreach t [lsort -real -index 0 $tl] {
+  set n [lindex $t 1]; lappend fD $n $n; lappend cD [dict get $drain $n] VDD
+}
+if {[llength $halves] >= 1} {set n [lindex $halves 0]; lappend fD $n; lappend cD [dict get $drain $n]}
+set nD [llength $fD]
+set pD [pitch $L(MDL)]
+set xG [colx MNC 1]
+set xD0 [expr {$xG - 2.5}]
+set xDc [expr {$xD0 + $pD + 0.29 + 0.3 + ($nD*$pD + 0.29)/2}]
+mos MD pfet_01v8_lvt $L(MDL) $w(MDL) $nD $xDc $yD
+dummy DDL pfet_01v8_lvt $L(MDL) $w(MDL) [expr {$xD0 + ($pD+0.29)/2}] $yD $yringT
+set xD1 [expr {$xDc + ($nD*$pD + 0.29)/2 + 0.3 + $pD + 0.29}]
+dummy DDR pfet_01v8_lvt $L(MDL) $w(MDL) [expr {$xD1 - ($pD+0.29)/2}] $yD $yringT
+set lvD [dict create VDD [expr {$yD-5.0}] PLD [expr {$yD-2.5}] G $yD TN [expr {$yD+2.5}] TAILP [expr {$yD+5.0}]]
+sd MD $cD $lvD 1.0
+foreach net {PLD G TN TAILP} {hw m2 [dict get $lvD $net] [expr {min($xG,[colx MD 0])-0.3}] [expr {[colx MD $nD]+0.2}] 1.0}
+set fa {}; set fb {}
+for {set k 0} {$k < $nD} {incr k} {if {[lindex $fD $k] eq "MDL"} {lappend fa $k} else {lappend fb $k}}
+gvia MD t $fa
+gvia MD b $fb
+
+# ---- n-well, its tap ring and the tap row between rows E and D ----
+set xR [expr {max($xD1, [colx MZ $NF(MZ)] + 0.5)}]
+set nx1 [expr {$xD0 - 1.5}]; set nx2 [expr {$xR + 1.5}]
+rect nwell $nx1 $ynw $nx2 $ynwT
+ring n [expr {$nx1+0.5}] $yring [expr {$nx2-0.5}] $yringT
+tap n h $ytapED [expr {$nx1+0.5}] [expr {$nx2-0.5}] 0.35
+hw m2 [dict get $lvD VDD] [expr {$nx1+0.5}] [expr {$nx2-0.5}] 1.0
+v1 [expr {$nx1+0.5}] [dict get $lvD VDD]
+v1 [expr {$nx2-0.5}] [dict get $lvD VDD]
+pin VDD m1 [expr {$nx1+0.65}] [expr {($yring+$yringT)/2}]
+
+# ---- trunks ----
+# Y and X: P pair rails down to the N pair rails; X on to MX
+vw m3 $xTrY [pady MP t] [pady MN t]
+v2 $xTrY [pady MP t]; v2 $xTrY [pady MN t]
+pin Y m3 $xTrY [expr {$ytapA + 0.6}]
+vw m3 $xTrX [pady MP b] [expr {$yB+1.5}]
+v2 $xTrX [pady MP b]; v2 $xTrX [pady MN b]; v2 $xTrX [expr {$yB+1.5}]
+pin X m3 $xTrX [expr {$ytapA + 0.6}]
+# TN: row D, P pair, N pair
+vw m3 $xTrTN [dict get $lvD TN] [expr {$yA+1.3}]
+v2 $xTrTN [dict get $lvD TN]; v2 $xTrTN [expr {$yE+1.3}]; v2 $xTrTN [expr {$yA+1.3}]
+pin TN m3 $xTrTN [expr {$ytapA + 0.6}]
+# TAILP: row D to the P pair
+vw m3 $xTrTP [dict get $lvD TAILP] $yE
+v2 $xTrTP [dict get $lvD TAILP]; v2 $xTrTP $yE
+# MP1's drain to the tap row over row A
+vw m3 $xTrVP [expr {$yE-1.3}] $ytapA
+v2 $xTrVP [expr {$yE-1.3}]; stack $xTrVP $ytapA 1 3 h
+# F: MC up to MF and MZ
+set xF [colx MC [expr {2*($NF(MC)/4)+1}]]
+vw m3 $xF [expr {$by+1.2}] $yF
+v2 $xF [expr {$by+1.2}]; v2 $xF $yF
+# Z: M0 up to MZ and down to RZ
+set xZ [colx M0 1]
+# MC's deep n-well ring to VDD
+set xDW [expr {$bx + $tr - 1.0}]
+stack $xDW [expr {$by+$tt}] 1 3 h
+vw m3 $xDW [expr {$by+$tt}] $yring
+stack $xDW $yring 1 3 h
+
+
+# ---- bottom band: RX under MX, RZ under M0; R0 upright at the right edge ----
+proc rh {n} {expr {double($::RL($n))/$::RN($n) - 0.16 + 4.32}}
+set xRX [colx MX 2]
+res RX $RW(RX) $RL(RX) $RN(RX) $xRX [expr {[rh RX]/2}] t
+res RZ $RW(RZ) $RL(RZ) $RN(RZ) $xZ [expr {[rh RZ]/2}] t
+set xR0 [expr {max($nx2, [lindex [t2 RZ] 0] + $RW(RZ)/2) + 1.5 + $RW(R0)/2}]
+res R0 $RW(R0) $RL(R0) $RN(R0) $xR0 [expr {[rh R0]/2}] b
+set xo2 [expr {[lindex [t2 R0] 0] + $RW(R0)/2 + 1.5}]
+# SX, S0 and Z trunks
+vw m3 $xRX [expr {$yB-1.5}] [lindex [t1 RX] 1]
+v2 $xRX [expr {$yB-1.5}]; stack $xRX [lindex [t1 RX] 1] 1 3
+hw m2 [expr {$yB-1.5}] [colx M0 0] [expr {$xR0+0.2}] 0.8
+vw m3 $xR0 [expr {$yB-1.5}] [lindex [t1 R0] 1]
+v2 $xR0 [expr {$yB-1.5}]; stack $xR0 [lindex [t1 R0] 1] 1 3
+vw m3 $xZ [lindex [t1 RZ] 1] $yZ
+stack $xZ [lindex [t1 RZ] 1] 1 3; v2 $xZ [expr {$yB+1.5}]; v2 $xZ $yZ
+pin Z m3 $xZ [expr {$ytapA + 0.6}]
+lassign [t2 RZ] xa ya
+stack $xa $ya 1 3
+vw m3 $xa $ya [expr {$ya+1.0}]
+pin YR m3 $xa [expr {$ya+0.7}]
+# supply ends: RX to the tap row above or the ring below, R0 to the ring beside
+lassign [t2 RX] xa ya; vw m1 $xa $ya [expr {$ya > [rh RX]/2 ? $ytapB : $yo1}] 0.5
+lassign [t2 R0] xa ya; hw m1 $ya $xa $xo2 0.6
+
+# ---- top band: RC over G, the MIM beside it, RPL, RF over SF ----
+set yb0 [expr {$ynwT + 1.5}]
+res RC $RW(RC) $RL(RC) $RN(RC) $xG [expr {$yb0 + [rh RC]/2}] b
+vw m3 $xG [expr {$yA-1.3}] [lindex [t1 RC] 1]
+v2 $xG [expr {$yA-1.3}]; v2 $xG [dict get $lvD G]; stack $xG [lindex [t1 RC] 1] 1 3
+pin G m3 $xG [expr {$ytapA + 0.6}]
+set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $RW(CC) l $RL(CC)]
+set xCC [expr {$xG + $RW(RC)/2 + 1.5 + 0.2 + $RW(CC)/2 + 0.73}]
+set yCC [expr {$yb0 + 0.2 + $RL(CC)/2}]
+place $c CC $xCC $yCC
+lassign [t2 RC] xa ya
+stack $xa $ya 1 4
+hw m4 $ya $xa [expr {$xCC - 0.73}] 0.6
+vw m4 [expr {$xCC - 0.73}] $ya $yCC 0.6
+# PLD and PL to RPL
+set xRPL [expr {$xTrPL + 1.2}]
+res RPL $RW(RPL) $RL(RPL) $RN(RPL) $xRPL [expr {$yb0 + [rh RPL]/2}] b
+lassign [t1 RPL] xa ya
+vw m3 $xTrPLD [expr {$yA-1.3}] [expr {$ya+0.5}]
+v2 $xTrPLD [expr {$yA-1.3}]; v2 $xTrPLD [dict get $lvD PLD]; v2 $xTrPLD [pady MD t]
+v2 $xTrPLD [expr {$ya+0.5}]; hw m2 [expr {$ya+0.5}] $xTrPLD $xa; v1 $xa [expr {$ya+0.5}]
+lassign [t2 RPL] xb yb
+vw m3 $xTrPL [pady MD b] [expr {$yb-0.5}]
+v2 $xTrPL [pady MD b]
+v2 $xTrPL [expr {$yb-0.5}]; hw m2 [expr {$yb-0.5}] $xTrPL $xb; v1 $xb [expr {$yb-0.5}]
+# SF to RF; RF's other end to the n-well ring
+set xSF [colx MF [expr {2*($NF(MF)/4)}]]
+res RF $RW(RF) $RL(RF) $RN(RF) $xSF [expr {$yb0 + [rh RF]/2}] b
+vw m3 $xSF $ySF [lindex [t2 RF] 1]
+v2 $xSF $ySF; stack $xSF [lindex [t2 RF] 1] 1 3
+lassign [t1 RF] xa ya
+vw m1 [expr {$xa + $RW(RF)/4}] $ya $yringT 0.5
+
+# ---- substrate: tap rows and the guard ring around the core ----
+set yTop 0
+foreach n {RC RPL RF} {set yTop [expr {max($yTop, $yb0 + [rh $n])}]}
+set yTop [expr {max($yTop, $yCC + $RL(CC)/2 + 0.2) + 1.5}]
+set xo1 [expr {$nx1 - 1.5}]
+ring p $xo1 $yo1 $xo2 $yTop
+tap p h $ytapA $xo1 [expr {$xAend + 0.5}] 0.35
+tap p h $ytapB $xo1 [expr {$bx - $ox - 1.2}] 0.35
+tap p h $ytapB [expr {$bx + $ox + 1.2}] [expr {$xR0 - $RW(R0)/2 - 1.0}] 0.35
+pin VSS m1 [expr {$xo1+0.15}] [expr {($yo1+$yTop)/2}]
+# the MIM's lower plate to the ring
+set xb [expr {$xCC + 3.6}]
+vw m3 $xb $yCC $yTop
+stack $xb $yTop 1 3 h
+
+# ---- write ----
+file mkdir build/layout
+cd build/layout
+select top cell
+writeall force
+gds write lynqor_core.gds
+cd ../..
+puts "lynqor_core: [f [expr {$xo2-$xo1+0.41}]] x [f [expr {$yTop-$yo1+0.41}]] um"
