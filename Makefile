@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lynqor_bias lynqor_vref lynqor_core lynqor_zbuf lynqor_obuf lynqor_trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist eye test records clean
+.PHONY: all netlist eye test startup-standin records clean
 
 all: netlist
 
@@ -31,9 +31,15 @@ eye: netlist
 JOBS ?= 8
 test: netlist layout
 	python3 -m pytest -q tests
-	status=0; for config in signoff/lynqor_core.toml signoff/lynqor.toml; do \
+	status=0; $(MAKE) --no-print-directory startup-standin || status=1; \
+	for config in signoff/lynqor_core.toml signoff/lynqor.toml; do \
 	  signoff run $$config -j $(JOBS) || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# startup bench on the kit's noresistor well junctions at every corner; stands in for signoff's
+# startup rows, whose runs stall on the combined set's junctions (doc/failures.md)
+startup-standin: netlist
+	python3 scripts/startup_standin.py --jobs 2
 
 # record runs outside CI (Gm, loop gain, noise parts, offset groups, crossings, MZ's floor)
 records: netlist layout

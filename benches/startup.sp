@@ -3,8 +3,7 @@ lynqor start-up from a supply ramp
 .include ../spice/lynqor.spice
 .include photodiode.inc
 
-* supply ramp of 1 us from 0 V; lines filtered at 25 kHz settle in about 30 us and Z follows
-* the last of them, so the 10 uA step comes at 120 us and Z is read 1.6 us after it
+* 1 us supply ramp from 0 V; lines settle in about 30 us and Z after them: 10 uA step at 120 us
 vsup vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vdd 0.2
 vpd vpd 0 pwl(0 0 1u {vdd})
@@ -24,16 +23,16 @@ cout out 0 100f
 
 .control
 save xdut.z @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
-* bound by count: a healthy run takes about 13000 points
-stop after 50000
-tran 10n 122u 0 10n uic
+* bounded by count, about 2500 points when healthy (doc/failures.md)
+stop after 10000
+tran 50n 122u 0 50n uic
 let tend = time[length(time)-1]
 meas tran zearly avg v(xdut.z) from=109.4u to=109.9u
 meas tran zbefore avg v(xdut.z) from=119.4u to=119.9u
 meas tran zafter avg v(xdut.z) from=121.6u to=121.9u
 meas tran istart avg @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] from=119.4u to=119.9u
 meas tran iref avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id] from=119.4u to=119.9u
-* no figure from a stopped run or from Z still moving before the step
+* figures only from a whole run with Z settled before the step
 if tend < 121.99u
   echo startup: transient stopped at $&tend s
 else

@@ -30,7 +30,7 @@ done
         echo "crossing_$corner tz zin loops trim headroom supply zcap --corner $corner"
     done
 } | xargs -P "$jobs" -L 1 sh -c '
-    name=$0; shift
+    name=$0
     signoff sim runs/records.toml "$@" -j 1 --out build/signoff/records/$name > build/records/$name.log 2>&1
     status=$?
     grep -q "^[a-z_]* [a-z_0-9]*\( mismatch\)\?: " build/records/$name.log || status=1

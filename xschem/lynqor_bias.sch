@@ -135,11 +135,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CNC model=cap_mim_m3_1 W=22 L=
 C {devices/lab_pin.sym} 0 770 0 1 {name=lCNCc0 lab=NC}
 C {devices/lab_pin.sym} 0 830 0 1 {name=lCNCc1 lab=VSS}
 T {1 pf to vss} 50 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RPC W=2.85 L=94 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RPC W=2.85 L=99 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 770 0 1 {name=lRPCp lab=VDD}
 C {devices/lab_pin.sym} 400 830 0 1 {name=lRPCm lab=rpc}
 C {devices/lab_pin.sym} 380 800 0 0 {name=lRPCb lab=VSS}
-T {10.7 kOhm at 40 uA: F near VDD - 0.37 V at 100 uA} 450 780 0 0 0.2 0.2 {}
+T {11.3 kOhm at 40 uA: F near VDD - 0.37 V at 100 uA} 450 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MC3 L=0.35 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 830 0 1 {name=lMC3d lab=PC}
 C {devices/lab_pin.sym} 780 800 0 0 {name=lMC3g lab=PC}

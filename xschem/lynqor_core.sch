@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=lMNTg lab=NB}
 C {devices/lab_pin.sym} 820 30 0 1 {name=lMNTs lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=lMNTb lab=VSS}
 T {16 NB units, 160 uA} 850 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MNC L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MNC L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=lMNCd lab=G}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=lMNCg lab=NC}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=lMNCs lab=TN}
@@ -84,56 +84,56 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=lMPTg lab=PL}
 C {devices/lab_pin.sym} 20 370 0 1 {name=lMPTs lab=VDD}
 C {devices/lab_pin.sym} 20 400 0 1 {name=lMPTb lab=VDD}
 T {P tail, 40 uA} 50 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RC W=1.41 L=8.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RC W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 1 {name=lRCp lab=G}
 C {devices/lab_pin.sym} 400 430 0 1 {name=lRCm lab=GCC}
 C {devices/lab_pin.sym} 380 400 0 0 {name=lRCb lab=VSS}
-T {2 kOhm: zero near the X pole} 450 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CC model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {2.3 kOhm: zero near the X pole} 450 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CC model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 1 {name=lCCc0 lab=GCC}
 C {devices/lab_pin.sym} 800 430 0 1 {name=lCCc1 lab=VSS}
-T {80 fF sets the follower loop's crossover} 850 380 0 0 0.2 0.2 {}
+T {55 fF sets the follower loop's crossover} 850 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MC L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=lMCd lab=F}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=lMCg lab=GC}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=lMCs lab=X}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=lMCb lab=X}
 T {own p-well, body on X; gm 2.4 mS at 106 uA, ss_cold} 1250 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MX L=1 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MX L=1 W=78 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=lMXd lab=X}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=lMXg lab=NQ}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=lMXs lab=SX}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=lMXb lab=VSS}
-T {I_X: 36 NQ units} 1650 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RX W=2.85 L=12.5 model=res_high_po spiceprefix=X mult=1}
+T {I_X: 39 NQ units, MC keeps 106 uA at 100 uA, ss_cold} 1650 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RX W=2.85 L=11.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 570 0 1 {name=lRXp lab=SX}
 C {devices/lab_pin.sym} 0 630 0 1 {name=lRXm lab=VSS}
 C {devices/lab_pin.sym} -20 600 0 0 {name=lRXb lab=VSS}
 T {0.5 V of degeneration at tt} 50 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MF L=0.5 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MF L=0.5 W=542 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 0 1 {name=lMFd lab=F}
 C {devices/lab_pin.sym} 380 600 0 0 {name=lMFg lab=PQ}
 C {devices/lab_pin.sym} 420 570 0 1 {name=lMFs lab=SF}
 C {devices/lab_pin.sym} 420 600 0 1 {name=lMFb lab=VDD}
-T {I_F: 42 PQ units, VSD,sat near 0.12 V} 450 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RF W=5.73 L=8.4 model=res_high_po spiceprefix=X mult=1}
+T {I_F: 45.5 PQ units, VSD,sat near 0.12 V} 450 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RF W=5.73 L=7.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 570 0 1 {name=lRFp lab=VDD}
 C {devices/lab_pin.sym} 800 630 0 1 {name=lRFm lab=SF}
 C {devices/lab_pin.sym} 780 600 0 0 {name=lRFb lab=VSS}
 T {0.2 V of degeneration at tt} 850 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MZ L=0.35 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MZ L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=lMZd lab=Z}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=lMZg lab=PC}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=lMZs lab=F}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=lMZb lab=VDD}
 T {common gate, F to Z} 1250 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M0 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M0 L=1 W=13 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=lM0d lab=Z}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=lM0g lab=NQ}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=lM0s lab=S0}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=lM0b lab=VSS}
-T {I_0: 6 NQ units, takes I_F - I_X} 1650 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1.41 L=37 model=res_high_po spiceprefix=X mult=1}
+T {I_0: 6.5 NQ units, fingers as MX's, MZ's floor on falling edges, takes I_F - I_X} 1650 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1.41 L=34.15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 770 0 1 {name=lR0p lab=S0}
 C {devices/lab_pin.sym} 0 830 0 1 {name=lR0m lab=VSS}
 C {devices/lab_pin.sym} -20 800 0 0 {name=lR0b lab=VSS}

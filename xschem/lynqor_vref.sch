@@ -26,20 +26,20 @@ C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R4 W=0.35 L=46.2 model=res_hig
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=lR4p lab=ya3}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=lR4m lab=Y}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=lR4b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=44.33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=40.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=lR5p lab=Y}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=lR5m lab=yb1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=lR5b lab=VSS}
-T {51 : 49 split, 0.49 VDD} 1650 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R6 W=0.35 L=44.33 model=res_high_po spiceprefix=X mult=1}
+T {53 : 47 split, 0.47 VDD: room for G's load} 1650 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R6 W=0.35 L=40.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 1 {name=lR6p lab=yb1}
 C {devices/lab_pin.sym} 0 230 0 1 {name=lR6m lab=yb2}
 C {devices/lab_pin.sym} -20 200 0 0 {name=lR6b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=R7 W=0.35 L=44.33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=R7 W=0.35 L=40.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 1 {name=lR7p lab=yb2}
 C {devices/lab_pin.sym} 400 230 0 1 {name=lR7m lab=yb3}
 C {devices/lab_pin.sym} 380 200 0 0 {name=lR7b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=R8 W=0.35 L=44.33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=R8 W=0.35 L=40.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 170 0 1 {name=lR8p lab=yb3}
 C {devices/lab_pin.sym} 800 230 0 1 {name=lR8m lab=VSS}
 C {devices/lab_pin.sym} 780 200 0 0 {name=lR8b lab=VSS}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 1600 170 0 1 {name=lR9p lab=VDD}
 C {devices/lab_pin.sym} 1600 230 0 1 {name=lR9m lab=YR}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=lR9b lab=VSS}
 T {1.8 kOhm from VDD, about 0.5 mA} 1650 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R11 W=5.73 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R11 W=5.73 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=lR11p lab=YR}
 C {devices/lab_pin.sym} 0 430 0 1 {name=lR11m lab=yd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=lR11b lab=VSS}

@@ -1,7 +1,10 @@
 # Design failures
 
 Each failure met while building Lynqor: what failed, its cause, its fix. Figures come from
-`signoff sim signoff/lynqor.toml BENCH --corner tt` on the schematic unless a line says otherwise.
+`signoff sim signoff/lynqor.toml BENCH --corner CORNER`, on the schematic for the entries of the
+first cut and on the drawn core (capacitance extracted) where a line says extracted. Entries marked
+scratch come from decks run by hand in hsa mode on copies of the netlists; they guided a choice and
+are not figures of the product.
 
 ## Bias (lynqor_bias)
 
@@ -18,7 +21,7 @@ Each failure met while building Lynqor: what failed, its cause, its fix. Figures
   gates of I_X, I_F and I_0. Fix: each quiet line is filtered by a res_high_po resistor of about
   300 kOhm and a few pF at the gate (about 270 kHz).
 
-## Core (lynqor_core)
+## Core, first cut (lynqor_core)
 
 - **Systematic offset of -54 mV.** The PMOS load of G and the folded NMOS sink did not carry the
   currents that balance the two pairs at X = Y. Fix: MPL's width set so that G's currents
@@ -74,36 +77,70 @@ Each failure met while building Lynqor: what failed, its cause, its fix. Figures
   (Z with no light 0.67 V against 0.82 V at tt). Fix: every scratch folder gets that .spiceinit;
   figures in this file come from signoff's runs or from scratch runs in hsa mode.
 
+
+## Core, second design (lynqor_core)
+
+- **Offset sigma 18.2 mV, zero code off by -33.6 to +14.8 mV over corners.** G balanced currents
+  from two bias lines (PB and NB) over an error amplifier of 0.37 mS. Fix: every PMOS current at G
+  and TN comes from a local diode (MDL) that the Y half of the N pair feeds, so a line error and a
+  tail error scale both sides of G; N pair at 28 um2 a side, Gm 1.5 mS at tt. Offset sigma 1.74 mV
+  at tt (50 samples).
+- **Loop gain from X to G about 3.** G's load at L 0.5 with 0.21 V across it. Fix: MN2 cascoded
+  by MNC, the load carries 48 uA at L 1, and the source MS below the cascode carries the rest.
+  Y moved from 0.49 to 0.47 VDD to give the load room: the gain at 100 kHz went from 36 to 51 at
+  ss_hot (extracted).
+- **Phase margin 11 to 15 degrees (scratch).** With MNC at L 0.5 the pole at TN (MNC's gm against
+  the drains of MN2, MP2, MS and the trim) sat near 800 MHz, under a crossover of 650 MHz. Fix: MNC
+  at L 0.15 (small Cgs on TN), then W 16.
+- **Zin against phase margin at the slow corners (scratch).** A capacitor alone at G gave either
+  50 degrees and 112 ohm or 37 degrees and 99 ohm at ss_cold. The mirror's own pole (the copies'
+  gates on PLD, about 30 MHz) added a doublet inside the loop. Fix: RPL (50 kOhm) keeps the copies
+  at DC; RC in series with CC puts a zero near the X pole; I_X raised to 36 units (I_MC 106 uA at
+  100 uA, ss_cold); the N pair at L 0.5, W 56 for more gm at the same gate area.
+- **Drawn core lost Zin and phase margin.** Extraction added 62 fF at X, 44 fF at G and 51 fF at
+  TN: Zin 100.5 ohm at ss_hot, 100 uA. Fix: CC from 6 x 6 to 5.5 x 5.5 um and RC to 2.3 kOhm, MNC
+  to W 16: Zin 97.4 ohm at ss_hot, least phase margin 46.4 degrees at ff_cold (extracted).
+- **Bandwidth 226 MHz at ss_hot, 100 uA DC; C_Z 165 fF.** MZ left saturation: Z's 100 uA level
+  (YR, R_Z and R_th 1.7 kOhm, all high at ss_hot) came within 0.08 V of F, and in triode MZ's
+  channel added to C_Z. Fix: R_th from 1.7 to 0.4 kOhm, YR set by a weak-inversion diode so that it
+  falls 40 mV from 0 to 85 C as the Z buffer's VGS does, PC from a diode at MZ's own density
+  (F then tracks VDD - 0.37 V), MZ at W 192. Least bandwidth 359 MHz at ss_hot (extracted).
+- **C_Z 162.6 fF at ss_hot on the drawn core.** MZ at W 288 plus 29 fF of wiring. Fix: MZ back to
+  W 192, which the levels above allow: 124.7 fF (extracted).
+- **Standing current I_F - I_X - I_0 from -14 to +34 uA over corners.** The PQ reference saw
+  0.6 V more VSD than MF, and at L 0.5 that moved I_F by tens of uA as VSG changed with corner.
+  Fix: the NQ and PQ references are degenerated replicas of MX and MF; MQ4's drain is held at F's
+  level by MQ7 (gate on PC, like MZ) and MQ2's by a 0.4 V resistor; MQ3 (an NQ unit) feeds the PQ
+  diode, so I_F follows I_X + I_0. Standing current -5 to 0 uA over corners, sigma about 2 uA.
+- **VDD - F under 0.31 V at ss_cold under mismatch (sigma 23 mV).** Almost all from the beta
+  multiplier (a mismatch run with only its four devices varied gave 23.7 mV): its current sets
+  the drop in RPC. Fix: the multiplier and its copies at L 4 and twice the width (four times the
+  area): sigma 12 mV, lowest 0.32 V of 30 samples.
+- **ZB 0.034 V at ss_cold with no light.** YR fell with the photocurrent through R_th and the Z
+  buffer dropped 0.64 V. Fix: R_th 0.4 kOhm, the Z buffer in its own p-well (body on ZB, 0.13 V
+  less VGS) and the standing current held as above: lowest ZB 0.144 V of 30 samples.
+- **The drawn core can't hold the junction of MC's p-well.** Magic's extraction of the kit has no
+  pw2dn device, so DW in the schematic made LVS fail. Fix: DW leaves the schematic; the extraction
+  carries the junction as 11.6 fF from X to VDD. The same diode, simulated with the combined
+  set's series resistance, had also slowed every transient: 100 ns of the eye took 6.6 minutes at
+  tt with it and 3 s without (scratch).
+- **Trim units shared one mismatch draw.** Bits built with kit multiplicity (mult=2 to 16) moved
+  together. Fix: each bit is one device of 2^k fingers; unit current 1 uA for a step near
+  0.9 mV at the new Gm.
+- **Zero trim code over corners (own row trim_zero), not met.** Attempts, each at the four corners
+  with the trim bench: (1) the local line fed by MN1, X side as drawn: -5.1 to +3.6 mV (kept);
+  (2) a Y-side cascode and MP1 folded onto it, so the pair sees equal drain voltages (scratch):
+  -8.9 to -3.1 mV, spread 5.9 mV, Zin 95.5 ohm at ss_hot; (3) as (2) with the PMOS set at L 2
+  (scratch): spread 4.5 mV, Zin 114 ohm at ss_hot; (4) Y at 0.46 VDD (scratch): -4.4 to +3.5 mV.
+  What remains is G's load against its diode: ML sees VDD - G (0.21 to 0.36 V) and MDL its own VSG
+  (0.53 to 0.67 V), in opposite directions over corners, and 20 uS of ML's output conductance turns
+  that into 5 to 9 uA. The trim's reach (11.8 mV and more each way) covers the drift and the
+  3-sigma random offset.
+
 ## Open
 
-Failures seen and not fixed yet; each row stands in signoff/pending with its figure.
+Failures seen and not fixed yet; each stands in signoff/pending with its figure.
 
-- **Input noise 224 nA rms at tt against 150.** Input-referred parts at tt, from a per-device
-  .noise breakdown of the noise bench rerun in hsa mode: the quiet sources I_X (129 nA), I_F
-  (95) and I_0 (77), R_Z (66), the fold sink MSN (58), G's load MPL (46), the bias reference
-  (45) and the NQ line's filter resistor (44). Long devices at moderate overdrive still have too
-  much gm for their current. Likely fix: resistor degeneration of I_X and I_0, where X and Z
-  leave room, a lower-gm I_F, and larger filter capacitors on the quiet lines.
-- **Offset sigma 18.2 mV at tt against 3.** Without a mirror, G balances independent currents
-  (the PMOS load, the NMOS pair's half-tail, the fold); their mismatch over the amplifier's small
-  transconductance (about 0.37 mS) dominates. The same structure gives a systematic offset that
-  follows the NB to PB ratio over corners: -33.6 mV at ss_cold, +14.8 mV at ff_cold at the zero
-  code, beyond the trim's reach of about 13 mV (row trim_zero).
-- **ZB too low at ss_cold under mismatch (headroom_zb, 0.034 V lowest of 30 samples).** With no
-  light, YR sits at its 0 uA level, 0.75 V, about 85 mV under the level at the 50 uA average on
-  which the plan centres it (R_th about 2 kOhm at res high); the Z buffer's VGS is 0.64 V at
-  ss_cold, so ZB is about 0.10 V even with nominal devices. The standing current I_F - I_X - I_0
-  is centred (-1.5 uA mean over the 30 samples) but spreads 10 uA sigma (I_F 8 %, I_X 6 %, from
-  the small diodes that make the PQ and NQ lines): 34 mV sigma at Z. Candidates: a Z buffer
-  without body effect, YR recentred, a smaller R_th, tighter bias lines; each is weighed against
-  OUT's room at 100 uA (headroom_out, lowest 0.163 V). Figures from a scratch rerun of the 30
-  headroom samples in hsa mode with the currents printed. Not fixed yet.
-- **Input impedance at the slow corners: 126 ohm at ss_hot, 117 at ss_cold.** Met at tt and
-  ff_cold. At ss_hot Zin is already 101 ohm at 1 kHz, falls to 38 ohm near 500 kHz and rises to
-  126 ohm at 100 MHz (zin bench rerun in hsa mode with the curve printed). G's PMOS load MPL
-  (L 0.5 um) sits at 0.24 V across, against a VDsat of 0.15 V, and its 74 uS of output
-  conductance is most of G's load: the gain from X to G is about 3.3 at 1.6 kHz. Likely fix: a longer load
-  or more room for it (a lower G through a wider MC), weighed against C_X and G's capacitance.
 - **Start-up transient stalls at ss_hot, ss_cold and ff_cold.** From 0 V with uic, at about
   0.5 us of the 1 us ramp (VDD near 0.9 V, every device in weak inversion, the bias not started)
   every node chatters with steps near 1e-14 s; a run at ss_hot had not finished after 24 minutes. Tried
