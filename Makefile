@@ -21,7 +21,7 @@ build/netlist/%.spice: xschem/%.sch
 # main job: the whole front end with the PRBS7 photocurrent at typical; prints the eye figures and
 # writes a small eye plot
 EYE_RUN := build/signoff/lynqor.sim.eye/spec/eye/tt
-eye: netlist
+eye: netlist layout
 	signoff sim signoff/lynqor.toml eye --corner tt
 	python3 scripts/eye_plot.py --file $(EYE_RUN)/eye.txt --output build/eye_tt.png
 

@@ -6,7 +6,7 @@ first cut and on the drawn core (capacitance extracted) where a line says extrac
 scratch come from decks run by hand in hsa mode on copies of the netlists; they guided a choice and
 are not figures of the product.
 
-## Bias (lynqor_bias)
+## Bias, first cut (lynqor_bias)
 
 - **PB line off by tens of percent from the NB line.** The PMOS mirror of the beta multiplier ran
   at L = 0.5 um, where drain-induced barrier lowering made its copies depend on their drain
@@ -32,7 +32,7 @@ are not figures of the product.
 - **Parameter name clash.** A deck parameter `ln` shadowed ngspice's function of that name and
   broke expressions. Fix: renamed.
 
-## Trim (lynqor_trim)
+## Trim, first cut (lynqor_trim)
 
 - **Trim could only move X one way.** The first plan had a fixed half-scale sink on the side of
   the error amplifier that does not reach G; with no mirror it balanced nothing, so code 10000
@@ -48,7 +48,7 @@ are not figures of the product.
   100 MHz rose from 95 to 104 ohm at tt. Fix: MH at L = 0.5 um like the PB diode it copies, so
   7 um carry the half-scale current; Zin 87.8 ohm, zero code -0.12 mV at tt.
 
-## Buffers
+## Buffers, first cut
 
 - **O buffer gain 0.72.** The pfet_01v8 follower at L = 0.15 um had too little output
   resistance. Fix: L = 0.3 um, W = 400 um.
@@ -137,23 +137,37 @@ are not figures of the product.
   that into 5 to 9 uA. The trim's reach (11.8 mV and more each way) covers the drift and the
   3-sigma random offset.
 
+## Start-up bench
+
+- **The follower loop was suspected of oscillating during the supply ramp.** It does not: with
+  the kit's noresistor well junction (same capacitance) X, G and F rise without ringing at
+  ss_cold and the ramp takes about 760 points; the loop rails (G at VDD, X near 0 V) for a few
+  microseconds until PQ lets I_F exceed I_X, then X reaches Y (scratch runs in plain ngspice).
+- **Start-up bench timed for the old lines.** With the line filters at 25 kHz the lines settle
+  to 1 mV 34 to 69 us after the ramp and Z 55 to 87 us after it. Fix: the 10 uA step at 120 us,
+  Z read 1.6 us after it, and no figure unless Z moved less than 1 mV in the 10 us before the
+  step.
+- **Start-up bench ran to the sign-off's 30-minute time-out.** Fix: the transient is bounded to
+  10000 points (a healthy run takes about 2500) and gives no figure from an unfinished run, so
+  each corner ends in about 3.5 minutes.
+
 ## Open
 
-Failures seen and not fixed yet; each stands in signoff/pending with its figure.
+Failures seen and not fixed; each stands in signoff/pending with its figure.
 
-- **Start-up transient stalls at ss_hot, ss_cold and ff_cold.** From 0 V with uic, at about
-  0.5 us of the 1 us ramp (VDD near 0.9 V, every device in weak inversion, the bias not started)
-  every node chatters with steps near 1e-14 s; a run at ss_hot had not finished after 24 minutes. Tried
-  without effect on a 0.8 to 1.5 us run: larger abstol and vntol, gmin 1e-10 and 1e-9, rshunt
-  1e10 and 1e12, maxord 1, KLU, trtol 50 and 1000, and supply resistances of 1 mOhm and 2 Ohm;
-  trapezoidal with an ideal supply passed the ramp but stalled later. At tt the same bench takes
-  5 s. Cause, found by swapping the corner's parameters one at a time into the tt set: only
-  sw_pw_dnw_cj, the junction capacitance of the isolated p-well to deep n-well diode (pw2dn, XDW
-  on X), makes it stall, and at tt 20 % more diode area stalls too. The kit's pw2dn model has a
-  series resistance of 900e-12 scaled by area, so ngspice puts an internal node behind about
-  1e-11 ohm. A scratch copy of the model with that resistance at 0 (outside the project) passed
-  the ramp in about 1 s at ss_cold and ff_cold. The junction is real and stays on the schematic;
-  the product uses the kit's model as it is, so the row stays open. The same model slows every
-  transient at the slow corners: 100 ns of the eye at ss_hot took 91 s with it and 3 s with the
-  scratch copy, and the whole 1.25 us eye took 28 minutes at ss_hot against 2.5 at tt. Fix for
-  the time-out: the eye runs 1 us (one whole PRBS7 period judged after YR's 600 ns).
+- **Start-up ramp does not finish on the combined set's well junctions (a simulator matter).**
+  From 0 V with uic the time step falls to about 1e-14 s during the 1 us ramp; since the Z
+  buffer has its own p-well this happens at tt too (stopped near 0.44 us at tt and ss_cold,
+  0.54 us at ss_hot, 1.04 us at ff_cold). Cause: the pw2dn and pd2nw models carry a series
+  resistance of 900e-12 ohm over the area in um2 (1.5e-11 ohm at ZB), below what a double
+  resolves at a node near 1 V, so the junction's current is resolved only in steps of about
+  10 uA and every node jitters from point to point. Runs that did finish on the first cut were
+  wrong: X was 1.1 to 1.4 V off during the ramp and the settled state carried 1 to 4 uA of false
+  current at X. Tried on short windows, without a setting that holds at every corner:
+  integration method and order, reltol, abstol with vntol, chgtol, trtol, newtrunc, itl4, gmin,
+  bypass, no uic with gmin and source stepping, .nodeset, and time steps and maximum steps from
+  0.2 to 50 ns; trapezoidal at 10 ns finished the first cut's four corners and stalled at ff_cold
+  once the lines were at 25 kHz. The junction is real and stays in the Z buffer's schematic; the
+  isolated well saves the Z buffer 0.13 V of VGS, which the level plan needs. Stand-in: `make
+  startup-standin` runs the same bench on the kit's noresistor junctions at every corner (met at
+  all four; figures in the README).
