@@ -1,7 +1,3 @@
-# lynqor_core: error amplifier, follower MC and fold, drawn from the kit's pcells
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lynqor_core.tcl
-# writes build/layout/lynqor_core.mag (cells beside it) and build/layout/lynqor_core.gds
-
 # sizes, as in xschem/lynqor_core.dev: mos {L W nf} (W total), res {W L segments}, mim {W L}
 # each extra segment adds a contact head (about 220 ohm at W 1.41): keep one where the value matters
 array set size {
@@ -28,7 +24,7 @@ array set size {
   CC  {5.5 5.5}
 }
 
-# ---- helpers (um) ----
+# helpers (um)
 proc f {v} {format %.3f $v}
 proc rect {layer x1 y1 x2 y2} {
   box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
@@ -55,7 +51,7 @@ proc pin {net layer x y} {
   port make
 }
 
-# ---- devices ----
+# devices
 set top lynqor_core
 proc place {cell name x y} {
   load $::top
@@ -168,7 +164,7 @@ cellname rename (UNNAMED) $top
 load $top
 snap internal
 
-# ---- sizes per finger ----
+# sizes per finger
 foreach n [array names size] {
   lassign $size($n) a b c
   if {[string index $n 0] eq "M"} {set L($n) $a; set W($n) $b; set NF($n) $c} else {set RW($n) $a; set RL($n) $b; set RN($n) $c}
@@ -178,7 +174,7 @@ foreach n {ML MS MPT} {
   if {$L($n) != $L(MDL) || $w($n) != $w(MDL)} {error "$n must match MDL's finger (L and W/nf)"}
 }
 
-# ---- vertical plan ----
+# vertical plan
 set yo1 -1.5
 set hres 0
 foreach n {RX RZ} {set hres [expr {max($hres, double($RL($n))/$RN($n) - 0.16 + 4.32)}]}
@@ -196,7 +192,7 @@ set yD [expr {$ytapED + 1.3 + $w(MDL)/2}]
 set yringT [expr {$yD + $w(MDL)/2 + 1.3}]
 set ynwT [expr {$yringT + 0.5}]
 
-# ---- row A: MNC, N pair (ABBA, dummies), MNT ----
+# row A: MNC, N pair (ABBA, dummies), MNT
 set x 0.0
 set pN [pitch $L(MN)]
 mos MNC nfet_01v8_lvt $L(MNC) $w(MNC) $NF(MNC) [expr {$x + ($NF(MNC)*[pitch $L(MNC)]+0.29)/2}] $yA
@@ -239,7 +235,7 @@ hw m2 [expr {$yA+1.3}] [colx MNC 0] [colx MN $nN] 0.8
 set fa {}; set fb {}
 for {set k 0} {$k < $nN} {incr k} {if {[lindex $fN $k] eq "A"} {lappend fa $k} else {lappend fb $k}}
 
-# ---- P pair, its trunks sit over the N pair ----
+# P pair, its trunks sit over the N pair
 set pP [pitch $L(MP)]
 set nP [expr {2*$NF(MP)}]
 set cxP [fgx MN [expr {$nN/2 - 2}]]
@@ -270,7 +266,7 @@ foreach j [list 2 [expr {$NF(MNT)-2}]] {
   stack $xv $ytapA 1 3 h
 }
 
-# ---- row B: MX under the N pair, M0 right of MC ----
+# row B: MX under the N pair, M0 right of MC
 set xMX [expr {$xTrX + 2*[pitch $L(MX)]}]
 mos MX nfet_01v8 $L(MX) $w(MX) $NF(MX) $xMX $yB
 set lvB [dict create X [expr {$yB+1.5}] SX [expr {$yB-1.5}] Z [expr {$yB+1.5}] S0 [expr {$yB-1.5}]]
@@ -278,7 +274,7 @@ set cols {}; for {set j 0} {$j <= $NF(MX)} {incr j} {lappend cols [expr {$j % 2 
 sd MX $cols $lvB
 grail MX t
 
-# ---- MC in its isolated p-well on deep n-well ----
+# MC in its isolated p-well on deep n-well
 set pC [pitch $L(MC)]
 set hxs [expr {$NF(MC)*$pC/2 + 0.145}]
 set hx [expr {$hxs + 1.5}]
@@ -340,7 +336,7 @@ hw m4 [pady MX t] $xq1 $xq2
 pin NQ m1 [fgx MX 0] [pady MX t]
 set xAll [expr {$xM0 + [span M0]/2}]
 
-# ---- row E: P pair (ABBA, dummies), MF, MZ ----
+# row E: P pair (ABBA, dummies), MF, MZ
 set ytE $ytapED
 mos MP pfet_01v8_lvt $L(MP) $w(MP) $nP $cxP $yE
 dummy DPL pfet_01v8_lvt $L(MP) $w(MP) [expr {$xMPl - 0.3 - ($pP+0.29)/2}] $yE $ytE
@@ -374,7 +370,7 @@ grail MZ b
 pin PQ m1 [fgx MF 0] [pady MF t]
 pin PC m1 [fgx MZ 0] [pady MZ t]
 
-# ---- row D: the local PMOS set, interdigitated in units of two fingers ----
+# row D: the local PMOS set, interdigitated in units of two fingers
 set drain [dict create MDL PLD ML G MS TN MPT TAILP]
 set tl {}; set halves {}
 foreach n {MDL ML MS MPT} {
@@ -407,7 +403,7 @@ for {set k 0} {$k < $nD} {incr k} {if {[lindex $fD $k] eq "MDL"} {lappend fa $k}
 gvia MD t $fa
 gvia MD b $fb
 
-# ---- n-well, its tap ring and the tap row between rows E and D ----
+# n-well, its tap ring and the tap row between rows E and D
 set xR [expr {max($xD1, [colx MZ $NF(MZ)] + 0.5)}]
 set nx1 [expr {$xD0 - 1.5}]; set nx2 [expr {$xR + 1.5}]
 rect nwell $nx1 $ynw $nx2 $ynwT
@@ -418,7 +414,7 @@ v1 [expr {$nx1+0.5}] [dict get $lvD VDD]
 v1 [expr {$nx2-0.5}] [dict get $lvD VDD]
 pin VDD m1 [expr {$nx1+0.65}] [expr {($yring+$yringT)/2}]
 
-# ---- trunks ----
+# trunks
 # Y and X: P pair rails down to the N pair rails; X on to MX
 vw m3 $xTrY [pady MP t] [pady MN t]
 v2 $xTrY [pady MP t]; v2 $xTrY [pady MN t]
@@ -449,7 +445,7 @@ vw m3 $xDW [expr {$by+$tt}] $yring
 stack $xDW $yring 1 3 h
 
 
-# ---- bottom band: RX under MX, RZ under M0; R0 upright at the right edge ----
+# bottom band: RX under MX, RZ under M0; R0 upright at the right edge
 proc rh {n} {expr {double($::RL($n))/$::RN($n) - 0.16 + 4.32}}
 set xRX [colx MX 2]
 res RX $RW(RX) $RL(RX) $RN(RX) $xRX [expr {[rh RX]/2}] t
@@ -474,7 +470,7 @@ pin YR m3 $xa [expr {$ya+0.7}]
 lassign [t2 RX] xa ya; vw m1 $xa $ya [expr {$ya > [rh RX]/2 ? $ytapB : $yo1}] 0.5
 lassign [t2 R0] xa ya; hw m1 $ya $xa $xo2 0.6
 
-# ---- top band: RC over G, the MIM beside it, RPL, RF over SF ----
+# top band: RC over G, the MIM beside it, RPL, RF over SF
 set yb0 [expr {$ynwT + 1.5}]
 res RC $RW(RC) $RL(RC) $RN(RC) $xG [expr {$yb0 + [rh RC]/2}] b
 vw m3 $xG [expr {$yA-1.3}] [lindex [t1 RC] 1]
@@ -507,7 +503,7 @@ v2 $xSF $ySF; stack $xSF [lindex [t2 RF] 1] 1 3
 lassign [t1 RF] xa ya
 vw m1 [expr {$xa + $RW(RF)/4}] $ya $yringT 0.5
 
-# ---- substrate: tap rows and the guard ring around the core ----
+# substrate: tap rows and the guard ring around the core
 set yTop 0
 foreach n {RC RPL RF} {set yTop [expr {max($yTop, $yb0 + [rh $n])}]}
 set yTop [expr {max($yTop, $yCC + $RL(CC)/2 + 0.2) + 1.5}]
@@ -522,7 +518,7 @@ set xb [expr {$xCC + 3.6}]
 vw m3 $xb $yCC $yTop
 stack $xb $yTop 1 3 h
 
-# ---- write ----
+# write
 file mkdir build/layout
 cd build/layout
 select top cell
