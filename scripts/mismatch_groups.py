@@ -38,7 +38,7 @@ def silence(text, keep):
         elif not line.startswith("+"):
             current = None
         if current is not None and (keep is None or not re.fullmatch(keep, current)):
-            line, count = re.subn(r"\bmult=1\b", QUIET, line)
+            line = re.sub(r"\bmult=1\b", QUIET, line)
         out.append(line)
     return "".join(out)
 

@@ -11,6 +11,8 @@ mkdir -p $out
 corners="tt ss_hot ss_cold ff_cold"
 crossings="ff_hot_1v71 ff_hot_1v71_rhigh ff_cold_rhigh ss_cold_rlow ss_hot_rlow"
 groups="pair tails load branch lines trim buffers"
+# the line signoff sim prints a bench's figures on
+export figures="^[a-z_]* [a-z_0-9]*\( mismatch\)\?: "
 
 for group in $groups; do
     python3 scripts/mismatch_groups.py $group --out $out/groups >/dev/null || exit 1
@@ -33,13 +35,13 @@ done
     name=$0
     signoff sim runs/records.toml "$@" -j 1 --out build/signoff/records/$name > build/records/$name.log 2>&1
     status=$?
-    grep -q "^[a-z_]* [a-z_0-9]*\( mismatch\)\?: " build/records/$name.log || status=1
+    grep -q "$figures" build/records/$name.log || status=1
     [ $status -eq 0 ] || echo "records: $name failed, see build/records/$name.log" >&2
     exit $status
 '
 status=$?
 
-grep -h "^[a-z_]* [a-z_0-9]*\( mismatch\)\?: " $out/*.log | sort > $out/summary.txt
+grep -h "$figures" $out/*.log | sort > $out/summary.txt
 for group in $groups; do
     sed -n "s/^offset tt mismatch: .*(sigma \(.*\))/offset_$group sigma_mv=\1/p" $out/offset_$group.log
 done >> $out/summary.txt
