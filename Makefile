@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lynqor_bias lynqor_vref lynqor_core lynqor_zbuf lynqor_obuf lynqor_trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist eye test startup-standin records clean
+.PHONY: all netlist eye test startup-standin records clean plots model-params model-eye
 
 all: netlist
 
@@ -24,6 +24,32 @@ EYE_RUN := build/signoff/lynqor.sim.eye/spec/eye/tt
 eye: netlist layout
 	signoff sim signoff/lynqor.toml eye --corner tt
 	python3 scripts/eye_plot.py --file $(EYE_RUN)/eye.txt --output build/eye_tt.png
+
+# datasheet plots (doc/tz_corners.png, zin.png, noise_density.png, eye_worst.png) from the curves
+# that the last whole sign-off run left in its spec folder
+plots:
+	python3 scripts/plots.py build/signoff/lynqor/spec --output doc
+
+# the model's parameter files, one a corner: the 50 uA sets that the model bench of the last whole
+# sign-off run wrote (benches/model.py); generated, and committed in model/params/
+MODEL_RUN := build/signoff/lynqor/spec/model
+CORNERS := tt ss_hot ss_cold ff_cold
+model-params:
+	for c in $(CORNERS); do cp $(MODEL_RUN)/$$c/params_$$c.txt model/params/$$c.txt || exit 1; done
+
+# the model's long PRBS7 eye with seeded input noise at each corner (model/lynqor_eye.sv, 10,160
+# bits at 500 Mb/s, 0 to 100 uA), measured by scripts/model_eye.py: figures in
+# build/model_eye/CORNER.log, eye plots beside them; make -j4 model-eye runs the corners together
+model-eye: $(CORNERS:%=build/model_eye/%.log)
+
+build/model_eye/%.log: model/params/%.txt model/lynqor.sv model/lynqor_eye.sv scripts/model_eye.py
+	@mkdir -p $(@D)
+	iverilog -g2012 -s lynqor_eye -Plynqor_eye.PARAMS=\"$<\" -Plynqor_eye.FILE=\"$(@D)/$*.txt\" \
+	  -Plynqor_eye.CORNER=\"$*\" -o $(@D)/$*.vvp model/lynqor.sv model/lynqor_eye.sv
+	vvp -n $(@D)/$*.vvp > $(@D)/$*.vvp.log
+	python3 scripts/model_eye.py --file $(@D)/$*.txt --png $(@D)/$*.png > $@.tmp
+	mv $@.tmp $@
+	@echo "model eye, $*:"; cat $@
 
 # what CI runs: netlists and the drawn core from source, the own tests, the whole sign-off of each
 # configuration, then the open items. signoff run ends in SIGNOFF OPEN (exit 0) while everything

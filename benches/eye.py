@@ -1,29 +1,12 @@
 """Vertical eye opening at O from the waveform that ngspice's wrdata writes.
 
-Definition, with T the bit time (--bit-ps, default 2000 ps) and h = T / 100:
-- Pattern: PRBS7 of benches/prbs7.py; bit k of the ideal NRZ pattern x(t) is
-  bit k mod 127 and spans k T <= t < (k + 1) T.
-- Window: from t0 = --skip-ns on, the largest whole number N >= 1 of pattern
-  periods that the file holds, t0 <= t < t0 + 127 N T.
-- Latency d: the multiple of h in 0 <= d < 127 T that maximises the
-  correlation over the window of v(t) - mean v with x(t - d) - mean x, with v
-  linearly interpolated between the file's points and integrated exactly over
-  each cell of a grid of step h from t0, x taken at the cell's middle.
-  Positive polarity only: OUT rises with the photocurrent.
-- Sampling: at each phase p = i h, i = 0 .. 100 (100 steps from 0 to T),
-  the sample of bit k is v(k T + d + p), linearly interpolated, for the 127 N
-  consecutive bits whose samples fall in the window (each pattern bit N
-  times).
-- Opening(p) = min over the 1 bits - max over the 0 bits. The best phase is
-  the first p with the largest opening.
-- Settled swing S: at the best phase, the sample of the last bit of the run of
-  seven ones minus that of the last bit of the run of six zeros, averaged over
-  the N periods.
-- opening_pct = 100 * opening(best) / S. Since opening <= S in every period,
-  the figure is at most 100 and negative for a closed eye. When S <= 0 (the
-  waveform falls with the pattern at its best latency, as an inverted one
-  does) the eye is closed and opening_pct = 100 * opening / (peak-to-peak of v
-  in the window), which is at or below 0.
+The measurement is defined in doc/datasheet.md, Measurement definitions, Eye. In short:
+- pattern: PRBS7 of benches/prbs7.py, bit time --bit-ps (2000 ps);
+- window: whole pattern periods from --skip-ns on;
+- latency: the best correlation with the ideal pattern, in steps of T / 100;
+- phase: the first of the 101 phases with the largest opening;
+- opening: lowest 1 less highest 0; swing: last of the seven ones less last of the six zeros;
+- opening_pct = 100 opening / swing (over the peak-to-peak swing when the eye is inverted).
 Printed: opening_pct, swing_mv (S), phase_ps (best p), latency_ps (d).
 """
 

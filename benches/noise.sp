@@ -7,6 +7,7 @@ ipd vpd anode dc {ipd} ac 1
 
 .control
 noise v(out) ipd dec 20 1e6 3e8
+wrdata noise_in noise1.inoise_spectrum
 setplot noise2
 let in_rms_na = inoise_total*1e9
 print in_rms_na

@@ -17,6 +17,7 @@ foreach current 0 50u 100u
   meas ac tout10 find tout at=10e6
   let edge = tout10/sqrt(2)
   meas ac bw when tout=$&edge fall=1
+  wrdata tz_$current tout abs(v(xdut.z))
   let bw_mhz = bw/1e6
   print bw_mhz
   if $current = 50u

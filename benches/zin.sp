@@ -15,6 +15,7 @@ foreach current 0 50u 100u
   reset
   ac dec 20 1e3 1e8
   let zmag = abs(v(in))
+  wrdata zin_$current zmag
   meas ac zin_max max zmag from=1e3 to=1e8
   let zin_ohm = zin_max
   print zin_ohm

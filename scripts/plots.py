@@ -1,0 +1,419 @@
+"""Datasheet plots from the curves that a sign-off run leaves in its spec folder.
+
+Input, one folder a bench and corner (SPEC/BENCH/CORNER/), as ngspice's wrdata writes them
+(pairs of columns: frequency, value):
+- tz/CORNER/tz_0, tz_50u, tz_100u: |v(out)| and |v(z)| for 1 A of photocurrent (benches/tz.sp)
+- zin/CORNER/zin_0, zin_50u, zin_100u: |Zin| at X (benches/zin.sp)
+- noise/CORNER/noise_in: input noise current density, noise1 inoise_spectrum (benches/noise.sp)
+- eye/CORNER/eye.txt: v(out) of the PRBS7 transient (benches/eye.sp), and spec/values.csv
+
+Output, 600 x 400 px PNGs of at most 60 kB each:
+- tz_corners.png: |v(out)/i_pd| in dBOhm at 50 uA, one curve a corner, the -3 dB point against
+  the 10 MHz value marked (the lock's definition of tz.bw_mhz; linear interpolation in frequency
+  between the two points around the crossing, as ngspice's meas does)
+- zin.png: |Zin| at 0, 50 and 100 uA, each corner
+- noise_density.png: input noise current density in pA/rtHz, each corner
+- eye_worst.png: scripts/eye_plot.py's eye at the corner with the lowest eye.opening_pct in the
+  eye run's values.csv
+
+Corners: those of the configuration (--config) in its order. A bench's curves must be there at
+every corner where a row of that bench is judged (every corner for a row without a list); the
+other corners of the configuration are drawn where their folders exist. Each plot's caption names
+the run: "signoff run CONFIG" where the run folder holds report.json, else the signoff sim command
+that makes those folders, and which cells were extracted (from the run folder's cells.spice).
+A missing corner, file or vector, a garbled line or an unreadable configuration ends the script
+with a message and exit status 1.
+"""
+
+import argparse
+import contextlib
+import csv
+import io
+import math
+import pathlib
+import sys
+import tempfile
+import textwrap
+import tomllib
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+CURRENTS = [("0", "0 uA"), ("50u", "50 uA"), ("100u", "100 uA")]
+REFERENCE_HZ = 10e6
+SIZE_INCHES, DPI = (6, 4), 100
+LARGEST_PNG = 60 * 1024
+COLORS = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange", "tab:brown"]
+STYLES = ["-", "--", ":"]
+
+
+class PlotError(Exception):
+    pass
+
+
+# --- inputs -----------------------------------------------------------------------------------
+
+def load_config(path):
+    """Corners and rows of a signoff configuration, with its included limits file."""
+    path = pathlib.Path(path)
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"cannot read the configuration {path}: {error}")
+    corners, rows = [], []
+    included = config.get("include")
+    if included:
+        for name in [included] if isinstance(included, str) else included:
+            inner = load_config(_beside(path, name))
+            corners += inner["corners"]
+            rows += inner["rows"]
+    corners += [corner["name"] for corner in config.get("corner", [])]
+    rows += config.get("spec", [])
+    if not corners:
+        raise PlotError(f"{path}: no [[corner]]")
+    for row in rows:
+        if "name" not in row or "figure" not in row:
+            raise PlotError(f"{path}: a [[spec]] row without name or figure")
+    return {"path": path, "corners": corners, "rows": rows}
+
+
+def _beside(config_path, name):
+    """An included file: relative to the project root (where signoff runs), else to the config."""
+    for base in (pathlib.Path.cwd(), ROOT, config_path.parent):
+        candidate = base / name
+        if candidate.exists():
+            return candidate
+    raise PlotError(f"{config_path}: included file {name} not found")
+
+
+def required_corners(config, bench):
+    """Corners where a row of this bench is judged, in the configuration's order."""
+    wanted = set()
+    for row in config["rows"]:
+        if row["figure"].split(".")[0] == bench:
+            wanted.update(row.get("corners", config["corners"]))
+    unknown = wanted - set(config["corners"])
+    if unknown:
+        raise PlotError(f"rows of {bench} name corners that the configuration lacks: {sorted(unknown)}")
+    return [corner for corner in config["corners"] if corner in wanted]
+
+
+def bench_corners(spec, config, bench):
+    """The corners to draw: every required one (else PlotError), then any other present."""
+    required = required_corners(config, bench)
+    if not required:
+        raise PlotError(f"no row of the configuration judges bench {bench}")
+    missing = [corner for corner in required if not (spec / bench / corner).is_dir()]
+    if missing:
+        raise PlotError(f"{spec / bench}: no run folder for corner {', '.join(missing)}")
+    return [corner for corner in config["corners"] if (spec / bench / corner).is_dir()]
+
+
+def read_curves(path, count):
+    """Frequency and `count` value columns of a wrdata file (pairs of columns, one scale each)."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlotError(f"cannot read {path}: {error}")
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise PlotError(f"{path}: garbled line {number}: {line.strip()[:60]!r}")
+        if len(values) != 2 * count:
+            raise PlotError(f"{path}: line {number} has {len(values)} columns, not {2 * count}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise PlotError(f"{path}: fewer than two points")
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise PlotError(f"{path}: non-finite values")
+    frequency = data[:, 0]
+    for column in range(2, 2 * count, 2):
+        if not numpy.allclose(data[:, column], frequency, rtol=1e-9, atol=0):
+            raise PlotError(f"{path}: the vectors' frequency columns differ")
+    if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+        raise PlotError(f"{path}: frequency is not positive and increasing")
+    return frequency, [data[:, column] for column in range(1, 2 * count, 2)]
+
+
+def read_values(path):
+    """Rows of a values.csv (row, where, value, unit, netlist) as dictionaries, value a float."""
+    path = pathlib.Path(path)
+    try:
+        with open(path, newline="") as handle:
+            table = list(csv.reader(handle))
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlotError(f"cannot read {path}: {error}")
+    header = ["row", "where", "value", "unit", "netlist"]
+    if not table or table[0] != header:
+        raise PlotError(f"{path}: the first line is not {','.join(header)}")
+    rows = []
+    for number, fields in enumerate(table[1:], start=2):
+        if len(fields) != len(header):
+            raise PlotError(f"{path}: garbled line {number}: {len(fields)} fields")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise PlotError(f"{path}: garbled line {number}: value {fields[2]!r}")
+        if not math.isfinite(value):
+            raise PlotError(f"{path}: line {number}: value {fields[2]!r}")
+        rows.append(dict(zip(header, fields), value=value))
+    return rows
+
+
+def corner_of(where, corners):
+    """The corner that a values.csv 'where' names ("ss_cold", "tt, sigma of 50 samples",
+    "ss_cold sample 13")."""
+    name = where.split(",")[0].split(" sample ")[0].strip()
+    if name not in corners:
+        raise PlotError(f"values.csv names {where!r}, not a corner of the configuration")
+    return name
+
+
+def worst_eye(values, config):
+    """(corner, opening_pct) of the lowest eye opening among the rows that judge eye.opening_pct."""
+    names = {row["name"] for row in config["rows"] if row["figure"] == "eye.opening_pct"}
+    found = [(row["value"], corner_of(row["where"], config["corners"]))
+             for row in values if row["row"] in names]
+    if not found:
+        raise PlotError("values.csv holds no eye.opening_pct row")
+    value, corner = min(found, key=lambda pair: pair[0])
+    return corner, value
+
+
+def describe_run(spec, config, bench, corners):
+    """Caption: the run that made spec/BENCH/CORNER and which cells were extracted."""
+    config_name = _relative(config["path"])
+    if (spec.parent / "report.json").is_file():
+        run = f"signoff run {config_name}"
+    else:
+        run = f"signoff sim {config_name} {bench} --corner {','.join(corners)}"
+    extracted = set()
+    for corner in corners:
+        cells = spec / bench / corner / "cells.spice"
+        if not cells.is_file():
+            raise PlotError(f"{cells}: missing")
+        with open(cells) as handle:
+            for line in handle:
+                if line.startswith("* ") and line.rstrip().endswith(", extracted by Magic"):
+                    extracted.add(line[2:].split(",")[0].strip())
+    cells = ", ".join(sorted(extracted))
+    return f"{run}; {cells + ' extracted, the rest schematic' if cells else 'schematic'}"
+
+
+def _relative(path):
+    path = pathlib.Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+# --- measures ---------------------------------------------------------------------------------
+
+def at_frequency(frequency, value, at):
+    """value at `at`, linear in log frequency between the two points around it."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise PlotError(f"the curve from {frequency[0]:g} to {frequency[-1]:g} Hz lacks {at:g} Hz")
+    return float(numpy.interp(math.log(at), numpy.log(frequency), value))
+
+
+def minus_3db(frequency, magnitude, reference_hz=REFERENCE_HZ):
+    """First frequency above reference_hz where magnitude falls to its value there / sqrt(2)."""
+    edge = at_frequency(frequency, magnitude, reference_hz) / math.sqrt(2)
+    for index in range(1, len(frequency)):
+        if frequency[index] <= reference_hz:
+            continue
+        if magnitude[index - 1] >= edge > magnitude[index]:
+            share = (magnitude[index - 1] - edge) / (magnitude[index - 1] - magnitude[index])
+            return float(frequency[index - 1] + share * (frequency[index] - frequency[index - 1]))
+    raise PlotError(f"the curve does not fall 3 dB below its {reference_hz / 1e6:g} MHz value")
+
+
+def density_pa(spectrum):
+    """A/rtHz to pA/rtHz."""
+    return numpy.asarray(spectrum) * 1e12
+
+
+def integrated_na(frequency, spectrum):
+    """Square root of the integral of spectrum^2 over frequency (trapezoids), in nA."""
+    power = numpy.asarray(spectrum) ** 2
+    return 1e9 * math.sqrt(float(numpy.sum(0.5 * (power[1:] + power[:-1]) * numpy.diff(frequency))))
+
+
+# --- plots ------------------------------------------------------------------------------------
+
+def _pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    return pyplot
+
+
+def _figure(pyplot):
+    return pyplot.subplots(figsize=SIZE_INCHES, dpi=DPI)
+
+
+def _finish(figure, axes, title, caption, output):
+    figure.suptitle(title, fontsize=10)
+    axes.set_title(textwrap.fill(caption, 110), fontsize=7)
+    axes.grid(which="major", alpha=0.3)
+    figure.tight_layout()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    # 16 levels a colour channel: the antialiased curves then compress to half the size
+    figure.canvas.draw()
+    pixels = numpy.asarray(figure.canvas.buffer_rgba()) // 16 * 17
+    _pyplot().close(figure)
+    from matplotlib import image
+
+    image.imsave(output, pixels.astype(numpy.uint8), dpi=DPI, pil_kwargs={"optimize": True})
+    size = output.stat().st_size
+    if size > LARGEST_PNG:
+        raise PlotError(f"{output}: {size} bytes, more than {LARGEST_PNG}")
+    return size
+
+
+def plot_tz(spec, config, output):
+    corners = bench_corners(spec, config, "tz")
+    pyplot = _pyplot()
+    figure, axes = _figure(pyplot)
+    found = {}
+    for index, corner in enumerate(corners):
+        frequency, (out, _) = read_curves(spec / "tz" / corner / "tz_50u", 2)
+        bandwidth = minus_3db(frequency, out)
+        at_edge = at_frequency(frequency, out, bandwidth)
+        color = COLORS[index % len(COLORS)]
+        axes.semilogx(frequency, 20 * numpy.log10(out), color=color,
+                      label=f"{corner}: {bandwidth / 1e6:.0f} MHz")
+        axes.plot([bandwidth], [20 * math.log10(at_edge)], "o", color=color, markersize=5)
+        found[corner] = {"bw_mhz": bandwidth / 1e6,
+                         "tz10_dbohm": 20 * math.log10(at_frequency(frequency, out, REFERENCE_HZ))}
+    axes.set_xlim(frequency[0], 4e9)
+    axes.set_ylim(40, 75)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|v(out) / i_pd| (dBOhm)")
+    axes.legend(title="-3 dB from 10 MHz (dot)", fontsize=8, title_fontsize=8)
+    _finish(figure, axes, "Transimpedance to O at 50 uA, O loaded with 100 fF",
+            describe_run(spec, config, "tz", corners), output)
+    return found
+
+
+def plot_zin(spec, config, output):
+    corners = bench_corners(spec, config, "zin")
+    pyplot = _pyplot()
+    figure, axes = _figure(pyplot)
+    found = {}
+    for index, corner in enumerate(corners):
+        for style, (suffix, label) in zip(STYLES, CURRENTS):
+            frequency, (zin,) = read_curves(spec / "zin" / corner / f"zin_{suffix}", 1)
+            axes.loglog(frequency, zin, style, color=COLORS[index % len(COLORS)], linewidth=1,
+                        label=f"{corner}, {label}")
+            found[(corner, label)] = float(numpy.max(zin))
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|Zin| at X (ohm)")
+    axes.legend(fontsize=6.5, ncol=len(corners), loc="upper left")
+    _finish(figure, axes, "Input impedance at X, photodiode capacitance and shunt removed",
+            describe_run(spec, config, "zin", corners), output)
+    return found
+
+
+def plot_noise(spec, config, output):
+    corners = bench_corners(spec, config, "noise")
+    pyplot = _pyplot()
+    figure, axes = _figure(pyplot)
+    found = {}
+    for index, corner in enumerate(corners):
+        frequency, (spectrum,) = read_curves(spec / "noise" / corner / "noise_in", 1)
+        total = integrated_na(frequency, spectrum)
+        axes.semilogx(frequency, density_pa(spectrum), color=COLORS[index % len(COLORS)], label=corner)
+        found[corner] = {"at_1mhz": float(density_pa(at_frequency(frequency, spectrum, 1e6))),
+                         "at_100mhz": float(density_pa(at_frequency(frequency, spectrum, 100e6))),
+                         "rms_na": total}
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylim(bottom=0)
+    axes.set_ylabel("input noise current (pA/rtHz)")
+    axes.legend(fontsize=8)
+    _finish(figure, axes, "Input-referred noise current density, bench photodiode, 50 uA",
+            describe_run(spec, config, "noise", corners), output)
+    return found
+
+
+def plot_eye(spec, config, output):
+    import eye_plot
+
+    corner, value = worst_eye(read_values(spec / "values.csv"), config)
+    path = spec / "eye" / corner / "eye.txt"
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    pyplot = _pyplot()
+    pyplot.close("all")
+    with tempfile.TemporaryDirectory() as folder:
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            status = eye_plot.main(["--file", str(path), "--output", str(pathlib.Path(folder) / "eye.png")])
+    if status != 0:
+        raise PlotError(f"scripts/eye_plot.py failed on {path}")
+    figure = pyplot.gcf()
+    axes = figure.axes[0]
+    title = axes.get_title()  # "eye at o: 92.2 % open, 205 mV swing"
+    try:
+        drawn = float(title.split(":")[1].split("%")[0])
+    except (IndexError, ValueError):
+        raise PlotError(f"scripts/eye_plot.py drew an unexpected title {title!r}")
+    if abs(drawn - value) > 0.051:
+        raise PlotError(f"{path} reads {drawn:.1f} % open, values.csv gives {value:g} % at {corner}")
+    _finish(figure, axes, f"Eye at O at {corner}, the corner of the lowest opening; {title.split(': ')[1]}",
+            describe_run(spec, config, "eye", [corner]), output)
+    return {corner: {"opening_pct": value, "title": title}}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run's spec folder")
+    parser.add_argument("spec", nargs="?", default="build/signoff/lynqor/spec",
+                        help="a run's spec folder (default build/signoff/lynqor/spec)")
+    parser.add_argument("--eye-spec", help="the spec folder of the eye runs and their values.csv "
+                        "(default: the same folder)")
+    parser.add_argument("--config", default="signoff/lynqor.toml")
+    parser.add_argument("--output", default="doc", help="folder for the PNGs (default doc)")
+    parser.add_argument("--only", choices=["tz", "zin", "noise", "eye"], action="append",
+                        help="draw only these plots (repeatable)")
+    arguments = parser.parse_args(argv)
+    spec = pathlib.Path(arguments.spec)
+    eye_spec = pathlib.Path(arguments.eye_spec or arguments.spec)
+    output = pathlib.Path(arguments.output)
+    plots = [
+        ("tz", lambda: plot_tz(spec, config, output / "tz_corners.png")),
+        ("zin", lambda: plot_zin(spec, config, output / "zin.png")),
+        ("noise", lambda: plot_noise(spec, config, output / "noise_density.png")),
+        ("eye", lambda: plot_eye(eye_spec, config, output / "eye_worst.png")),
+    ]
+    try:
+        config = load_config(arguments.config)
+        for folder in {spec, eye_spec}:
+            if not folder.is_dir():
+                raise PlotError(f"{folder}: no such folder")
+        for name, draw in plots:
+            if arguments.only and name not in arguments.only:
+                continue
+            for key, found in draw().items():
+                print(f"plots.py: {name} {key}: {found}")
+    except PlotError as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
