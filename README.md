@@ -7,7 +7,9 @@ enters the low-impedance X node and reaches the high-impedance Z node through se
 the follower's own branch (MC, then MZ), never through a current mirror. The error amplifier that
 holds X at Y is a cascoded N pair with a small folded P pair, summed at G; its PMOS sources take
 their gate from a local diode that the Y half of the N pair feeds, so that a bias-line error moves
-both sides of G together. The core is drawn in Magic and signed off from its extraction.
+both sides of G together. The core is drawn in Magic and signed off from its extraction. A
+real-number model (model/lynqor.sv) carries the front end into system simulations; the datasheet
+is doc/datasheet.md.
 
 ## Block diagram
 
@@ -69,7 +71,7 @@ capacitance only) and the other blocks as schematic with estimated wire loads. R
 | loop_phase_margin | >= 45 degrees | 49.1 | 51.6 | 50.8 | 47.5 | 47.5 at ff_cold, met |
 | startup | >= 66 dBOhm | no figure | no figure | no figure | no figure | tool row, see below |
 | startup_release | <= 1 % | no figure | no figure | no figure | no figure | tool row, see below |
-| model_bandwidth_agreement | <= 10 % | | | | | no model yet |
+| model_bandwidth_agreement | <= 10 %, 0 / 50 / 100 uA | 5.20 | 5.19 | 6.56 | 5.73 | 6.56 % at ss_cold, 50 uA, met |
 | trim_zero (own) | -1 to 1 mV | +0.01 | -3.22 | -5.45 | +3.22 | -5.45 mV at ss_cold, not met |
 | trim_reach_high (own) | >= 10 mV | 13.11 | 14.86 | 14.91 | 11.77 | met |
 | trim_reach_low (own) | >= 10 mV | 13.85 | 15.63 | 15.52 | 12.47 | met |
@@ -87,6 +89,55 @@ and a release of 2.2e-15, 1.6e-12, 2.2e-17 and 5.1e-17 % at tt, ss_hot, ss_cold 
 the core as schematic. The drawn core alone is signed off by `signoff run
 signoff/lynqor_core.toml`: DRC clean, LVS matched, 6728 um2, its own row core_transimpedance_tt
 met and the planted layout fault (tests/faults/pair_crosswired.patch) caught by LVS.
+
+## The real-number model
+
+model/lynqor.sv is a real-number SystemVerilog model of the front end (Icarus 13, `iverilog
+-g2012`), from the photocurrent at IN to OUT: the photodiode (C_PD, R_SH, R_S as module
+parameters), Zin = (R_in + s L_in) || R_P || 1/(s C_X) at X, the conveyed share and F's pole, the
+Z pole with R_Z's return to the decoupled YR, the buffers' pole pair, and a seeded input noise
+current. Its parameters come from one file a corner, model/params/CORNER.txt, which the model
+bench (benches/model.py, bench model in signoff/lynqor.toml) writes from block runs of the
+transistors at that corner; `make model-params` copies them from the sign-off run. The model
+bench compares the model's own bandwidth (model/lynqor_ac.sv, in Icarus) with the transistors'
+at 0, 50 and 100 uA (sign-off run, core extracted):
+
+| corner | transistors, MHz (0 / 50 / 100 uA) | model, MHz | bw_error_pct | gain to Z, transistors / model |
+|---|---|---|---|---|
+| tt | 475.4 / 608.5 / 631.4 | 467.9 / 576.9 / 602.2 | 1.57 / 5.20 / 4.63 | 67.84 / 67.83 dBOhm |
+| ss_hot | 350.9 / 478.7 / 407.0 | 350.7 / 453.8 / 418.8 | 0.04 / 5.19 / 2.90 | 69.08 / 69.05 dBOhm |
+| ss_cold | 402.3 / 539.4 / 547.0 | 386.5 / 504.0 / 522.3 | 3.93 / 6.56 / 4.52 | 68.68 / 68.67 dBOhm |
+| ff_cold | 610.9 / 751.2 / 791.6 | 594.3 / 708.1 / 747.2 | 2.72 / 5.73 / 5.62 | 66.57 / 66.56 dBOhm |
+
+The long eye, `make -j4 model-eye` (about 70 s; model/lynqor_eye.sv, 10,160 PRBS7 bits at
+500 Mb/s, 0 to 100 uA, seed 1; scripts/model_eye.py judges 10,033 bits; plot doc/model_eye_ff_cold.png):
+
+| corner | opening with noise | without noise | noise at O | Q | bit-error estimate |
+|---|---|---|---|---|---|
+| tt | 92.95 % (202.5 mV) | 93.82 % | 0.433 mV rms | 236 | 10^-12088 |
+| ss_hot | 94.08 % (237.4 mV) | 95.21 % | 0.490 mV rms | 245 | 10^-13003 |
+| ss_cold | 94.17 % (226.7 mV) | 94.92 % | 0.418 mV rms | 274 | 10^-16269 |
+| ff_cold | 91.35 % (170.0 mV) | 92.52 % | 0.402 mV rms | 214 | 10^-9935 |
+
+The bit-error estimate counts the front end's own input noise alone. The model's own tests
+(tests/test_model.py) check a known gain and pole against its -3 dB point, a realistic set against
+its equations solved in the frequency domain, a step's rise, a known noise density's rms, power-up
+and every kind of bad parameter file.
+
+## Planted faults
+
+signoff plants each fault in a copy of the project and checks that it is caught (`faults` in
+both sign-off runs):
+
+- tests/faults/pair_crosswired.patch (signoff/lynqor_core.toml): the two halves of a
+  common-centroid pair cross-wired in the layout; LVS fails.
+- tests/faults/rz_half.patch (signoff/lynqor.toml): R_Z entered at half its length in the device
+  table, schematic and layout; transimpedance_tt fails (62.99 dBOhm at tt). On a patched copy the
+  model bench (`signoff sim signoff/lynqor.toml model --corner tt`) gives the transistors' gain
+  62.995 dBOhm and the model's 62.989 dBOhm, its bandwidth still within 7.8 %.
+- tests/faults/startup_gate.patch (signoff/lynqor.toml): the start-up device's gate on VDD. The
+  start-up rows stand on a 'tool:' row, so the stand-in catches it: `make startup-standin` on the
+  patched copy prints `release_pct over 1` (17 to 23 % at the four corners) and fails.
 
 ## Records
 
@@ -131,17 +182,27 @@ row and is listed here as a miss.
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the zero trim code away from tt, the two
-start-up rows (tool), and the next work (the real-number model and its row, the datasheet, and
-the two planted circuit faults).
+signoff/pending lists what is not met, each with its reason:
+
+- lynqor:spec:trim_zero, the project's own row: X - Y at the zero code is -5.45 mV at ss_cold,
+  -3.22 mV at ss_hot and +3.22 mV at ff_cold against 1 mV (met at tt, +0.01 mV); four attempts are
+  recorded in doc/failures.md. The trim's range covers it at every corner (doc/datasheet.md,
+  section 6).
+- lynqor:spec:startup and lynqor:spec:startup_release, 'tool:' rows: signoff's start-up runs stall
+  on the combined set's pw2dn junction and give no figure; the stand-in (`make startup-standin`)
+  meets both rows at every corner, as above.
+
+`signoff run --release` (2026-12-24, on this tree): signoff/lynqor_core.toml ends in SIGNOFF PASS;
+signoff/lynqor.toml ends in SIGNOFF FAIL (exit 1), since a release allows nothing open and the
+three rows above are open (spec 17 of 20 items passed).
 
 ## Tools
 
 The project needs `signoff`, the project's sign-off command (`signoff help`). Only a last line
 of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
-signoff/pending. It also needs ngspice 45, xschem, Magic, Netgen, KLayout and the SKY130 kit under
-`$PDK_ROOT` (default /opt/pdk), GNU make, and Python 3.11 or later with numpy, matplotlib and
-pytest.
+signoff/pending. It also needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT` (default /opt/pdk), Icarus Verilog 13 for the model, GNU make, and Python 3.11 or
+later with numpy, matplotlib and pytest.
 
 ## Commands for a fresh machine
 
@@ -181,3 +242,13 @@ minutes at each corner.
   start-up stand-in.
 - doc/failures.md: every design failure met, its cause and fix; doc/design_review.rst: the review
   cases and the run that covers each; doc/eye_tt.png: the eye at tt.
+- doc/datasheet.md: the datasheet (design, pins, conditions, trim, application notes, the model,
+  measurement definitions); doc/electrical.md, every row's min, typical and max, is generated by
+  doc/electrical.py from the sign-off run. `make plots` writes doc/tz_corners.png, zin.png,
+  noise_density.png and eye_worst.png from the sign-off run's curves (scripts/plots.py).
+- model/: the real-number model (lynqor.sv), its frequency-response bench (lynqor_ac.sv) and
+  long-eye bench (lynqor_eye.sv), and model/params/, one generated parameter file a corner.
+  benches/model.py with benches/model_blocks.sp is the model bench; scripts/model_eye.py measures
+  the long eye.
+- tests/faults/: the planted faults, each a patch whose first lines say it is a deliberate test
+  bug.

@@ -171,3 +171,41 @@ Failures seen and not fixed; each stands in signoff/pending with its figure.
   isolated well saves the Z buffer 0.13 V of VGS, which the level plan needs. Stand-in: `make
   startup-standin` runs the same bench on the kit's noresistor junctions at every corner (met at
   all four; figures in the README).
+
+## Real-number model (model/lynqor.sv, benches/model.py)
+
+Entries marked scratch come from numpy runs on AC curves that scratch decks wrote at the four
+corners; they chose the model's form and are not figures of the product.
+
+- **Zin as R + sL alone put the model 30 to 85 % above the transistors (scratch).** The series
+  form rings with the photodiode's 200 fF at about 1.2 GHz with almost no damping. Cause: above
+  the follower loop's crossover Zin stops rising and levels at 1/gm of MC (about 400 ohm), and X's
+  own 300 fF shunts it. Fix: Zin = (R_in + s L_in) || R_P || 1/(s C_X), R_P and C_X read at 2 GHz
+  once the loop branch is taken off, as architecture's Zin = 1 / (gm_MC |1 + T|) has it.
+- **With that input the model still read 15 to 70 % high without F's pole (scratch).** Cause: the
+  conveyed current reaches Z through F, whose capacitance (MF, MC's drain, MZ's source) against
+  MZ's gm makes a pole at 400 MHz to 1.3 GHz, lowest at 0 uA where MZ carries least. Fix: the
+  conveyed share alpha and its pole f_f, read from a run with Z held at AC ground, after the share
+  that C_X takes.
+- **A single buffer pole put the model 7 to 14 % low (scratch).** Cause: v(O)/v(Z) of the two
+  followers is flat with a slight peak to 500 MHz (a pole pair with Q near 0.77), not one pole.
+  Fix: a pole pair whose Q comes from the peak and whose f_b from the -3 dB point.
+- **The model's eye opened to 99.99 % against the transistors' 93 % at tt (scratch, the first
+  long-eye run).** Cause: the model held R_Z to a fixed level, while YR's R_th (0.45 kOhm) behind
+  its 91 pF gives a baseline shift with the pattern's density. Fix: YR in the model (r_th, c_yr
+  from the Z run down to 1 kHz); the long eye reads 92.95 % at tt (`make -j4 model-eye`).
+- **The matrix exponential returned nonsense on a test set with poles near 1 THz**
+  (tests/test_model.py, a gain of -6e9 V/A). Cause: the buffer's second state was dvo/dt, so
+  (2 pi f_b)^2 entered the matrix, and currents sat beside voltages: 50 halvings before the
+  Taylor series. Fix: the second buffer state in volts (dvo/dt over 2 pi f_b), and the currents
+  counted across 1 kOhm while the exponential is taken; 14 halvings, the test set's gain 2500 ohm.
+- **Icarus ran the model at 66 us a step.** Cause: the matrix-vector product in loops over real
+  arrays. Fix: the product written out with constant indices, 3.9 us a step, so that the AC
+  bench takes about 15 s a photocurrent and the long eye about 60 s a corner.
+- **Icarus 13 passes no `string` parameter to an instance** ("Unable to bind variable"). Fix:
+  untyped parameters for the file names. `edge` and `before` are keywords of SystemVerilog and
+  were renamed.
+- **The model bench found no noise spectrum.** Cause: ngspice numbers its plots across types
+  inside a loop (noise4, noise5 after four AC runs and an operating point), so `setplot noise1`
+  failed. Fix: the integrated plot is read where noise leaves it, the spectra from `setplot
+  previous`. The noise sweep also had to reach past 300 MHz: `dec 20 1e6 3e8` ends at 282 MHz.
