@@ -72,7 +72,8 @@ start-up stand-in ``make startup-standin``.
      - Photocurrent held at 0 until the supply and lines are up; row startup_release.
      - Rows startup and startup_release give no figure (tool row in signoff/pending); the
        stand-in meets both at every corner (68.96 dBOhm and 2.2e-15 % at tt). The planted
-       start-up fault is not built yet.
+       start-up fault (tests/faults/startup_gate.patch, MSU's gate on VDD) is caught by the
+       stand-in in ``signoff run signoff/lynqor.toml``'s faults: release_pct 17 to 23 %.
    * - R10
      - I_F - I_X falls below its floor at 3 sigma and on 1-to-0 edges, and MZ nearly turns off.
      - likely fails eye
@@ -162,3 +163,12 @@ start-up stand-in ``make startup-standin``.
      - The local diode is fed by the Y half of the same tail, so a tail error reaches both sides;
        the P tail is a copy on PL.
      - Tails alone 0.21 mV of offset sigma (``make records``); MNT 23.4 nA of the noise at tt.
+
+The two points taken into the plan without a fault number:
+
+- The X loop's closed-loop poles and their peaking: the real-number model carries the loop through
+  Zin = (R_in + s L_in) || R_P || 1/(s C_X) with the photodiode's capacitance, read off the zin run
+  at each corner and photocurrent (benches/model.py); row model_bandwidth_agreement holds within
+  6.56 % at every corner (``signoff run signoff/lynqor.toml``, bench model).
+- The 25 kHz line filters' 30 us settling: the start-up bench steps the photocurrent at 120 us,
+  after the lines and Z have settled, and checks Z before the step.
