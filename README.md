@@ -64,7 +64,7 @@ capacitance only) and the other blocks as schematic with estimated wire loads. R
 | transimpedance | 66 to 69.5 dBOhm | 67.84 | 69.08 | 68.68 | 66.57 | 66.57 at ff_cold, met |
 | input_impedance | <= 100 ohm | 59.1 | 92.5 | 88.7 | 40.3 | 92.5 ohm at ss_hot, 100 uA, met |
 | z_capacitance | <= 160 fF | 117.7 | 129.5 | 119.2 | 112.0 | 129.5 fF at ss_hot, met |
-| input_noise | <= 150 nA rms | 138.1 | | | | met |
+| input_noise | <= 150 nA rms | 144.2 | | | | met |
 | offset_sigma | <= 3 mV, 50 samples | 1.53 | | | | met |
 | eye_opening | >= 70 % | 93.4 | 94.0 | 94.8 | 92.2 | 92.2 % at ff_cold, met |
 | supply_current | <= 2.5 mA | 1.91 | | | | met |
@@ -158,7 +158,8 @@ scripts/mismatch_groups.py): N and P pairs 1.28 mV, PMOS set on PL with the casc
 lines 0.28 mV, tails 0.21 mV, trim 0.04 mV, output branch 0.02 mV, buffers and dividers 0.01 mV.
 All devices together give 1.53 mV in the sign-off run.
 
-Input noise at tt, 135.3 nA rms on the schematic core (benches/noise_parts.sp); its ten largest
+Input noise at tt, 135.3 nA rms from 1 to 282 MHz, the record deck's decade sweep, on the schematic core
+(benches/noise_parts.sp; the row's bench now sweeps to 300 MHz, doc/failures.md); its ten largest
 devices, input-referred: RF (I_F's degeneration) 71.3 nA, RX 48.4, R_Z 44.3, MF 34.8, MX 33.5,
 MN2 26.9, the trim's 16-unit cascode 26.6, MNT 23.4, ML 22.6, the bias reference MREF 22.0; these
 ten carry 80 % of the noise power.

@@ -85,7 +85,7 @@ lines, from the same run:
 | bandwidth to O | -3 dB from 10 MHz, 0/50/100 uA | 350.9 (ss_hot, 0 uA) | 475 / 609 / 631 | 791.7 (ff_cold, 100 uA) | at least 250 (300 stretch, slow corners) | MHz |
 | input impedance at X | largest, 1 kHz to 100 MHz | 38.0 (ff_cold) | 55.6 to 59.1 | 92.5 (ss_hot, 100 uA) | at most 100 | ohm |
 | capacitance at Z | 100 MHz | 112.0 (ff_cold) | 117.7 | 129.5 (ss_hot) | at most 160 | fF |
-| input noise current | 1 to 300 MHz, tt | | 138.1 | | at most 150 | nA rms |
+| input noise current | 1 to 300 MHz, tt | | 144.2 | | at most 150 | nA rms |
 | offset sigma X - Y | trim at zero code, 50 samples | | 1.53 | | at most 3 | mV |
 | eye opening at O | PRBS7, 500 Mb/s, 0 to 100 uA | 92.2 (ff_cold) | 93.4 | 94.8 (ss_cold) | at least 70 | % |
 | supply current | tt, photocurrent excluded | | 1.91 | | at most 2.5 | mA |
@@ -243,7 +243,7 @@ Each figure is printed by its bench as `name = number`; signoff judges each prin
 - Capacitance at Z (zcap, cz_ff): Im(1 / Z_Z) / (2 pi 100 MHz), Z_Z the voltage at Z per unit test
   current into Z, the whole front end connected.
 - Input noise (noise, in_rms_na): .noise at O referred to the photodiode's current source,
-  integrated from 1 to 300 MHz (ngspice's inoise_total over its sweep, 20 points a decade).
+  integrated from 1 to 300 MHz (ngspice's inoise_total over a linear sweep in 1 MHz steps).
 - Offset (offset, vos_mv): v(X) - v(Y) at the operating point, trim code 10000, one mismatch
   sample a run; the row takes the sigma of 50 fixed-seed samples.
 - Supply (supply, idd_ma): the mean VDD current from 1.5 to 2 us of a transient at 50 uA, the

@@ -209,3 +209,13 @@ corners; they chose the model's form and are not figures of the product.
   inside a loop (noise4, noise5 after four AC runs and an operating point), so `setplot noise1`
   failed. Fix: the integrated plot is read where noise leaves it, the spectra from `setplot
   previous`. The noise sweep also had to reach past 300 MHz: `dec 20 1e6 3e8` ends at 282 MHz.
+
+## Noise bench (benches/noise.sp)
+
+- **The input noise row integrated to 282 MHz, not 300 MHz.** The sweep `dec 20 1e6 3e8` stops
+  at its last decade point below 300 MHz, 281.8 MHz, and ngspice's inoise_total integrates over
+  the sweep it has: 138.1 nA at tt. Found when the model bench, which integrates its own spectrum
+  to exactly 300 MHz, read 8.34 pA/rtHz over 1 to 300 MHz, 144.2 nA. Fix: a linear sweep in
+  1 MHz steps from 1 to 300 MHz; the row reads 144.2 nA at tt (`signoff sim signoff/lynqor.toml
+  noise --corner tt`), against 150. The record deck benches/noise_parts.sp keeps the decade sweep
+  for its per-device breakdown, so its figures (README, Records) cover 1 to 282 MHz.
