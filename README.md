@@ -220,11 +220,11 @@ signoff/pending:
 
     make test
 
-The whole test run took 6.4 minutes on 8 cores from a clean clone (`bash .ci/run` with an empty
-HOME, `make test` 379 s). It ended in SIGNOFF PASS for lynqor_core and SIGNOFF OPEN for lynqor,
-with everything that failed on signoff/pending. Most of that time is the eye at four corners
-(about 5 minutes each) and the start-up bench, which stops at its point bound after about 3.5
-minutes at each corner.
+The whole test run took 6.1 minutes on 8 cores from a clean clone (`bash .ci/run` with an empty
+HOME at commit b7e08b7, `make test` 365 s). It ended in SIGNOFF PASS for lynqor_core and SIGNOFF
+OPEN for lynqor, with everything that failed on signoff/pending. Most of that time is the eye at
+four corners (about 5 minutes each) and the start-up bench, which stops at its point bound after
+about 3.5 minutes at each corner; the model bench takes about 75 s a corner.
 
 ## Files
 
