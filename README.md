@@ -193,7 +193,7 @@ signoff/pending lists what is not met, each with its reason:
   on the combined set's pw2dn junction and give no figure; the stand-in (`make startup-standin`)
   meets both rows at every corner, as above.
 
-`signoff run --release` (2026-12-24, on this tree): signoff/lynqor_core.toml ends in SIGNOFF PASS;
+`signoff run --release` (2026-12-24, at commit 7af3ae2): signoff/lynqor_core.toml ends in SIGNOFF PASS;
 signoff/lynqor.toml ends in SIGNOFF FAIL (exit 1), since a release allows nothing open and the
 three rows above are open (spec 17 of 20 items passed).
 
