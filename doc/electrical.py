@@ -22,102 +22,42 @@ unit, and a missing or unreadable input, stop the script with a message and exit
 """
 
 import argparse
-import csv
 import datetime
 import json
 import math
 import pathlib
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = {"pass": "met", "fail": "missed", "error": "no figure", "open": "open"}
 
 
-class TableError(Exception):
-    pass
+sys.path.insert(0, str(ROOT / "scripts"))
 
+import signoff_run  # noqa: E402
+from signoff_run import corner_of, load_config  # noqa: E402
 
-def load_config(path):
-    """Corners (name to dictionary, in order) and [[spec]] rows, with the included limits file."""
-    path = pathlib.Path(path)
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read the configuration {path}: {error}")
-    corners, rows = {}, []
-    included = config.get("include")
-    for name in [included] if isinstance(included, str) else (included or []):
-        inner = load_config(_included(path, name))
-        corners.update(inner["corners"])
-        rows += inner["rows"]
-    for corner in config.get("corner", []):
-        corners[corner["name"]] = corner
-    rows += config.get("spec", [])
-    if not corners:
-        raise TableError(f"{path}: no [[corner]]")
-    for row in rows:
-        if "name" not in row or "figure" not in row:
-            raise TableError(f"{path}: a [[spec]] row without name or figure")
-        for corner in row.get("corners", []):
-            if corner not in corners:
-                raise TableError(f"{path}: row {row['name']} names corner {corner}, which is not a [[corner]]")
-    names = [row["name"] for row in rows]
-    if len(set(names)) != len(names):
-        raise TableError(f"{path}: a row name appears twice")
-    return {"path": path, "corners": corners, "rows": rows}
-
-
-def _included(config_path, name):
-    for base in (pathlib.Path.cwd(), ROOT, config_path.parent):
-        if (base / name).exists():
-            return base / name
-    raise TableError(f"{config_path}: included file {name} not found")
-
-
-def corner_of(where, corners):
-    """The corner in a values.csv 'where': "ss_cold", "tt, sigma of 50 samples", "ss_cold sample 13"."""
-    fields = where.split(",")[0].split()
-    if not fields or fields[0] not in corners:
-        raise TableError(f"values.csv: {where!r} names no corner of the configuration")
-    return fields[0]
+TableError = signoff_run.RunError
 
 
 def read_values(path, config):
     """values.csv as {row name: [(corner, where, value, netlist), ...]} in the file's order."""
     path = pathlib.Path(path)
-    try:
-        with open(path, newline="") as handle:
-            table = list(csv.reader(handle))
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise TableError(f"cannot read {path}: {error}")
-    if not table or table[0] != HEADER:
-        raise TableError(f"{path}: the first line is not {','.join(HEADER)}")
     rows = {row["name"]: row for row in config["rows"]}
     values = {}
-    for number, fields in enumerate(table[1:], start=2):
-        if len(fields) != len(HEADER):
-            raise TableError(f"{path}: garbled line {number}: {len(fields)} fields, not {len(HEADER)}")
-        name, where, text, unit, netlist = fields
+    for line in signoff_run.read_values(path):
+        number, name, unit, netlist = line["line"], line["row"], line["unit"], line["netlist"]
         if name not in rows:
             raise TableError(f"{path}: line {number} names row {name!r}, which the configuration lacks")
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableError(f"{path}: garbled line {number}: value {text!r}")
-        if not math.isfinite(value):
-            raise TableError(f"{path}: line {number}: value {text!r}")
         if unit != rows[name].get("unit", unit):
             raise TableError(f"{path}: line {number}: unit {unit!r}, the row gives {rows[name]['unit']!r}")
         if not netlist:
             raise TableError(f"{path}: line {number}: no netlist")
-        corner = corner_of(where, config["corners"])
+        corner = corner_of(line["where"], config["corners"])
         judged = rows[name].get("corners", list(config["corners"]))
         if corner not in judged:
             raise TableError(f"{path}: line {number}: row {name} has a value at {corner}, where it is not judged")
-        values.setdefault(name, []).append((corner, where, value, netlist))
+        values.setdefault(name, []).append((corner, line["where"], line["value"], netlist))
     return values
 
 

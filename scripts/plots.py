@@ -27,20 +27,20 @@ with a message and exit status 1.
 
 import argparse
 import contextlib
-import csv
 import io
 import math
 import pathlib
 import sys
 import tempfile
 import textwrap
-import tomllib
 
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
+
+from signoff_run import RunError, corner_of, load_config, read_values  # noqa: E402
 
 CURRENTS = [("0", "0 uA"), ("50u", "50 uA"), ("100u", "100 uA")]
 REFERENCE_HZ = 10e6
@@ -50,45 +50,10 @@ COLORS = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange", "tab:b
 STYLES = ["-", "--", ":"]
 
 
-class PlotError(Exception):
-    pass
+PlotError = RunError
 
 
 # --- inputs -----------------------------------------------------------------------------------
-
-def load_config(path):
-    """Corners and rows of a signoff configuration, with its included limits file."""
-    path = pathlib.Path(path)
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PlotError(f"cannot read the configuration {path}: {error}")
-    corners, rows = [], []
-    included = config.get("include")
-    if included:
-        for name in [included] if isinstance(included, str) else included:
-            inner = load_config(_beside(path, name))
-            corners += inner["corners"]
-            rows += inner["rows"]
-    corners += [corner["name"] for corner in config.get("corner", [])]
-    rows += config.get("spec", [])
-    if not corners:
-        raise PlotError(f"{path}: no [[corner]]")
-    for row in rows:
-        if "name" not in row or "figure" not in row:
-            raise PlotError(f"{path}: a [[spec]] row without name or figure")
-    return {"path": path, "corners": corners, "rows": rows}
-
-
-def _beside(config_path, name):
-    """An included file: relative to the project root (where signoff runs), else to the config."""
-    for base in (pathlib.Path.cwd(), ROOT, config_path.parent):
-        candidate = base / name
-        if candidate.exists():
-            return candidate
-    raise PlotError(f"{config_path}: included file {name} not found")
-
 
 def required_corners(config, bench):
     """Corners where a row of this bench is judged, in the configuration's order."""
@@ -144,40 +109,6 @@ def read_curves(path, count):
     if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
         raise PlotError(f"{path}: frequency is not positive and increasing")
     return frequency, [data[:, column] for column in range(1, 2 * count, 2)]
-
-
-def read_values(path):
-    """Rows of a values.csv (row, where, value, unit, netlist) as dictionaries, value a float."""
-    path = pathlib.Path(path)
-    try:
-        with open(path, newline="") as handle:
-            table = list(csv.reader(handle))
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"cannot read {path}: {error}")
-    header = ["row", "where", "value", "unit", "netlist"]
-    if not table or table[0] != header:
-        raise PlotError(f"{path}: the first line is not {','.join(header)}")
-    rows = []
-    for number, fields in enumerate(table[1:], start=2):
-        if len(fields) != len(header):
-            raise PlotError(f"{path}: garbled line {number}: {len(fields)} fields")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise PlotError(f"{path}: garbled line {number}: value {fields[2]!r}")
-        if not math.isfinite(value):
-            raise PlotError(f"{path}: line {number}: value {fields[2]!r}")
-        rows.append(dict(zip(header, fields), value=value))
-    return rows
-
-
-def corner_of(where, corners):
-    """The corner that a values.csv 'where' names ("ss_cold", "tt, sigma of 50 samples",
-    "ss_cold sample 13")."""
-    name = where.split(",")[0].split(" sample ")[0].strip()
-    if name not in corners:
-        raise PlotError(f"values.csv names {where!r}, not a corner of the configuration")
-    return name
 
 
 def worst_eye(values, config):
