@@ -10,6 +10,7 @@ lynqor model bench: the block runs that give the real-number model its parameter
 *   op_I   operating point: v(xdut.z), v(out)
 
 .include ../spice/lynqor.spice
+.include ../spice/lynqor_mcwell.spice
 .include fixture.inc
 
 * bench photodiode (benches/photodiode.inc), its capacitance and shunt switched out for the X runs

@@ -1,6 +1,7 @@
 lynqor offset from Y to X
 
 .include ../spice/lynqor.spice
+.include ../spice/lynqor_mcwell.spice
 .include fixture.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd}

@@ -1,6 +1,7 @@
 lynqor capacitance at Z
 
 .include ../spice/lynqor.spice
+.include ../spice/lynqor_mcwell.spice
 .include blocks.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd}

@@ -1,5 +1,6 @@
 # sizes, as in xschem/lynqor_core.dev: mos {L W nf} (W total), res {W L segments}, mim {W L}
-# each extra segment adds a contact head (about 220 ohm at W 1.41): keep one where the value matters
+# each extra segment adds a contact head (about 140 ohm at W 1.41): keep one where the value matters;
+# the quiet sources' strips (RX, RF) are in parallel, each of length L
 array set size {
   MN  {0.5 56 14}
   MNT {0.5 48 12}
@@ -17,8 +18,8 @@ array set size {
   # M0's fingers as wide as MX's: one m4 strap joins their gate pads
   RPL {0.35 54 6}
   RC  {1.41 10 1}
-  RX  {2.85 11.54 1}
-  RF  {5.73 7.75 1}
+  RX  {1.41 11.45 2}
+  RF  {1.41 7.68 4}
   R0  {1.41 34.15 1}
   RZ  {1.41 10.15 1}
   CC  {5.5 5.5}
@@ -140,8 +141,11 @@ proc ring {kind x1 y1 x2 y2} {
 }
 # vertical res_high_po, segments in series, segment 0 centred at x; cell centre at y
 # t1 at the end e (t or b) of segment 0, t2 at the far end of the last
+set parallel {RX RF}
+proc seglen {name} {expr {$name in $::parallel ? double($::RL($name)) : double($::RL($name))/$::RN($name)}}
 proc res {name w L n x y e} {
-  set c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] w $w l [expr {double($L)/$n}] nx $n guard 0 snake 0]
+  set par [expr {$name in $::parallel}]
+  set c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] w $w l [seglen $name] nx $n guard 0 snake 0]
   place $c $name $x $y
   select cell $name
   set bb [box values]
@@ -149,11 +153,17 @@ proc res {name w L n x y e} {
   set rp [expr {$n > 1 ? ($bw - $w)/($n-1) : 0}]
   move e [f [expr {($n-1)*$rp/2.0}]]um
   set yp [expr {$bh/2 - 1.08}]
+  set s1 [expr {$e eq "t" ? 1 : -1}]
+  if {$par} {
+    hw m1 [expr {$y + $yp}] $x [expr {$x+($n-1)*$rp}] 0.6
+    hw m1 [expr {$y - $yp}] $x [expr {$x+($n-1)*$rp}] 0.6
+    set ::dev($name) [list [list $x [expr {$y+$s1*$yp}]] [list $x [expr {$y-$s1*$yp}]] $bh $rp]
+    return
+  }
   for {set k 0} {$k < $n-1} {incr k} {
     set s [expr {(($k % 2 == 0) == ($e eq "t")) ? -1 : 1}]
     hw m1 [expr {$y + $s*$yp}] [expr {$x+$k*$rp}] [expr {$x+($k+1)*$rp}] 0.6
   }
-  set s1 [expr {$e eq "t" ? 1 : -1}]
   set s2 [expr {($n % 2 == 0) ? $s1 : -$s1}]
   set ::dev($name) [list [list $x [expr {$y+$s1*$yp}]] [list [expr {$x+($n-1)*$rp}] [expr {$y+$s2*$yp}]] $bh $rp]
 }
@@ -177,7 +187,7 @@ foreach n {ML MS MPT} {
 # vertical plan
 set yo1 -1.5
 set hres 0
-foreach n {RX RZ} {set hres [expr {max($hres, double($RL($n))/$RN($n) - 0.16 + 4.32)}]}
+foreach n {RX RZ} {set hres [expr {max($hres, [seglen $n] - 0.16 + 4.32)}]}
 set yband [expr {$hres/2}]
 set ytapB [expr {$hres + 1.0}]
 set yB [expr {$ytapB + 1.2 + max($w(MX),$w(M0))/2}]
@@ -192,20 +202,15 @@ set yD [expr {$ytapED + 1.3 + $w(MDL)/2}]
 set yringT [expr {$yD + $w(MDL)/2 + 1.3}]
 set ynwT [expr {$yringT + 0.5}]
 
-# row A: MNC, N pair (ABBA, dummies), MNT
+# row A: MNC, N pair (ABBA, a dummy finger at each end of the strip), MNT
 set x 0.0
 set pN [pitch $L(MN)]
 mos MNC nfet_01v8_lvt $L(MNC) $w(MNC) $NF(MNC) [expr {$x + ($NF(MNC)*[pitch $L(MNC)]+0.29)/2}] $yA
 set x [expr {$x + [span MNC] + 1.4}]
-set xdl [expr {$x + $pN/2 + 0.145}]
-set x [expr {$x + $pN + 0.29 + 0.3}]
 set nN [expr {2*$NF(MN)}]
-mos MN nfet_01v8_lvt $L(MN) $w(MN) $nN [expr {$x + ($nN*$pN + 0.29)/2}] $yA
-set x [expr {$x + [span MN] + 0.3}]
-set xdr [expr {$x + $pN/2 + 0.145}]
-set x [expr {$x + $pN + 0.29 + 1.2}]
-dummy DNL nfet_01v8_lvt $L(MN) $w(MN) $xdl $yA $ytapA
-dummy DNR nfet_01v8_lvt $L(MN) $w(MN) $xdr $yA $ytapA
+set nNd [expr {$nN + 2}]
+mos MN nfet_01v8_lvt $L(MN) $w(MN) $nNd [expr {$x + ($nNd*$pN + 0.29)/2}] $yA
+set x [expr {$x + [span MN] + 1.5}]
 mos MNT nfet_01v8_lvt $L(MNT) $w(MNT) $NF(MNT) [expr {$x + ($NF(MNT)*[pitch $L(MNT)]+0.29)/2}] $yA
 set xAend [expr {$x + [span MNT]}]
 
@@ -224,21 +229,24 @@ proc abba_cols {f da db s} {
 }
 set fN [abba $nN]
 set lv [dict create PLD [expr {$yA-1.3}] TAILN $yA TN [expr {$yA+1.3}] VSS [expr {$yA-1.3}] G [expr {$yA-1.3}]]
-sd MN [abba_cols $fN PLD TN TAILN] $lv
+# the end fingers are dummies: gate on VSS, both sides on the active end's drain (PLD)
+set cN [abba_cols $fN PLD TN TAILN]
+sd MN [concat [lindex $cN 0] $cN [lindex $cN end]] $lv
+foreach k [list 0 [expr {$nNd-1}]] {vw m1 [fgx MN $k] [pady MN t] $ytapA 0.3}
 set cols {}; for {set j 0} {$j <= $NF(MNT)} {incr j} {lappend cols [expr {$j % 2 ? "TAILN" : "VSS"}]}
 sd MNT $cols $lv
 set cols {}; for {set j 0} {$j <= $NF(MNC)} {incr j} {lappend cols [expr {$j % 2 ? "G" : "TN"}]}
 sd MNC $cols $lv
 # straps that run on past a strip
 hw m2 $yA [colx MN 0] [colx MNT $NF(MNT)] 0.8
-hw m2 [expr {$yA+1.3}] [colx MNC 0] [colx MN $nN] 0.8
+hw m2 [expr {$yA+1.3}] [colx MNC 0] [colx MN [expr {$nN+1}]] 0.8
 set fa {}; set fb {}
-for {set k 0} {$k < $nN} {incr k} {if {[lindex $fN $k] eq "A"} {lappend fa $k} else {lappend fb $k}}
+for {set k 0} {$k < $nN} {incr k} {if {[lindex $fN $k] eq "A"} {lappend fa [expr {$k+1}]} else {lappend fb [expr {$k+1}]}}
 
 # P pair, its trunks sit over the N pair
 set pP [pitch $L(MP)]
 set nP [expr {2*$NF(MP)}]
-set cxP [fgx MN [expr {$nN/2 - 2}]]
+set cxP [fgx MN [expr {$nN/2 - 1}]]
 set xMPl [expr {$cxP - ($nP*$pP+0.29)/2}]
 set xMPr [expr {$cxP + ($nP*$pP+0.29)/2}]
 set xTrX [expr {$cxP - 1.2}]
@@ -301,7 +309,8 @@ rect nwell [expr {$bx+$ix}] [expr {$by-$iy}] [expr {$bx+$ox}] [expr {$by+$iy}]
 rect pwell [expr {$bx-$ix}] [expr {$by-$iy}] [expr {$bx+$ix}] [expr {$by+$iy}]
 set tr [expr {$dx-0.31}]; set tt [expr {$dy-0.31}]
 ring n [expr {$bx-$tr}] [expr {$by-$tt}] [expr {$bx+$tr}] [expr {$by+$tt}]
-puts "isolated p-well: area [format %.2f [expr {4*$ix*$iy}]] um2, perimeter [format %.2f [expr {4*($ix+$iy)}]] um"
+set mcwell [list [format %.2f [expr {4*$ix*$iy}]] [format %.2f [expr {4*($ix+$iy)}]]]
+puts "isolated p-well: area [lindex $mcwell 0] um2, perimeter [lindex $mcwell 1] um"
 # gate GC: contacts alternate, joined on the right, out over the rings on m2
 set xgc [expr {[colx MC $NF(MC)] + 0.6}]
 grail MC t "" $xgc; grail MC b "" $xgc
@@ -312,7 +321,7 @@ v2 [expr {$bx+$ox+0.8}] $by
 vw m3 [expr {$bx+$ox+0.8}] [expr {$by-0.6}] [expr {$by+0.6}]
 pin GC m3 [expr {$bx+$ox+0.8}] [expr {$by+0.4}]
 # X from the N pair's rail down to the body ring
-hw m2 [pady MN b] [colx MN $nN] [expr {$bx-$hx}]
+hw m2 [pady MN b] [colx MN $nNd] [expr {$bx-$hx}]
 vw m2 [expr {$bx-$hx}] [pady MN b] [expr {$by-1.2}]
 
 # row E positions: P pair at cxP, MF, MZ
@@ -336,19 +345,21 @@ hw m4 [pady MX t] $xq1 $xq2
 pin NQ m1 [fgx MX 0] [pady MX t]
 set xAll [expr {$xM0 + [span M0]/2}]
 
-# row E: P pair (ABBA, dummies), MF, MZ
+# row E: P pair (ABBA, a dummy finger at each end of the strip), MF, MZ
 set ytE $ytapED
-mos MP pfet_01v8_lvt $L(MP) $w(MP) $nP $cxP $yE
-dummy DPL pfet_01v8_lvt $L(MP) $w(MP) [expr {$xMPl - 0.3 - ($pP+0.29)/2}] $yE $ytE
-dummy DPR pfet_01v8_lvt $L(MP) $w(MP) [expr {$xMPr + 0.3 + ($pP+0.29)/2}] $yE $ytE
+set nPd [expr {$nP + 2}]
+mos MP pfet_01v8_lvt $L(MP) $w(MP) $nPd $cxP $yE
 # A = MP1 (Y, drain VSS), B = MP2 (X, drain TN), sources TAILP
 set fP [abba $nP]
-sd MP [abba_cols $fP VSS TN TAILP] [dict create TN [expr {$yE+1.3}] TAILP $yE VSS [expr {$yE-1.3}]]
+# the end fingers are dummies: gate on VDD, both sides on the active end's drain (VSS)
+set cP [abba_cols $fP VSS TN TAILP]
+sd MP [concat [lindex $cP 0] $cP [lindex $cP end]] [dict create TN [expr {$yE+1.3}] TAILP $yE VSS [expr {$yE-1.3}]]
+foreach k [list 0 [expr {$nPd-1}]] {vw m1 [fgx MP $k] [pady MP t] $ytE 0.3}
 hw m2 [expr {$yE+1.3}] [colx MP 0] [expr {$xTrTN+0.2}] 0.8
 hw m2 $yE [colx MP 0] [expr {$xTrTP+0.2}] 0.8
-hw m2 [expr {$yE-1.3}] [expr {$xTrVP-0.2}] [colx MP $nP] 0.8
+hw m2 [expr {$yE-1.3}] [expr {$xTrVP-0.2}] [colx MP [expr {$nP+1}]] 0.8
 set fa {}; set fb {}
-for {set k 0} {$k < $nP} {incr k} {if {[lindex $fP $k] eq "A"} {lappend fa $k} else {lappend fb $k}}
+for {set k 0} {$k < $nP} {incr k} {if {[lindex $fP $k] eq "A"} {lappend fa [expr {$k+1}]} else {lappend fb [expr {$k+1}]}}
 gvia MP t $fa $xTrY
 gvia MP b $fb $xTrX
 
@@ -446,7 +457,7 @@ stack $xDW $yring 1 3 h
 
 
 # bottom band: RX under MX, RZ under M0; R0 upright at the right edge
-proc rh {n} {expr {double($::RL($n))/$::RN($n) - 0.16 + 4.32}}
+proc rh {n} {expr {[seglen $n] - 0.16 + 4.32}}
 set xRX [colx MX 2]
 res RX $RW(RX) $RL(RX) $RN(RX) $xRX [expr {[rh RX]/2}] t
 res RZ $RW(RZ) $RL(RZ) $RN(RZ) $xZ [expr {[rh RZ]/2}] t
@@ -521,6 +532,10 @@ stack $xb $yTop 1 3 h
 # write
 file mkdir build/layout
 cd build/layout
+# MC's well junction as spice/lynqor_mcwell.spice must carry it
+set out [open mc_well.txt w]
+puts $out "area [lindex $mcwell 0] perim [lindex $mcwell 1]"
+close $out
 select top cell
 writeall force
 gds write lynqor_core.gds

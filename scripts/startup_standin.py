@@ -182,14 +182,33 @@ def bench_body(deck_path):
     return lines[0], "\n".join(body) + "\n"
 
 
+def swap_includes(body, folder):
+    """The bench body with each included netlist that calls a junction replaced by a swapped copy
+    in the run folder (MC's well junction sits in the top's own netlist); the number swapped."""
+    lines, swapped = [], 0
+    for line in body.splitlines():
+        match = re.match(r"\.include (\S+)$", line)
+        if match:
+            target = pathlib.Path(match.group(1))
+            text = target.read_text()
+            if re.search(PREFIX + "(pw2dn|pd2nw)\\b", text, re.IGNORECASE):
+                part, count = swap_junctions(text)
+                copy = folder / f"swapped_{target.name}"
+                copy.write_text(part)
+                line, swapped = f".include {copy.name}", swapped + count
+        lines.append(line)
+    return "\n".join(lines) + "\n", swapped
+
+
 def write_run(corner, folder, pdk_root, cells, deck_path):
     title, body = bench_body(deck_path)
-    text, swapped = "", 0
+    folder.mkdir(parents=True, exist_ok=True)
+    body, swapped = swap_includes(body, folder)
+    text = ""
     for cell in cells:
         part, count = swap_junctions(pathlib.Path(cell).read_text())
         text += part
         swapped += count
-    folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(text)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     run = folder / "run.sp"

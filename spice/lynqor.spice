@@ -10,6 +10,7 @@ xcore VDD VSS Y YR IN Z G G NB NQ PQ NC PC TN lynqor_core
 xtrim VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB TN lynqor_trim
 xzbuf VDD VSS Z ZB NB lynqor_zbuf
 xobuf VDD VSS ZB OUT PB lynqor_obuf
+xmcwell IN VDD lynqor_mcwell
 
 * wiring
 cwin IN VSS {cw_in}

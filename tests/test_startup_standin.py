@@ -85,6 +85,24 @@ def test_swap_junctions():
     assert "XMC F G X X sky130_fd_pr__nfet_01v8_lvt" in text
 
 
+def test_included_netlist_junction_swapped(tmp_path):
+    well = tmp_path / "well.spice"
+    well.write_text(".subckt well X DNW\nxd X DNW sky130_fd_pr__model__parasitic__diode_pw2dn "
+                    "area=96.35 perim=39.38\n.ends\n")
+    plain = tmp_path / "plain.inc"
+    plain.write_text("cout out 0 100f\n")
+    body, count = standin.swap_includes(f".include {well}\n.include {plain}\nxdut a b well\n", tmp_path)
+    assert count == 1
+    assert body.splitlines() == [".include swapped_well.spice", f".include {plain}", "xdut a b well"]
+    copy = (tmp_path / "swapped_well.spice").read_text()
+    assert "Dd X DNW sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=96.35 pj=39.38" in copy
+
+
+def test_included_netlist_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        standin.swap_includes(f".include {tmp_path / 'none.spice'}\n", tmp_path)
+
+
 @pytest.mark.parametrize("line", [
     "XDW X VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=36 m=2",
     "XDW X VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=80",

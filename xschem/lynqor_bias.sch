@@ -115,14 +115,14 @@ C {devices/lab_pin.sym} 420 630 0 1 {name=lMQ3s lab=SQ3}
 C {devices/lab_pin.sym} 420 600 0 1 {name=lMQ3b lab=VSS}
 T {4 NQ units feed the PQ units, so I_F tracks I_X + I_0} 450 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MC1 L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 630 0 1 {name=lMC1d lab=NC}
+C {devices/lab_pin.sym} 820 630 0 1 {name=lMC1d lab=ncu}
 C {devices/lab_pin.sym} 780 600 0 0 {name=lMC1g lab=n2}
 C {devices/lab_pin.sym} 820 570 0 1 {name=lMC1s lab=VDD}
 C {devices/lab_pin.sym} 820 600 0 1 {name=lMC1b lab=VDD}
 T {core copy, 10 ua} 850 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MC2 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=lMC2d lab=NC}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=lMC2g lab=NC}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=lMC2d lab=ncu}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=lMC2g lab=ncu}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=lMC2s lab=rnc}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=lMC2b lab=VSS}
 T {nc diode, cascode size} 1250 580 0 0 0.2 0.2 {}
@@ -131,90 +131,100 @@ C {devices/lab_pin.sym} 1600 570 0 1 {name=lRNCp lab=rnc}
 C {devices/lab_pin.sym} 1600 630 0 1 {name=lRNCm lab=VSS}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=lRNCb lab=VSS}
 T {54 kOhm, 0.54 V lift: TN near 0.45 V at ss_cold} 1650 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CNC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 770 0 1 {name=lCNCc0 lab=NC}
-C {devices/lab_pin.sym} 0 830 0 1 {name=lCNCc1 lab=VSS}
-T {1 pf to vss} 50 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RPC W=2.85 L=99 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 770 0 1 {name=lRPCp lab=VDD}
-C {devices/lab_pin.sym} 400 830 0 1 {name=lRPCm lab=rpc}
-C {devices/lab_pin.sym} 380 800 0 0 {name=lRPCb lab=VSS}
-T {11.3 kOhm at 40 uA: F near VDD - 0.37 V at 100 uA} 450 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MC3 L=0.35 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 830 0 1 {name=lMC3d lab=PC}
-C {devices/lab_pin.sym} 780 800 0 0 {name=lMC3g lab=PC}
-C {devices/lab_pin.sym} 820 770 0 1 {name=lMC3s lab=rpc}
-C {devices/lab_pin.sym} 820 800 0 1 {name=lMC3b lab=VDD}
-T {PC diode at the density of MZ at 100 uA} 850 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MC4 L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=lMC4d lab=PC}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=lMC4g lab=nbi}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=lMC4s lab=VSS}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=lMC4b lab=VSS}
-T {4 core copies, 40 uA, sized for matching} 1250 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=CPC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 770 0 1 {name=lCPCc0 lab=VDD}
-C {devices/lab_pin.sym} 1600 830 0 1 {name=lCPCc1 lab=PC}
-T {1 pf to vdd} 1650 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RFNB W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 970 0 1 {name=lRFNBp lab=nbu}
-C {devices/lab_pin.sym} 0 1030 0 1 {name=lRFNBm lab=NB}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=lRFNBb lab=VSS}
-T {640 kOhm, no DC} 50 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=CFNB model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 400 970 0 1 {name=lCFNBc0 lab=NB}
-C {devices/lab_pin.sym} 400 1030 0 1 {name=lCFNBc1 lab=VSS}
-T {10 pF, 25 kHz corner} 450 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RFPB W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 970 0 1 {name=lRFPBp lab=pbu}
-C {devices/lab_pin.sym} 800 1030 0 1 {name=lRFPBm lab=PB}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=lRFPBb lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RPC W=2.85 L=99 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 770 0 1 {name=lRPCp lab=VDD}
+C {devices/lab_pin.sym} 0 830 0 1 {name=lRPCm lab=rpc}
+C {devices/lab_pin.sym} -20 800 0 0 {name=lRPCb lab=VSS}
+T {11.3 kOhm at 40 uA: F near VDD - 0.37 V at 100 uA} 50 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MC3 L=0.35 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 830 0 1 {name=lMC3d lab=pcu}
+C {devices/lab_pin.sym} 380 800 0 0 {name=lMC3g lab=pcu}
+C {devices/lab_pin.sym} 420 770 0 1 {name=lMC3s lab=rpc}
+C {devices/lab_pin.sym} 420 800 0 1 {name=lMC3b lab=VDD}
+T {PC diode at the density of MZ at 100 uA} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MC4 L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 1 {name=lMC4d lab=pcu}
+C {devices/lab_pin.sym} 780 800 0 0 {name=lMC4g lab=nbi}
+C {devices/lab_pin.sym} 820 830 0 1 {name=lMC4s lab=VSS}
+C {devices/lab_pin.sym} 820 800 0 1 {name=lMC4b lab=VSS}
+T {4 core copies, 40 uA, sized for matching} 850 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 800 0 0 {name=RFNC W=0.35 L=1080 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 770 0 1 {name=lRFNCp lab=ncu}
+C {devices/lab_pin.sym} 1200 830 0 1 {name=lRFNCm lab=NC}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=lRFNCb lab=VSS}
+T {1 MOhm, no DC} 1250 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=CFNC model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 770 0 1 {name=lCFNCc0 lab=NC}
+C {devices/lab_pin.sym} 1600 830 0 1 {name=lCFNCc1 lab=VSS}
+T {10.8 pF, 15 kHz corner: NC carries no noise of the diode to the cascodes} 1650 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RFPC W=0.35 L=1080 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 970 0 1 {name=lRFPCp lab=pcu}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=lRFPCm lab=PC}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=lRFPCb lab=VSS}
+T {1 MOhm, no DC} 50 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=CFPC model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 400 970 0 1 {name=lCFPCc0 lab=VDD}
+C {devices/lab_pin.sym} 400 1030 0 1 {name=lCFPCc1 lab=PC}
+T {10.8 pF, 15 kHz corner: MZ's gate line, its noise reaches Z} 450 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RFNB W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 970 0 1 {name=lRFNBp lab=nbu}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=lRFNBm lab=NB}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=lRFNBb lab=VSS}
 T {640 kOhm, no DC} 850 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CFPB model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 970 0 1 {name=lCFPBc0 lab=VDD}
-C {devices/lab_pin.sym} 1200 1030 0 1 {name=lCFPBc1 lab=PB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CFNB model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 970 0 1 {name=lCFNBc0 lab=NB}
+C {devices/lab_pin.sym} 1200 1030 0 1 {name=lCFNBc1 lab=VSS}
 T {10 pF, 25 kHz corner} 1250 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RFNQ W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 970 0 1 {name=lRFNQp lab=nqu}
-C {devices/lab_pin.sym} 1600 1030 0 1 {name=lRFNQm lab=NQ}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=lRFNQb lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RFPB W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 970 0 1 {name=lRFPBp lab=pbu}
+C {devices/lab_pin.sym} 1600 1030 0 1 {name=lRFPBm lab=PB}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=lRFPBb lab=VSS}
 T {640 kOhm, no DC} 1650 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CFNQ model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=lCFNQc0 lab=NQ}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=lCFNQc1 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CFPB model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=lCFPBc0 lab=VDD}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=lCFPBc1 lab=PB}
 T {10 pF, 25 kHz corner} 50 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RFPQ W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1170 0 1 {name=lRFPQp lab=pqu}
-C {devices/lab_pin.sym} 400 1230 0 1 {name=lRFPQm lab=PQ}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=lRFPQb lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RFNQ W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1170 0 1 {name=lRFNQp lab=nqu}
+C {devices/lab_pin.sym} 400 1230 0 1 {name=lRFNQm lab=NQ}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=lRFNQb lab=VSS}
 T {640 kOhm, no DC} 450 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CFPQ model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1170 0 1 {name=lCFPQc0 lab=VDD}
-C {devices/lab_pin.sym} 800 1230 0 1 {name=lCFPQc1 lab=PQ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CFNQ model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 1 {name=lCFNQc0 lab=NQ}
+C {devices/lab_pin.sym} 800 1230 0 1 {name=lCFNQc1 lab=VSS}
 T {10 pF, 25 kHz corner} 850 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RQ2 W=2 L=79 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1170 0 1 {name=lRQ2p lab=SQ2}
-C {devices/lab_pin.sym} 1200 1230 0 1 {name=lRQ2m lab=VSS}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=lRQ2b lab=VSS}
-T {9 x R_X, 0.5 V at tt} 1250 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RQ3 W=2 L=79 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1170 0 1 {name=lRQ3p lab=SQ3}
-C {devices/lab_pin.sym} 1600 1230 0 1 {name=lRQ3m lab=VSS}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=lRQ3b lab=VSS}
-T {as RQ2} 1650 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=RQ4 W=2 L=30.8 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1370 0 1 {name=lRQ4p lab=VDD}
-C {devices/lab_pin.sym} 0 1430 0 1 {name=lRQ4m lab=SQ4}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=lRQ4b lab=VSS}
-T {10.5 x R_F, 0.2 V at tt} 50 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1400 0 0 {name=RQ5 W=2 L=62 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1370 0 1 {name=lRQ5p lab=nqu}
-C {devices/lab_pin.sym} 400 1430 0 1 {name=lRQ5m lab=dq2}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=lRQ5b lab=VSS}
-T {0.4 V: MQ2 sees the drain voltage of MX} 450 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1400 0 0 {name=MQ7 L=0.35 W=100 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 1430 0 1 {name=lMQ7d lab=pqu}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=lMQ7g lab=PC}
-C {devices/lab_pin.sym} 820 1370 0 1 {name=lMQ7s lab=dq4}
-C {devices/lab_pin.sym} 820 1400 0 1 {name=lMQ7b lab=VDD}
-T {gate on PC like MZ: MQ4's drain sits at F's level} 850 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RFPQ W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1170 0 1 {name=lRFPQp lab=pqu}
+C {devices/lab_pin.sym} 1200 1230 0 1 {name=lRFPQm lab=PQ}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=lRFPQb lab=VSS}
+T {640 kOhm, no DC} 1250 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CFPQ model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1170 0 1 {name=lCFPQc0 lab=VDD}
+C {devices/lab_pin.sym} 1600 1230 0 1 {name=lCFPQc1 lab=PQ}
+T {10 pF, 25 kHz corner} 1650 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=RQ2 W=1.41 L=55.35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1370 0 1 {name=lRQ2p lab=SQ2}
+C {devices/lab_pin.sym} 0 1430 0 1 {name=lRQ2m lab=VSS}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=lRQ2b lab=VSS}
+T {13.0 kOhm, 8.9 x R_X, 0.5 V at tt; as wide as RB and R_X} 50 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1400 0 0 {name=RQ3 W=1.41 L=55.35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1370 0 1 {name=lRQ3p lab=SQ3}
+C {devices/lab_pin.sym} 400 1430 0 1 {name=lRQ3m lab=VSS}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=lRQ3b lab=VSS}
+T {as RQ2} 450 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1400 0 0 {name=RQ4 W=1.41 L=21.34 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1370 0 1 {name=lRQ4p lab=VDD}
+C {devices/lab_pin.sym} 800 1430 0 1 {name=lRQ4m lab=SQ4}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=lRQ4b lab=VSS}
+T {5.19 kOhm, 10.1 x R_F, 0.2 V at tt; as wide as R_F's strips} 850 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1400 0 0 {name=RQ5 W=1.41 L=43.36 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1370 0 1 {name=lRQ5p lab=nqu}
+C {devices/lab_pin.sym} 1200 1430 0 1 {name=lRQ5m lab=dq2}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=lRQ5b lab=VSS}
+T {0.4 V: MQ2 sees the drain voltage of MX} 1250 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1400 0 0 {name=MQ7 L=0.35 W=100 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1430 0 1 {name=lMQ7d lab=pqu}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=lMQ7g lab=PC}
+C {devices/lab_pin.sym} 1620 1370 0 1 {name=lMQ7s lab=dq4}
+C {devices/lab_pin.sym} 1620 1400 0 1 {name=lMQ7b lab=VDD}
+T {gate on PC like MZ: MQ4's drain sits at F's level} 1650 1380 0 0 0.2 0.2 {}

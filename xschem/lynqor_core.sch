@@ -31,115 +31,159 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=lMN2g lab=X}
 C {devices/lab_pin.sym} 420 30 0 1 {name=lMN2s lab=TAILN}
 C {devices/lab_pin.sym} 420 0 0 1 {name=lMN2b lab=VSS}
 T {X side, 28 um2 a side, gm/ID about 15} 450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNT L=0.5 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=lMNTd lab=TAILN}
-C {devices/lab_pin.sym} 780 0 0 0 {name=lMNTg lab=NB}
-C {devices/lab_pin.sym} 820 30 0 1 {name=lMNTs lab=VSS}
-C {devices/lab_pin.sym} 820 0 0 1 {name=lMNTb lab=VSS}
-T {16 NB units, 160 uA} 850 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MNC L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=lMNCd lab=G}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=lMNCg lab=NC}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=lMNCs lab=TN}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=lMNCb lab=VSS}
-T {cascode, short: small Cgs on TN} 1250 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP1 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=lMP1d lab=VSS}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=lMP1g lab=Y}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=lMP1s lab=TAILP}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=lMP1b lab=VDD}
-T {small: every X gate loads X} 1650 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=lMP2d lab=TN}
-C {devices/lab_pin.sym} -20 200 0 0 {name=lMP2g lab=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=lMP2s lab=TAILP}
-C {devices/lab_pin.sym} 20 200 0 1 {name=lMP2b lab=VDD}
-T {small: every X gate loads X} 50 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MDL L=1 W=250 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 230 0 1 {name=lMDLd lab=PLD}
-C {devices/lab_pin.sym} 380 200 0 0 {name=lMDLg lab=PLD}
-C {devices/lab_pin.sym} 420 170 0 1 {name=lMDLs lab=VDD}
-C {devices/lab_pin.sym} 420 200 0 1 {name=lMDLb lab=VDD}
-T {diode, 20 fingers of 12.5 um} 450 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RPL W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 170 0 1 {name=lRPLp lab=PLD}
-C {devices/lab_pin.sym} 800 230 0 1 {name=lRPLm lab=PL}
-C {devices/lab_pin.sym} 780 200 0 0 {name=lRPLb lab=VSS}
-T {50 kOhm: the copies see DC only} 850 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=ML L=1 W=150 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=lMLd lab=G}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=lMLg lab=PL}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=lMLs lab=VDD}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=lMLb lab=VDD}
-T {G's load, 48 uA, VSD 0.2 V at ss_cold} 1250 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=MS L=1 W=75 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 230 0 1 {name=lMSd lab=TN}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=lMSg lab=PL}
-C {devices/lab_pin.sym} 1620 170 0 1 {name=lMSs lab=VDD}
-C {devices/lab_pin.sym} 1620 200 0 1 {name=lMSb lab=VDD}
-T {source below the cascode, includes the half-scale trim} 1650 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPT L=1 W=125 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 430 0 1 {name=lMPTd lab=TAILP}
-C {devices/lab_pin.sym} -20 400 0 0 {name=lMPTg lab=PL}
-C {devices/lab_pin.sym} 20 370 0 1 {name=lMPTs lab=VDD}
-C {devices/lab_pin.sym} 20 400 0 1 {name=lMPTb lab=VDD}
-T {P tail, 40 uA} 50 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RC W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 370 0 1 {name=lRCp lab=G}
-C {devices/lab_pin.sym} 400 430 0 1 {name=lRCm lab=GCC}
-C {devices/lab_pin.sym} 380 400 0 0 {name=lRCb lab=VSS}
-T {2.3 kOhm: zero near the X pole} 450 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CC model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 0 1 {name=lCCc0 lab=GCC}
-C {devices/lab_pin.sym} 800 430 0 1 {name=lCCc1 lab=VSS}
-T {55 fF sets the follower loop's crossover} 850 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MC L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=lMCd lab=F}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=lMCg lab=GC}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=lMCs lab=X}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=lMCb lab=X}
-T {own p-well, body on X; gm 2.4 mS at 106 uA, ss_cold} 1250 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MX L=1 W=78 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=lMXd lab=X}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=lMXg lab=NQ}
-C {devices/lab_pin.sym} 1620 430 0 1 {name=lMXs lab=SX}
-C {devices/lab_pin.sym} 1620 400 0 1 {name=lMXb lab=VSS}
-T {I_X: 39 NQ units, MC keeps 106 uA at 100 uA, ss_cold} 1650 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RX W=2.85 L=11.54 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 570 0 1 {name=lRXp lab=SX}
-C {devices/lab_pin.sym} 0 630 0 1 {name=lRXm lab=VSS}
-C {devices/lab_pin.sym} -20 600 0 0 {name=lRXb lab=VSS}
-T {0.5 V of degeneration at tt} 50 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MF L=0.5 W=542 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 630 0 1 {name=lMFd lab=F}
-C {devices/lab_pin.sym} 380 600 0 0 {name=lMFg lab=PQ}
-C {devices/lab_pin.sym} 420 570 0 1 {name=lMFs lab=SF}
-C {devices/lab_pin.sym} 420 600 0 1 {name=lMFb lab=VDD}
-T {I_F: 45.5 PQ units, VSD,sat near 0.12 V} 450 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RF W=5.73 L=7.75 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 570 0 1 {name=lRFp lab=VDD}
-C {devices/lab_pin.sym} 800 630 0 1 {name=lRFm lab=SF}
-C {devices/lab_pin.sym} 780 600 0 0 {name=lRFb lab=VSS}
-T {0.2 V of degeneration at tt} 850 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MZ L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=lMZd lab=Z}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=lMZg lab=PC}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=lMZs lab=F}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=lMZb lab=VDD}
-T {common gate, F to Z} 1250 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M0 L=1 W=13 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 570 0 1 {name=lM0d lab=Z}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=lM0g lab=NQ}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=lM0s lab=S0}
-C {devices/lab_pin.sym} 1620 600 0 1 {name=lM0b lab=VSS}
-T {I_0: 6.5 NQ units, fingers as MX's, MZ's floor on falling edges, takes I_F - I_X} 1650 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1.41 L=34.15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 770 0 1 {name=lR0p lab=S0}
-C {devices/lab_pin.sym} 0 830 0 1 {name=lR0m lab=VSS}
-C {devices/lab_pin.sym} -20 800 0 0 {name=lR0b lab=VSS}
-T {0.5 V of degeneration at tt} 50 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RZ W=1.41 L=10.15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 770 0 1 {name=lRZp lab=YR}
-C {devices/lab_pin.sym} 400 830 0 1 {name=lRZm lab=Z}
-C {devices/lab_pin.sym} 380 800 0 0 {name=lRZb lab=VSS}
-T {R_Z about 2.45 kOhm} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=DN1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=lDN1d lab=PLD}
+C {devices/lab_pin.sym} 780 0 0 0 {name=lDN1g lab=VSS}
+C {devices/lab_pin.sym} 820 30 0 1 {name=lDN1s lab=PLD}
+C {devices/lab_pin.sym} 820 0 0 1 {name=lDN1b lab=VSS}
+T {end finger of the pair's strip, off} 850 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=DN2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=lDN2d lab=PLD}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=lDN2g lab=VSS}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=lDN2s lab=PLD}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=lDN2b lab=VSS}
+T {end finger at the other side} 1250 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MNT L=0.5 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=lMNTd lab=TAILN}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=lMNTg lab=NB}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=lMNTs lab=VSS}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=lMNTb lab=VSS}
+T {16 NB units, 160 uA} 1650 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNC L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=lMNCd lab=G}
+C {devices/lab_pin.sym} -20 200 0 0 {name=lMNCg lab=NC}
+C {devices/lab_pin.sym} 20 230 0 1 {name=lMNCs lab=TN}
+C {devices/lab_pin.sym} 20 200 0 1 {name=lMNCb lab=VSS}
+T {cascode, short: small Cgs on TN} 50 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MP1 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 230 0 1 {name=lMP1d lab=VSS}
+C {devices/lab_pin.sym} 380 200 0 0 {name=lMP1g lab=Y}
+C {devices/lab_pin.sym} 420 170 0 1 {name=lMP1s lab=TAILP}
+C {devices/lab_pin.sym} 420 200 0 1 {name=lMP1b lab=VDD}
+T {small: every X gate loads X} 450 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MP2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 230 0 1 {name=lMP2d lab=TN}
+C {devices/lab_pin.sym} 780 200 0 0 {name=lMP2g lab=X}
+C {devices/lab_pin.sym} 820 170 0 1 {name=lMP2s lab=TAILP}
+C {devices/lab_pin.sym} 820 200 0 1 {name=lMP2b lab=VDD}
+T {small: every X gate loads X} 850 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=DP1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=lDP1d lab=VSS}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=lDP1g lab=VDD}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=lDP1s lab=VSS}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=lDP1b lab=VDD}
+T {end finger of the pair's strip, off} 1250 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=DP2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=lDP2d lab=VSS}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=lDP2g lab=VDD}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=lDP2s lab=VSS}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=lDP2b lab=VDD}
+T {end finger at the other side} 1650 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MDL L=1 W=250 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 430 0 1 {name=lMDLd lab=PLD}
+C {devices/lab_pin.sym} -20 400 0 0 {name=lMDLg lab=PLD}
+C {devices/lab_pin.sym} 20 370 0 1 {name=lMDLs lab=VDD}
+C {devices/lab_pin.sym} 20 400 0 1 {name=lMDLb lab=VDD}
+T {diode, 20 fingers of 12.5 um} 50 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RPL W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 370 0 1 {name=lRPLp lab=PLD}
+C {devices/lab_pin.sym} 400 430 0 1 {name=lRPLm lab=PL}
+C {devices/lab_pin.sym} 380 400 0 0 {name=lRPLb lab=VSS}
+T {50 kOhm: the copies see DC only} 450 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=ML L=1 W=150 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 430 0 1 {name=lMLd lab=G}
+C {devices/lab_pin.sym} 780 400 0 0 {name=lMLg lab=PL}
+C {devices/lab_pin.sym} 820 370 0 1 {name=lMLs lab=VDD}
+C {devices/lab_pin.sym} 820 400 0 1 {name=lMLb lab=VDD}
+T {G's load, 48 uA, VSD 0.2 V at ss_cold} 850 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MS L=1 W=75 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=lMSd lab=TN}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=lMSg lab=PL}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=lMSs lab=VDD}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=lMSb lab=VDD}
+T {source below the cascode, includes the half-scale trim} 1250 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MPT L=1 W=125 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=lMPTd lab=TAILP}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=lMPTg lab=PL}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=lMPTs lab=VDD}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=lMPTb lab=VDD}
+T {P tail, 40 uA} 1650 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RC W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 570 0 1 {name=lRCp lab=G}
+C {devices/lab_pin.sym} 0 630 0 1 {name=lRCm lab=GCC}
+C {devices/lab_pin.sym} -20 600 0 0 {name=lRCb lab=VSS}
+T {2.3 kOhm: zero near the X pole} 50 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CC model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 570 0 1 {name=lCCc0 lab=GCC}
+C {devices/lab_pin.sym} 400 630 0 1 {name=lCCc1 lab=VSS}
+T {55 fF sets the follower loop's crossover} 450 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MC L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 1 {name=lMCd lab=F}
+C {devices/lab_pin.sym} 780 600 0 0 {name=lMCg lab=GC}
+C {devices/lab_pin.sym} 820 630 0 1 {name=lMCs lab=X}
+C {devices/lab_pin.sym} 820 600 0 1 {name=lMCb lab=X}
+T {own p-well, body on X; gm 2.4 mS at 106 uA, ss_cold} 850 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MX L=1 W=78 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=lMXd lab=X}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=lMXg lab=NQ}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=lMXs lab=SX}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=lMXb lab=VSS}
+T {I_X: 39 NQ units, MC keeps 106 uA at 100 uA, ss_cold} 1250 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RX1 W=1.41 L=11.45 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 570 0 1 {name=lRX1p lab=SX}
+C {devices/lab_pin.sym} 1600 630 0 1 {name=lRX1m lab=VSS}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=lRX1b lab=VSS}
+T {two strips, 1.46 kOhm: 0.5 V of degeneration at tt, as wide as RQ2} 1650 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RX2 W=1.41 L=11.45 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 770 0 1 {name=lRX2p lab=SX}
+C {devices/lab_pin.sym} 0 830 0 1 {name=lRX2m lab=VSS}
+C {devices/lab_pin.sym} -20 800 0 0 {name=lRX2b lab=VSS}
+T {second strip} 50 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MF L=0.5 W=542 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 830 0 1 {name=lMFd lab=F}
+C {devices/lab_pin.sym} 380 800 0 0 {name=lMFg lab=PQ}
+C {devices/lab_pin.sym} 420 770 0 1 {name=lMFs lab=SF}
+C {devices/lab_pin.sym} 420 800 0 1 {name=lMFb lab=VDD}
+T {I_F: 45.5 PQ units, VSD,sat near 0.12 V} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=RF1 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 770 0 1 {name=lRF1p lab=VDD}
+C {devices/lab_pin.sym} 800 830 0 1 {name=lRF1m lab=SF}
+C {devices/lab_pin.sym} 780 800 0 0 {name=lRF1b lab=VSS}
+T {four strips, 512 ohm: 0.2 V of degeneration at tt, as wide as RQ4} 850 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 800 0 0 {name=RF2 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 770 0 1 {name=lRF2p lab=VDD}
+C {devices/lab_pin.sym} 1200 830 0 1 {name=lRF2m lab=SF}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=lRF2b lab=VSS}
+T {second strip} 1250 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 800 0 0 {name=RF3 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 770 0 1 {name=lRF3p lab=VDD}
+C {devices/lab_pin.sym} 1600 830 0 1 {name=lRF3m lab=SF}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=lRF3b lab=VSS}
+T {third strip} 1650 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RF4 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 970 0 1 {name=lRF4p lab=VDD}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=lRF4m lab=SF}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=lRF4b lab=VSS}
+T {fourth strip} 50 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MZ L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=lMZd lab=Z}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=lMZg lab=PC}
+C {devices/lab_pin.sym} 420 970 0 1 {name=lMZs lab=F}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=lMZb lab=VDD}
+T {common gate, F to Z} 450 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=M0 L=1 W=13 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 1 {name=lM0d lab=Z}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=lM0g lab=NQ}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=lM0s lab=S0}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=lM0b lab=VSS}
+T {I_0: 6.5 NQ units, fingers as MX's, MZ's floor on falling edges, takes I_F - I_X} 850 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=R0 W=1.41 L=34.15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 970 0 1 {name=lR0p lab=S0}
+C {devices/lab_pin.sym} 1200 1030 0 1 {name=lR0m lab=VSS}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=lR0b lab=VSS}
+T {0.5 V of degeneration at tt} 1250 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RZ W=1.41 L=10.15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 970 0 1 {name=lRZp lab=YR}
+C {devices/lab_pin.sym} 1600 1030 0 1 {name=lRZm lab=Z}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=lRZb lab=VSS}
+T {R_Z about 2.45 kOhm} 1650 980 0 0 0.2 0.2 {}
