@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lynqor_bias lynqor_vref lynqor_core lynqor_zbuf lynqor_obuf lynqor_trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist eye test startup-standin records clean plots model-params model-eye
+.PHONY: all netlist eye test startup-standin records clean plots model-params model-eye layout-png
 
 all: netlist
 
@@ -73,6 +73,10 @@ records: netlist layout
 
 clean:
 	rm -rf build
+
+# the picture of the drawn core in the datasheet (KLayout, the kit's layer colours)
+layout-png: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/lynqor_core.gds -rd png=doc/lynqor_core_layout.png
 
 # the drawn core: Magic runs layout/lynqor_core.tcl and writes build/layout/ (cells and GDS)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

@@ -17,9 +17,10 @@ At signoff's corner, in $SIGNOFF_DIR:
      vz_op, vo_op  the operating point; ipd_op the photocurrent
    None is read off the transistors' response from the photodiode to O.
 3. The model runs in Icarus (model/lynqor_ac.sv) on each set, and measures its own bandwidth.
-4. The transistors' bandwidth is read from their AC run as benches/tz.sp reads it.
+4. The transistors' bandwidth is read from their AC run as benches/tz.sp reads it, against the
+   response at 100 kHz; the model's against its own at 100 kHz.
 Printed at each photocurrent: tz_bw_mhz, model_bw_mhz, bw_error_pct = 100 |model - tz| / tz;
-at 50 uA: gain_dbohm (transistors, Z at 10 MHz) and model_gain_dbohm (the model's, at Z).
+at 50 uA: gain_dbohm (transistors, Z at 100 kHz) and model_gain_dbohm (the model's, at Z).
 The 50 uA set is also written as params_<corner>.txt, the form of model/params/.
 Exit 1 on a failed or missing run, a garbled file or a figure that is not a finite number.
 """
@@ -38,6 +39,8 @@ CURRENTS = (("0", 0.0), ("50u", 50e-6), ("100u", 100e-6))
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
 F_REF = 10e6
+# the gain and the bandwidth are read against the flat band at 100 kHz, as benches/tz.sp does
+TZ_REF = 100e3
 # file order of the model's parameters
 NAMES = ("ipd_op", "r_in", "l_in", "r_p", "c_x", "alpha", "f_f", "r_z", "c_z", "r_th", "c_yr",
          "a_b", "f_b", "q_b", "in_density", "vz_op", "vo_op")
@@ -86,7 +89,7 @@ def bandwidth(freq, h, ref=F_REF):
         if freq[k] >= ref and mag[k] >= level > mag[k + 1]:
             return math.exp(numpy.interp(level, [mag[k + 1], mag[k]],
                                          [math.log(freq[k + 1]), math.log(freq[k])]))
-    raise BenchError("the response never falls 3 dB below its value at 10 MHz")
+    raise BenchError(f"the response never falls 3 dB below its value at {ref:g} Hz")
 
 
 def zin_parameters(freq, zin):
@@ -175,7 +178,7 @@ def parameters(folder, label, ipd):
 
 def transistor_response(folder, label):
     f, (v_o, v_z) = read_columns(folder / f"tz_{label}", 2)
-    return bandwidth(f, v_o), abs(at(F_REF, f, v_z))
+    return bandwidth(f, v_o, TZ_REF), abs(at(TZ_REF, f, v_z))
 
 
 def run_blocks(folder):
@@ -202,9 +205,10 @@ def run_blocks(folder):
 
 
 def run_model(folder, params_path, label):
-    """Icarus on model/lynqor_ac.sv with one parameter file: (|H| at 10 MHz to O, to Z, bw)."""
+    """Icarus on model/lynqor_ac.sv with one parameter file: (|H| at 100 kHz to O, to Z, bw)."""
     binary = folder / f"model_ac_{label}.vvp"
     compile_cmd = ["iverilog", "-g2012", "-s", "lynqor_ac", f'-Plynqor_ac.PARAMS="{params_path}"',
+                   f"-Plynqor_ac.F_REF={TZ_REF:g}",
                    "-o", str(binary), str(ROOT / "model" / "lynqor.sv"),
                    str(ROOT / "model" / "lynqor_ac.sv")]
     result = subprocess.run(compile_cmd, capture_output=True, text=True)

@@ -39,7 +39,7 @@ foreach current 0 50u 100u
   reset
   op
   wrdata op_$current v(xdut.z) v(out)
-  ac dec 40 1e6 1e10
+  ac dec 40 1e3 1e10
   wrdata tz_$current v(out) v(xdut.z)
   alterparam ac_pd=0
   alterparam ac_z=1

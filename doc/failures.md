@@ -219,3 +219,31 @@ corners; they chose the model's form and are not figures of the product.
   1 MHz steps from 1 to 300 MHz; the row reads 144.2 nA at tt (`signoff sim signoff/lynqor.toml
   noise --corner tt`), against 150. The record deck benches/noise_parts.sp keeps the decade sweep
   for its per-device breakdown, so its figures (README, Records) cover 1 to 282 MHz.
+
+## Flat transimpedance, third design
+
+- **Gain read in the wrong place.** The tz bench read the gain at 10 MHz, above the corner of the
+  passive YR (0.4 kOhm behind 91 pF, about 4 MHz), where R_th no longer adds to R_Z. Read at
+  100 kHz the same design gave 70.14 to 70.39 dBOhm at ss_hot (limit 69.5), a flatness of 1.3 dB
+  from 1 kHz to 10 MHz and 245 MHz against the 100 kHz gain (`signoff sim signoff/lynqor.toml tz
+  --corner ss_hot`, drawn core, before the junction below). Fix: tz reads the gain at 100 kHz,
+  the bandwidth against it and flatness_db from 1 kHz to 10 MHz at every photocurrent (own row
+  flatness); YR became an active return (below).
+- **MC's well junction missing from every simulated netlist.** Magic's extraction of the kit
+  carries the isolated p-well only as its 0.12 fF/um2 overlap with the deep n-well (11.6 fF),
+  while the kit's pw2dn at the drawn 96.35 um2 and 39.38 um gives 38.2 fF at tt and 47.8 fF at
+  ss_hot at X's bias. Fix: spice/lynqor_mcwell.spice holds the kit's junction at the drawn area
+  and perimeter, instantiated once in the top (and in benches/blocks.inc for the benches that
+  place the core alone); the layout script writes the area and perimeter it drew
+  (build/layout/mc_well.txt) and tests/test_mc_well.py holds the netlist to them. Magic's 11.6 fF
+  overlap stays in the extraction beside it.
+- **The eye stalls on MC's junction.** With the kit's pw2dn at X the 1 us eye at tt ran past
+  10 minutes of CPU without finishing; the junction's series resistance of picoohms holds the
+  step near 1e-14 s, as on the start-up ramp. Fix: the eye bench and the record deck mz_floor
+  include benches/mcwell_cap.inc, a 47.8 fF capacitor (the junction at ss_hot, X at 0.805 V):
+  3.5 minutes and 93.9 % at tt. Every other bench, the supply transient included (4 s), keeps the
+  kit's junction.
+- **The start-up stand-in would have kept the combined set's junction at X.** It swapped the
+  junctions in the cells' netlists only, and MC's junction sits in the top's own file. Fix: every
+  included netlist that calls a junction is swapped into a copy in the run folder; 3 junctions
+  swapped at tt, 68.96 dBOhm (`python3 scripts/startup_standin.py --corner tt`).
