@@ -5,9 +5,13 @@ array set size {
   MNT {0.5 48 12}
   MNC {0.15 16 4}
   MP  {0.5 8 2}
-  MDL {1 250 20}
+  MDL {1 325 26}
   ML  {1 150 12}
-  MS  {1 75 6}
+  MS  {1 100 8}
+  MDC {0.5 80 20}
+  MSC {0.5 24 6}
+  MHC {0.15 32 8}
+  MH  {0.5 36 9}
   MPT {1 125 10}
   MC  {0.15 60 12}
   MX  {1 78 12}
@@ -169,10 +173,11 @@ foreach n [array names size] {
   lassign $size($n) a b c
   if {[string index $n 0] eq "M"} {set L($n) $a; set W($n) $b; set NF($n) $c} else {set RW($n) $a; set RL($n) $b; set RN($n) $c}
 }
-foreach n {MN MNT MNC MP MDL ML MS MPT MC MX MF MZ M0} {set w($n) [expr {double($W($n))/$NF($n)}]}
+foreach n {MN MNT MNC MP MDL ML MS MPT MDC MSC MHC MH MC MX MF MZ M0} {set w($n) [expr {double($W($n))/$NF($n)}]}
 foreach n {ML MS MPT} {
   if {$L($n) != $L(MDL) || $w($n) != $w(MDL)} {error "$n must match MDL's finger (L and W/nf)"}
 }
+if {$L(MSC) != $L(MDC) || $w(MSC) != $w(MDC)} {error "MSC must match MDC's finger (L and W/nf)"}
 
 # vertical plan
 set yo1 -1.5
@@ -189,7 +194,8 @@ set wE [expr {max($w(MP), $w(MF), $w(MZ))}]
 set yE [expr {$yring + 0.8 + $wE/2 + 0.5}]
 set ytapED [expr {$yE + $wE/2 + 1.3}]
 set yD [expr {$ytapED + 1.3 + $w(MDL)/2}]
-set yringT [expr {$yD + $w(MDL)/2 + 1.3}]
+set yD2 [expr {$yD + $w(MDL)/2 + $w(MDC)/2 + 3.0}]
+set yringT [expr {$yD2 + $w(MDC)/2 + 1.3}]
 set ynwT [expr {$yringT + 0.5}]
 
 # row A: MNC, N pair (ABBA, dummies), MNT
@@ -209,7 +215,7 @@ dummy DNR nfet_01v8_lvt $L(MN) $w(MN) $xdr $yA $ytapA
 mos MNT nfet_01v8_lvt $L(MNT) $w(MNT) $NF(MNT) [expr {$x + ($NF(MNT)*[pitch $L(MNT)]+0.29)/2}] $yA
 set xAend [expr {$x + [span MNT]}]
 
-# ABBA: A = MN1 (Y, drain PLD), B = MN2 (X, drain TN), sources TAILN
+# ABBA: A = MN1 (Y, drain HD), B = MN2 (X, drain TN), sources TAILN
 proc abba {n} {
   set f {}; for {set k 0} {$k < $n} {incr k} {lappend f [lindex {A B B A} [expr {$k % 4}]]}
   return $f
@@ -223,8 +229,8 @@ proc abba_cols {f da db s} {
   lappend c [expr {[lindex $f end] eq "A" ? $da : $db}]
 }
 set fN [abba $nN]
-set lv [dict create PLD [expr {$yA-1.3}] TAILN $yA TN [expr {$yA+1.3}] VSS [expr {$yA-1.3}] G [expr {$yA-1.3}]]
-sd MN [abba_cols $fN PLD TN TAILN] $lv
+set lv [dict create HD [expr {$yA-1.3}] TAILN $yA TN [expr {$yA+1.3}] VSS [expr {$yA-1.3}] G [expr {$yA-1.3}]]
+sd MN [abba_cols $fN HD TN TAILN] $lv
 set cols {}; for {set j 0} {$j <= $NF(MNT)} {incr j} {lappend cols [expr {$j % 2 ? "TAILN" : "VSS"}]}
 sd MNT $cols $lv
 set cols {}; for {set j 0} {$j <= $NF(MNC)} {incr j} {lappend cols [expr {$j % 2 ? "G" : "TN"}]}
@@ -371,7 +377,7 @@ pin PQ m1 [fgx MF 0] [pady MF t]
 pin PC m1 [fgx MZ 0] [pady MZ t]
 
 # row D: the local PMOS set, interdigitated in units of two fingers
-set drain [dict create MDL PLD ML G MS TN MPT TAILP]
+set drain [dict create MDL DL ML G MS SD MPT TAILP]
 set tl {}; set halves {}
 foreach n {MDL ML MS MPT} {
   set u [expr {$NF($n)/2}]
@@ -395,13 +401,39 @@ mos MD pfet_01v8_lvt $L(MDL) $w(MDL) $nD $xDc $yD
 dummy DDL pfet_01v8_lvt $L(MDL) $w(MDL) [expr {$xD0 + ($pD+0.29)/2}] $yD $yringT
 set xD1 [expr {$xDc + ($nD*$pD + 0.29)/2 + 0.3 + $pD + 0.29}]
 dummy DDR pfet_01v8_lvt $L(MDL) $w(MDL) [expr {$xD1 - ($pD+0.29)/2}] $yD $yringT
-set lvD [dict create VDD [expr {$yD-5.0}] PLD [expr {$yD-2.5}] G $yD TN [expr {$yD+2.5}] TAILP [expr {$yD+5.0}]]
+set lvD [dict create VDD [expr {$yD-5.0}] DL [expr {$yD-2.5}] G $yD SD [expr {$yD+2.5}] TAILP [expr {$yD+5.0}]]
 sd MD $cD $lvD 1.0
-foreach net {PLD G TN TAILP} {hw m2 [dict get $lvD $net] [expr {min($xG,[colx MD 0])-0.3}] [expr {[colx MD $nD]+0.2}] 1.0}
+foreach net {DL G SD TAILP} {hw m2 [dict get $lvD $net] [expr {min($xG,[colx MD 0])-0.3}] [expr {[colx MD $nD]+0.2}] 1.0}
 set fa {}; set fb {}
 for {set k 0} {$k < $nD} {incr k} {if {[lindex $fD $k] eq "MDL"} {lappend fa $k} else {lappend fb $k}}
 gvia MD t $fa
 gvia MD b $fb
+
+# row D, upper strip: cascodes of MDL and MS on Y at one density, DL and SD at TAILP's level
+set pD2 [pitch $L(MDC)]
+set xMSC [expr {$xTrTN + 0.6}]
+mos MSC pfet_01v8_lvt $L(MSC) $w(MSC) $NF(MSC) $xMSC $yD2
+set xMDC [expr {$xMSC + [span MSC]/2 + 0.6 + [span MSC]/2 + ($NF(MDC)-$NF(MSC))*$pD2/2}]
+mos MDC pfet_01v8_lvt $L(MDC) $w(MDC) $NF(MDC) $xMDC $yD2
+dummy DD2L pfet_01v8_lvt $L(MDC) $w(MDC) [expr {$xMSC - [span MSC]/2 - 0.3 - ($pD2+0.29)/2}] $yD2 $yringT
+dummy DD2R pfet_01v8_lvt $L(MDC) $w(MDC) [expr {$xMDC + [span MDC]/2 + 0.3 + ($pD2+0.29)/2}] $yD2 $yringT
+set lvD2 [dict create SD [expr {$yD2-1.3}] TN [expr {$yD2+1.3}] DL [expr {$yD2-1.3}] PLD [expr {$yD2+1.3}]]
+set cols {}; for {set j 0} {$j <= $NF(MSC)} {incr j} {lappend cols [expr {$j % 2 ? "TN" : "SD"}]}
+sd MSC $cols $lvD2
+set cols {}; for {set j 0} {$j <= $NF(MDC)} {incr j} {lappend cols [expr {$j % 2 ? "PLD" : "DL"}]}
+sd MDC $cols $lvD2
+set all {}; for {set k 0} {$k < $NF(MSC)} {incr k} {lappend all $k}
+gvia MSC b $all
+set all {}; for {set k 0} {$k < $NF(MDC)} {incr k} {lappend all $k}
+gvia MDC b $all [colx MSC 0]
+# DL and SD up from row D
+set xDL [colx MDC 10]
+vw m3 $xDL [dict get $lvD DL] [expr {$yD2-1.3}]
+v2 $xDL [dict get $lvD DL]; v2 $xDL [expr {$yD2-1.3}]
+set xSD [expr {($xTrTP + $xTrPLD)/2}]
+vw m3 $xSD [dict get $lvD SD] [expr {$yD2-1.3}]
+v2 $xSD [dict get $lvD SD]; v2 $xSD [expr {$yD2-1.3}]
+hw m2 [expr {$yD2+1.3}] [expr {$xTrPLD-0.2}] [colx MDC 1] 0.8
 
 # n-well, its tap ring and the tap row between rows E and D
 set xR [expr {max($xD1, [colx MZ $NF(MZ)] + 0.5)}]
@@ -416,15 +448,16 @@ pin VDD m1 [expr {$nx1+0.65}] [expr {($yring+$yringT)/2}]
 
 # trunks
 # Y and X: P pair rails down to the N pair rails; X on to MX
-vw m3 $xTrY [pady MP t] [pady MN t]
+vw m3 $xTrY [pady MSC b] [pady MN t]
+v2 $xTrY [pady MSC b]
 v2 $xTrY [pady MP t]; v2 $xTrY [pady MN t]
 pin Y m3 $xTrY [expr {$ytapA + 0.6}]
 vw m3 $xTrX [pady MP b] [expr {$yB+1.5}]
 v2 $xTrX [pady MP b]; v2 $xTrX [pady MN b]; v2 $xTrX [expr {$yB+1.5}]
 pin X m3 $xTrX [expr {$ytapA + 0.6}]
 # TN: row D, P pair, N pair
-vw m3 $xTrTN [dict get $lvD TN] [expr {$yA+1.3}]
-v2 $xTrTN [dict get $lvD TN]; v2 $xTrTN [expr {$yE+1.3}]; v2 $xTrTN [expr {$yA+1.3}]
+vw m3 $xTrTN [expr {$yD2+1.3}] [expr {$yA+1.3}]
+v2 $xTrTN [expr {$yD2+1.3}]; v2 $xTrTN [expr {$yE+1.3}]; v2 $xTrTN [expr {$yA+1.3}]
 pin TN m3 $xTrTN [expr {$ytapA + 0.6}]
 # TAILP: row D to the P pair
 vw m3 $xTrTP [dict get $lvD TAILP] $yE
@@ -470,6 +503,57 @@ pin YR m3 $xa [expr {$ya+0.7}]
 lassign [t2 RX] xa ya; vw m1 $xa $ya [expr {$ya > [rh RX]/2 ? $ytapB : $yo1}] 0.5
 lassign [t2 R0] xa ya; hw m1 $ya $xa $xo2 0.6
 
+# bottom band beside RX: the half-scale, MHC on NC (HD at TN's level) over MH0..MH3 in series
+set yH $yband
+set pH [pitch $L(MH)]
+set xMHC [expr {$xTrPLD + 0.3}]
+mos MHC nfet_01v8_lvt $L(MHC) $w(MHC) $NF(MHC) $xMHC $yH
+# on the 0.01 um grid: pads and vias snap alike
+set x [expr {round(($xMHC + [span MHC]/2 + 1.0)*100)/100.0}]
+foreach k {0 1 2 3} {
+  mos MH$k nfet_01v8_lvt $L(MH) $w(MH) $NF(MH) [expr {$x + ($NF(MH)*$pH + 0.29)/2}] $yH
+  set x [expr {$x + $NF(MH)*$pH + 0.29 + 1.0}]
+}
+set lvH [dict create PLD [expr {$yH+1.3}] HD $yH H1 [expr {$yH-1.3}] H2 [expr {$yH+1.3}] H3 [expr {$yH-1.3}] VSS [expr {$yH+1.3}]]
+set nets {HD H1 H2 H3 VSS}
+set cols {}; for {set j 0} {$j <= $NF(MHC)} {incr j} {lappend cols [expr {$j % 2 ? "PLD" : "HD"}]}
+sd MHC $cols $lvH
+foreach k {0 1 2 3} {
+  set cols {}; for {set j 0} {$j <= $NF(MH)} {incr j} {lappend cols [lindex $nets [expr {$k + $j % 2}]]}
+  sd MH$k $cols $lvH
+}
+hw m2 $yH [expr {[colx MHC 0]-0.2}] [expr {[colx MH0 0]+0.2}] 0.8
+foreach k {0 1 2} {
+  set n [lindex $nets [expr {$k+1}]]
+  hw m2 [dict get $lvH $n] [colx MH$k $NF(MH)] [colx MH[expr {$k+1}] 0] 0.8
+}
+set all {}; for {set k 0} {$k < $NF(MH)} {incr k} {lappend all $k}
+foreach k {0 1 2 3} {gvia MH$k b $all}
+hw m2 [pady MH0 b] [colx MH0 0] [colx MH3 $NF(MH)] 0.4
+# NC: from MNC's gate down the left edge and along under RX
+set xl [expr {[colx MHC 0] - 0.6}]
+grail MHC b $xl; grail MHC t $xl
+vw m1 $xl [pady MHC b] [pady MHC t] 0.23
+v1 $xl [pady MHC b] h
+hw m2 [pady MHC b] $xNC $xl 0.4
+v2 $xNC [pady MHC b]
+vw m3 $xNC [pady MHC b] $yA
+stack $xNC $yA 1 3
+# NB: from MNT's gate rail down past row B
+set xnb [fgx MNT 5]
+stack $xnb [pady MNT t] 1 3 h
+vw m3 $xnb [pady MH0 b] [pady MNT t]
+v2 $xnb [pady MH0 b]
+# HD: MN1's drains down to the gap between MHC and MH0
+set xHD [expr {([colx MHC $NF(MHC)] + [colx MH0 0])/2}]
+vw m3 $xHD $yH [expr {$yA-1.3}]
+v2 $xHD $yH; v2 $xHD [expr {$yA-1.3}]
+# VSS: MH3's source to the ring below
+set xv [expr {[colx MH3 $NF(MH)] + 0.8}]
+hw m2 [dict get $lvH VSS] [colx MH3 $NF(MH)] [expr {$xv+0.2}] 0.8
+v1 $xv [dict get $lvH VSS]
+vw m1 $xv $yo1 [dict get $lvH VSS]
+
 # top band: RC over G, the MIM beside it, RPL, RF over SF
 set yb0 [expr {$ynwT + 1.5}]
 res RC $RW(RC) $RL(RC) $RN(RC) $xG [expr {$yb0 + [rh RC]/2}] b
@@ -488,8 +572,8 @@ vw m4 [expr {$xCC - 0.73}] $ya $yCC 0.6
 set xRPL [expr {$xTrPL + 1.2}]
 res RPL $RW(RPL) $RL(RPL) $RN(RPL) $xRPL [expr {$yb0 + [rh RPL]/2}] b
 lassign [t1 RPL] xa ya
-vw m3 $xTrPLD [expr {$yA-1.3}] [expr {$ya+0.5}]
-v2 $xTrPLD [expr {$yA-1.3}]; v2 $xTrPLD [dict get $lvD PLD]; v2 $xTrPLD [pady MD t]
+vw m3 $xTrPLD [expr {$yH+1.3}] [expr {$ya+0.5}]
+v2 $xTrPLD [expr {$yH+1.3}]; v2 $xTrPLD [pady MD t]; v2 $xTrPLD [expr {$yD2+1.3}]
 v2 $xTrPLD [expr {$ya+0.5}]; hw m2 [expr {$ya+0.5}] $xTrPLD $xa; v1 $xa [expr {$ya+0.5}]
 lassign [t2 RPL] xb yb
 vw m3 $xTrPL [pady MD b] [expr {$yb-0.5}]

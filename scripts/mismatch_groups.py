@@ -19,10 +19,10 @@ CELLS = ["lynqor_bias", "lynqor_vref", "lynqor_core", "lynqor_trim", "lynqor_zbu
 GROUPS = {
     "pair": {"lynqor_core": r"XM(N|P)[12]"},
     "tails": {"lynqor_core": r"XM(NT|PT)"},
-    "load": {"lynqor_core": r"XM(DL|L|S|NC)|XRPL"},
+    "load": {"lynqor_core": r"XM(DL|DC|L|S|SC|NC)|XRPL"},
     "branch": {"lynqor_core": r"XM(C|X|F|Z|0)|XR(X|F|0|Z|C)"},
     "lines": {"lynqor_bias": r".*"},
-    "trim": {"lynqor_trim": r".*"},
+    "trim": {"lynqor_trim": r".*", "lynqor_core": r"XMH(C|\d)"},
     "buffers": {"lynqor_zbuf": r".*", "lynqor_obuf": r".*", "lynqor_vref": r".*"},
 }
 

@@ -20,11 +20,11 @@ C {devices/iopin.sym} -400 -380 0 0 {name=p12 lab=NC}
 C {devices/iopin.sym} -400 -360 0 0 {name=p13 lab=PC}
 C {devices/iopin.sym} -400 -340 0 0 {name=p14 lab=TN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 L=0.5 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=lMN1d lab=PLD}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=lMN1d lab=HD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lMN1g lab=Y}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMN1s lab=TAILN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lMN1b lab=VSS}
-T {Y side, feeds the local PMOS diode; 28 um2 for offset} 50 -20 0 0 0.2 0.2 {}
+T {Y side, into the local PMOS diode through MHC; 28 um2 for offset} 50 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN2 L=0.5 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lMN2d lab=TN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lMN2g lab=X}
@@ -55,91 +55,133 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=lMP2g lab=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=lMP2s lab=TAILP}
 C {devices/lab_pin.sym} 20 200 0 1 {name=lMP2b lab=VDD}
 T {small: every X gate loads X} 50 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MDL L=1 W=250 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 230 0 1 {name=lMDLd lab=PLD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MDL L=1 W=325 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 230 0 1 {name=lMDLd lab=DL}
 C {devices/lab_pin.sym} 380 200 0 0 {name=lMDLg lab=PLD}
 C {devices/lab_pin.sym} 420 170 0 1 {name=lMDLs lab=VDD}
 C {devices/lab_pin.sym} 420 200 0 1 {name=lMDLb lab=VDD}
-T {diode, 20 fingers of 12.5 um} 450 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RPL W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 170 0 1 {name=lRPLp lab=PLD}
-C {devices/lab_pin.sym} 800 230 0 1 {name=lRPLm lab=PL}
-C {devices/lab_pin.sym} 780 200 0 0 {name=lRPLb lab=VSS}
-T {50 kOhm: the copies see DC only} 850 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=ML L=1 W=150 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=lMLd lab=G}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=lMLg lab=PL}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=lMLs lab=VDD}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=lMLb lab=VDD}
-T {G's load, 48 uA, VSD 0.2 V at ss_cold} 1250 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=MS L=1 W=75 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 230 0 1 {name=lMSd lab=TN}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=lMSg lab=PL}
-C {devices/lab_pin.sym} 1620 170 0 1 {name=lMSs lab=VDD}
-C {devices/lab_pin.sym} 1620 200 0 1 {name=lMSb lab=VDD}
-T {source below the cascode, includes the half-scale trim} 1650 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPT L=1 W=125 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 430 0 1 {name=lMPTd lab=TAILP}
-C {devices/lab_pin.sym} -20 400 0 0 {name=lMPTg lab=PL}
-C {devices/lab_pin.sym} 20 370 0 1 {name=lMPTs lab=VDD}
-C {devices/lab_pin.sym} 20 400 0 1 {name=lMPTb lab=VDD}
-T {P tail, 40 uA} 50 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RC W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 370 0 1 {name=lRCp lab=G}
-C {devices/lab_pin.sym} 400 430 0 1 {name=lRCm lab=GCC}
-C {devices/lab_pin.sym} 380 400 0 0 {name=lRCb lab=VSS}
-T {2.3 kOhm: zero near the X pole} 450 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CC model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 0 1 {name=lCCc0 lab=GCC}
-C {devices/lab_pin.sym} 800 430 0 1 {name=lCCc1 lab=VSS}
-T {55 fF sets the follower loop's crossover} 850 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MC L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=lMCd lab=F}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=lMCg lab=GC}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=lMCs lab=X}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=lMCb lab=X}
-T {own p-well, body on X; gm 2.4 mS at 106 uA, ss_cold} 1250 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MX L=1 W=78 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=lMXd lab=X}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=lMXg lab=NQ}
-C {devices/lab_pin.sym} 1620 430 0 1 {name=lMXs lab=SX}
-C {devices/lab_pin.sym} 1620 400 0 1 {name=lMXb lab=VSS}
-T {I_X: 39 NQ units, MC keeps 106 uA at 100 uA, ss_cold} 1650 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RX W=2.85 L=11.54 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 570 0 1 {name=lRXp lab=SX}
-C {devices/lab_pin.sym} 0 630 0 1 {name=lRXm lab=VSS}
-C {devices/lab_pin.sym} -20 600 0 0 {name=lRXb lab=VSS}
-T {0.5 V of degeneration at tt} 50 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MF L=0.5 W=542 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 630 0 1 {name=lMFd lab=F}
-C {devices/lab_pin.sym} 380 600 0 0 {name=lMFg lab=PQ}
-C {devices/lab_pin.sym} 420 570 0 1 {name=lMFs lab=SF}
-C {devices/lab_pin.sym} 420 600 0 1 {name=lMFb lab=VDD}
-T {I_F: 45.5 PQ units, VSD,sat near 0.12 V} 450 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RF W=5.73 L=7.75 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 570 0 1 {name=lRFp lab=VDD}
-C {devices/lab_pin.sym} 800 630 0 1 {name=lRFm lab=SF}
-C {devices/lab_pin.sym} 780 600 0 0 {name=lRFb lab=VSS}
-T {0.2 V of degeneration at tt} 850 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MZ L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=lMZd lab=Z}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=lMZg lab=PC}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=lMZs lab=F}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=lMZb lab=VDD}
-T {common gate, F to Z} 1250 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M0 L=1 W=13 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 570 0 1 {name=lM0d lab=Z}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=lM0g lab=NQ}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=lM0s lab=S0}
-C {devices/lab_pin.sym} 1620 600 0 1 {name=lM0b lab=VSS}
-T {I_0: 6.5 NQ units, fingers as MX's, MZ's floor on falling edges, takes I_F - I_X} 1650 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1.41 L=34.15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 770 0 1 {name=lR0p lab=S0}
-C {devices/lab_pin.sym} 0 830 0 1 {name=lR0m lab=VSS}
-C {devices/lab_pin.sym} -20 800 0 0 {name=lR0b lab=VSS}
-T {0.5 V of degeneration at tt} 50 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RZ W=1.41 L=10.15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 770 0 1 {name=lRZp lab=YR}
-C {devices/lab_pin.sym} 400 830 0 1 {name=lRZm lab=Z}
-C {devices/lab_pin.sym} 380 800 0 0 {name=lRZb lab=VSS}
-T {R_Z about 2.45 kOhm} 450 780 0 0 0.2 0.2 {}
+T {diode, 102 uA at tt: MN1 and the half-scale; 26 fingers of 12.5 um} 450 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MDC L=0.5 W=80 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 230 0 1 {name=lMDCd lab=PLD}
+C {devices/lab_pin.sym} 780 200 0 0 {name=lMDCg lab=Y}
+C {devices/lab_pin.sym} 820 170 0 1 {name=lMDCs lab=DL}
+C {devices/lab_pin.sym} 820 200 0 1 {name=lMDCb lab=VDD}
+T {cascode on Y at the P pair's density: MDL's drain DL sits at TAILP, within 45 mV of G over corners} 850 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=RPL W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 170 0 1 {name=lRPLp lab=PLD}
+C {devices/lab_pin.sym} 1200 230 0 1 {name=lRPLm lab=PL}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=lRPLb lab=VSS}
+T {50 kOhm: the copies see DC only} 1250 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=ML L=1 W=150 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=lMLd lab=G}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=lMLg lab=PL}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=lMLs lab=VDD}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=lMLb lab=VDD}
+T {G's load, 47 uA at tt, VSD 0.23 V at ss_cold, as MDL's} 1650 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MS L=1 W=100 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 430 0 1 {name=lMSd lab=SD}
+C {devices/lab_pin.sym} -20 400 0 0 {name=lMSg lab=PL}
+C {devices/lab_pin.sym} 20 370 0 1 {name=lMSs lab=VDD}
+C {devices/lab_pin.sym} 20 400 0 1 {name=lMSb lab=VDD}
+T {source below the cascode: MN2's current less ML's and MP2's, 32 uA at tt} 50 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MPT L=1 W=125 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 430 0 1 {name=lMPTd lab=TAILP}
+C {devices/lab_pin.sym} 380 400 0 0 {name=lMPTg lab=PL}
+C {devices/lab_pin.sym} 420 370 0 1 {name=lMPTs lab=VDD}
+C {devices/lab_pin.sym} 420 400 0 1 {name=lMPTb lab=VDD}
+T {P tail, 40 uA} 450 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=MSC L=0.5 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 430 0 1 {name=lMSCd lab=TN}
+C {devices/lab_pin.sym} 780 400 0 0 {name=lMSCg lab=Y}
+C {devices/lab_pin.sym} 820 370 0 1 {name=lMSCs lab=SD}
+C {devices/lab_pin.sym} 820 400 0 1 {name=lMSCb lab=VDD}
+T {MS's cascode at MDC's density: SD sits at DL, not at TN} 850 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MHC L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=lMHCd lab=PLD}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=lMHCg lab=NC}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=lMHCs lab=HD}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=lMHCb lab=VSS}
+T {cascode on NC near MNC's density: HD, MN1's drain, sits at TN as MN2's does} 1250 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=MH0 L=0.5 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=lMH0d lab=HD}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=lMH0g lab=NB}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=lMH0s lab=H1}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=lMH0b lab=VSS}
+T {MNT's finger, 9 wide and 4 deep: 9/4 of a finger, set for zero at tt} 1650 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MH1 L=0.5 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=lMH1d lab=H1}
+C {devices/lab_pin.sym} -20 600 0 0 {name=lMH1g lab=NB}
+C {devices/lab_pin.sym} 20 630 0 1 {name=lMH1s lab=H2}
+C {devices/lab_pin.sym} 20 600 0 1 {name=lMH1b lab=VSS}
+T {MNT's finger, 9 wide and 4 deep: 9/4 of a finger, set for zero at tt} 50 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MH2 L=0.5 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 1 {name=lMH2d lab=H2}
+C {devices/lab_pin.sym} 380 600 0 0 {name=lMH2g lab=NB}
+C {devices/lab_pin.sym} 420 630 0 1 {name=lMH2s lab=H3}
+C {devices/lab_pin.sym} 420 600 0 1 {name=lMH2b lab=VSS}
+T {MNT's finger, 9 wide and 4 deep: 9/4 of a finger, set for zero at tt} 450 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MH3 L=0.5 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 1 {name=lMH3d lab=H3}
+C {devices/lab_pin.sym} 780 600 0 0 {name=lMH3g lab=NB}
+C {devices/lab_pin.sym} 820 630 0 1 {name=lMH3s lab=VSS}
+C {devices/lab_pin.sym} 820 600 0 1 {name=lMH3b lab=VSS}
+T {MNT's finger, 9 wide and 4 deep: 9/4 of a finger, set for zero at tt} 850 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RC W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 570 0 1 {name=lRCp lab=G}
+C {devices/lab_pin.sym} 1200 630 0 1 {name=lRCm lab=GCC}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=lRCb lab=VSS}
+T {2.3 kOhm: zero near the X pole} 1250 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=CC model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 570 0 1 {name=lCCc0 lab=GCC}
+C {devices/lab_pin.sym} 1600 630 0 1 {name=lCCc1 lab=VSS}
+T {55 fF sets the follower loop's crossover} 1650 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MC L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=lMCd lab=F}
+C {devices/lab_pin.sym} -20 800 0 0 {name=lMCg lab=GC}
+C {devices/lab_pin.sym} 20 830 0 1 {name=lMCs lab=X}
+C {devices/lab_pin.sym} 20 800 0 1 {name=lMCb lab=X}
+T {own p-well, body on X; gm 2.4 mS at 106 uA, ss_cold} 50 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MX L=1 W=78 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 1 {name=lMXd lab=X}
+C {devices/lab_pin.sym} 380 800 0 0 {name=lMXg lab=NQ}
+C {devices/lab_pin.sym} 420 830 0 1 {name=lMXs lab=SX}
+C {devices/lab_pin.sym} 420 800 0 1 {name=lMXb lab=VSS}
+T {I_X: 39 NQ units, MC keeps 106 uA at 100 uA, ss_cold} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=RX W=2.85 L=11.54 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 770 0 1 {name=lRXp lab=SX}
+C {devices/lab_pin.sym} 800 830 0 1 {name=lRXm lab=VSS}
+C {devices/lab_pin.sym} 780 800 0 0 {name=lRXb lab=VSS}
+T {0.5 V of degeneration at tt} 850 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MF L=0.5 W=542 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=lMFd lab=F}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=lMFg lab=PQ}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=lMFs lab=SF}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=lMFb lab=VDD}
+T {I_F: 45.5 PQ units, VSD,sat near 0.12 V} 1250 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 800 0 0 {name=RF W=5.73 L=7.75 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 770 0 1 {name=lRFp lab=VDD}
+C {devices/lab_pin.sym} 1600 830 0 1 {name=lRFm lab=SF}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=lRFb lab=VSS}
+T {0.2 V of degeneration at tt} 1650 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MZ L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=lMZd lab=Z}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=lMZg lab=PC}
+C {devices/lab_pin.sym} 20 970 0 1 {name=lMZs lab=F}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=lMZb lab=VDD}
+T {common gate, F to Z} 50 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M0 L=1 W=13 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 1 {name=lM0d lab=Z}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=lM0g lab=NQ}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=lM0s lab=S0}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=lM0b lab=VSS}
+T {I_0: 6.5 NQ units, fingers as MX's, MZ's floor on falling edges, takes I_F - I_X} 450 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=R0 W=1.41 L=34.15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 970 0 1 {name=lR0p lab=S0}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=lR0m lab=VSS}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=lR0b lab=VSS}
+T {0.5 V of degeneration at tt} 850 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RZ W=1.41 L=10.15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 970 0 1 {name=lRZp lab=YR}
+C {devices/lab_pin.sym} 1200 1030 0 1 {name=lRZm lab=Z}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=lRZb lab=VSS}
+T {R_Z about 2.45 kOhm} 1250 980 0 0 0.2 0.2 {}
