@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=Y}
 C {devices/iopin.sym} -400 -540 0 0 {name=p4 lab=YR}
+C {devices/iopin.sym} -400 -520 0 0 {name=p5 lab=NB}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=46.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=lR1p lab=VDD}
 C {devices/lab_pin.sym} 0 30 0 1 {name=lR1m lab=ya1}
@@ -47,23 +48,122 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C1 model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 1200 170 0 1 {name=lC1c0 lab=Y}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=lC1c1 lab=VSS}
 T {3.6 pF, Y pole 0.5 MHz} 1250 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R9 W=5.73 L=31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R9 W=1.41 L=212 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 170 0 1 {name=lR9p lab=VDD}
-C {devices/lab_pin.sym} 1600 230 0 1 {name=lR9m lab=YR}
+C {devices/lab_pin.sym} 1600 230 0 1 {name=lR9m lab=P}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=lR9b lab=VSS}
-T {1.8 kOhm from VDD, about 0.5 mA} 1650 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R11 W=5.73 L=8 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 370 0 1 {name=lR11p lab=YR}
+T {20 uA, 27 x the first R9 (1.8 kOhm)} 1650 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R11 W=1.41 L=64.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 370 0 1 {name=lR11p lab=P}
 C {devices/lab_pin.sym} 0 430 0 1 {name=lR11m lab=yd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=lR11b lab=VSS}
-T {YR = VGS + 0.25 V, R_th about 0.4 kOhm} 50 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MDY L=0.5 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {R11 : R9 sets YR (trim taps here): the first ratio, 20 mV higher} 50 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MDY L=0.5 W=15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 1 {name=lMDYd lab=yd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=lMDYg lab=yd}
 C {devices/lab_pin.sym} 420 430 0 1 {name=lMDYs lab=VSS}
 C {devices/lab_pin.sym} 420 400 0 1 {name=lMDYb lab=VSS}
-T {weak inversion: YR falls 40 mV from 0 to 85 C, as Z's window does} 450 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=50 spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 0 1 {name=lC2c0 lab=YR}
-C {devices/lab_pin.sym} 800 430 0 1 {name=lC2c1 lab=VSS}
-T {91 pF, 80 pF at cap low} 850 380 0 0 0.2 0.2 {}
+T {the first diode's density: YR falls 40 mV from 0 to 85 C} 450 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MRC L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 1 {name=lMRCd lab=P}
+C {devices/lab_pin.sym} 780 400 0 0 {name=lMRCg lab=NB}
+C {devices/lab_pin.sym} 820 430 0 1 {name=lMRCs lab=VSS}
+C {devices/lab_pin.sym} 820 400 0 1 {name=lMRCb lab=VSS}
+T {one NB unit takes MR's current back out of P} 850 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MBR L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=lMBRd lab=pr}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=lMBRg lab=NB}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=lMBRs lab=VSS}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=lMBRb lab=VSS}
+T {one NB unit, 10 uA} 1250 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MPRD L=2 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=lMPRDd lab=pr}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=lMPRDg lab=pr}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=lMPRDs lab=VDD}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=lMPRDb lab=VDD}
+T {weak inversion: MPR keeps saturation with 0.23 V at ss_cold} 1650 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPR L=2 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 1 {name=lMPRd lab=VGR}
+C {devices/lab_pin.sym} -20 600 0 0 {name=lMPRg lab=pr}
+C {devices/lab_pin.sym} 20 570 0 1 {name=lMPRs lab=VDD}
+C {devices/lab_pin.sym} 20 600 0 1 {name=lMPRb lab=VDD}
+T {as MPRD, 10 uA into MR} 50 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MR L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 1 {name=lMRd lab=VGR}
+C {devices/lab_pin.sym} 380 600 0 0 {name=lMRg lab=VGR}
+C {devices/lab_pin.sym} 420 630 0 1 {name=lMRs lab=P}
+C {devices/lab_pin.sym} 420 600 0 1 {name=lMRb lab=YR}
+T {M1's finger at 1/15 of its current; in M1's p-well, 4 um2} 450 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RF W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 570 0 1 {name=lRFp lab=VGR}
+C {devices/lab_pin.sym} 800 630 0 1 {name=lRFm lab=VG}
+C {devices/lab_pin.sym} 780 600 0 0 {name=lRFb lab=VSS}
+T {640 kOhm, no DC} 850 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 570 0 1 {name=lCFc0 lab=VG}
+C {devices/lab_pin.sym} 1200 630 0 1 {name=lCFc1 lab=VSS}
+T {7 pF: 35 kHz, P's and MR's noise kept off YR} 1250 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MBD L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=lMBDd lab=pdr}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=lMBDg lab=NB}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=lMBDs lab=VSS}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=lMBDb lab=VSS}
+T {one NB unit into the PMOS unit} 1650 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MPD L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 830 0 1 {name=lMPDd lab=pdr}
+C {devices/lab_pin.sym} -20 800 0 0 {name=lMPDg lab=pdr}
+C {devices/lab_pin.sym} 20 770 0 1 {name=lMPDs lab=VDD}
+C {devices/lab_pin.sym} 20 800 0 1 {name=lMPDb lab=VDD}
+T {unit diode} 50 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RPF W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 770 0 1 {name=lRPFp lab=pdr}
+C {devices/lab_pin.sym} 400 830 0 1 {name=lRPFm lab=PD}
+C {devices/lab_pin.sym} 380 800 0 0 {name=lRPFb lab=VSS}
+T {640 kOhm, no DC} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CPF model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 800 770 0 1 {name=lCPFc0 lab=VDD}
+C {devices/lab_pin.sym} 800 830 0 1 {name=lCPFc1 lab=PD}
+T {3.6 pF: 70 kHz, the diode's noise kept off A} 850 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MPA L=1 W=120 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=lMPAd lab=A}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=lMPAg lab=PD}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=lMPAs lab=VDD}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=lMPAb lab=VDD}
+T {15 units, 150 uA: I1} 1250 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=M1 L=0.5 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=lM1d lab=A}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=lM1g lab=VG}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=lM1s lab=YR}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=lM1b lab=YR}
+T {own p-well, body on YR; weak inversion, gm 2.4 mS at 150 uA} 1650 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 1000 0 0 {name=DW model=model__parasitic__diode_pw2dn area=300 perim=80 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=lDWa lab=YR}
+C {devices/lab_pin.sym} 0 970 0 1 {name=lDWc lab=VDD}
+T {M1 and MR's p-well on deep n-well, estimated} 50 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=MSF L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 1 {name=lMSFd lab=VDD}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=lMSFg lab=A}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=lMSFs lab=B}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=lMSFb lab=VSS}
+T {follower: A sits VGS above B, room for M1 and MPA} 450 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1000 0 0 {name=MSB L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 1 {name=lMSBd lab=B}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=lMSBg lab=NB}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=lMSBs lab=VSS}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=lMSBb lab=VSS}
+T {two NB units, 20 uA: B's pole near 1 GHz} 850 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=M2 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=lM2d lab=YR}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=lM2g lab=B}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=lM2s lab=VSS}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=lM2b lab=VSS}
+T {sinks I1 + i_pd; short: small C at B} 1250 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RS W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=10}
+C {devices/lab_pin.sym} 1600 970 0 1 {name=lRSp lab=YR}
+C {devices/lab_pin.sym} 1600 1030 0 1 {name=lRSm lab=YC}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=lRSb lab=VSS}
+T {10 ohm in series with C2: damps the loop's inductance against C2} 1650 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=50 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=lC2c0 lab=YC}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=lC2c1 lab=VSS}
+T {91 pF, 80 pF at cap low} 50 1180 0 0 0.2 0.2 {}
