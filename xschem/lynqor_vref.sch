@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} 1600 170 0 1 {name=lR9p lab=VDD}
 C {devices/lab_pin.sym} 1600 230 0 1 {name=lR9m lab=P}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=lR9b lab=VSS}
 T {20 uA, 27 x the first R9 (1.8 kOhm)} 1650 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R11 W=1.41 L=64.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R11 W=1.41 L=71.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=lR11p lab=P}
 C {devices/lab_pin.sym} 0 430 0 1 {name=lR11m lab=yd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=lR11b lab=VSS}
 T {R11 : R9 sets YR (trim taps here): the first ratio, 20 mV higher} 50 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MDY L=0.5 W=15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MDY L=0.5 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 1 {name=lMDYd lab=yd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=lMDYg lab=yd}
 C {devices/lab_pin.sym} 420 430 0 1 {name=lMDYs lab=VSS}
@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=lMPRg lab=pr}
 C {devices/lab_pin.sym} 20 570 0 1 {name=lMPRs lab=VDD}
 C {devices/lab_pin.sym} 20 600 0 1 {name=lMPRb lab=VDD}
 T {as MPRD, 10 uA into MR} 50 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MR L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MR L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=lMRd lab=VGR}
 C {devices/lab_pin.sym} 380 600 0 0 {name=lMRg lab=VGR}
 C {devices/lab_pin.sym} 420 630 0 1 {name=lMRs lab=P}
 C {devices/lab_pin.sym} 420 600 0 1 {name=lMRb lab=YR}
-T {M1's finger at 1/15 of its current; in M1's p-well, 4 um2} 450 580 0 0 0.2 0.2 {}
+T {M1's finger at 1/15 of its current; in M1's p-well, 6 um2} 450 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RF W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 570 0 1 {name=lRFp lab=VGR}
 C {devices/lab_pin.sym} 800 630 0 1 {name=lRFm lab=VG}
@@ -130,12 +130,12 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=lMPAg lab=PD}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=lMPAs lab=VDD}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=lMPAb lab=VDD}
 T {15 units, 150 uA: I1} 1250 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=M1 L=0.5 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=M1 L=0.5 W=180 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=lM1d lab=A}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=lM1g lab=VG}
 C {devices/lab_pin.sym} 1620 830 0 1 {name=lM1s lab=YR}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=lM1b lab=YR}
-T {own p-well, body on YR; weak inversion, gm 2.4 mS at 150 uA} 1650 780 0 0 0.2 0.2 {}
+T {own p-well, body on YR; W 180: its noise at YR 46 uV, wider raises Z at ss_hot} 1650 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 1000 0 0 {name=DW model=model__parasitic__diode_pw2dn area=300 perim=80 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=lDWa lab=YR}
 C {devices/lab_pin.sym} 0 970 0 1 {name=lDWc lab=VDD}
