@@ -53,36 +53,36 @@ C {devices/lab_pin.sym} 1600 170 0 1 {name=lR9p lab=VDD}
 C {devices/lab_pin.sym} 1600 230 0 1 {name=lR9m lab=P}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=lR9b lab=VSS}
 T {20 uA, 27 x the first R9 (1.8 kOhm)} 1650 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R11 W=1.41 L=71.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R11 W=1.41 L=72.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=lR11p lab=P}
 C {devices/lab_pin.sym} 0 430 0 1 {name=lR11m lab=yd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=lR11b lab=VSS}
-T {R11 : R9 sets YR (trim taps here): the first ratio, 20 mV higher} 50 380 0 0 0.2 0.2 {}
+T {R11 : R9 sets YR, the ratio to trim (taps on R11): 20 mV over the first divider} 50 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MDY L=0.5 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 1 {name=lMDYd lab=yd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=lMDYg lab=yd}
 C {devices/lab_pin.sym} 420 430 0 1 {name=lMDYs lab=VSS}
 C {devices/lab_pin.sym} 420 400 0 1 {name=lMDYb lab=VSS}
-T {the first diode's density: YR falls 40 mV from 0 to 85 C} 450 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MRC L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {half the first diode's density: YR falls 37 mV from 0 to 85 C, as the first divider did} 450 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MRC L=2 W=5.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 1 {name=lMRCd lab=P}
 C {devices/lab_pin.sym} 780 400 0 0 {name=lMRCg lab=NB}
 C {devices/lab_pin.sym} 820 430 0 1 {name=lMRCs lab=VSS}
 C {devices/lab_pin.sym} 820 400 0 1 {name=lMRCb lab=VSS}
-T {one NB unit takes MR's current back out of P} 850 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MBR L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {local NB copy, 10 uA: takes MR's current back out of P; L 2, 11 um2: 1.7 % sigma against MBR} 850 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MBR L=2 W=5.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=lMBRd lab=pr}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=lMBRg lab=NB}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=lMBRs lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=lMBRb lab=VSS}
-T {one NB unit, 10 uA} 1250 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MPRD L=2 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {as MRC: MR's 10 uA; their mismatch moves P by 12 kOhm each} 1250 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MPRD L=4 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=lMPRDd lab=pr}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=lMPRDg lab=pr}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=lMPRDs lab=VDD}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=lMPRDb lab=VDD}
-T {weak inversion: MPR keeps saturation with 0.23 V at ss_cold} 1650 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPR L=2 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion: MPR saturated with 0.23 V at ss_cold; 640 um2 for matching} 1650 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPR L=4 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 1 {name=lMPRd lab=VGR}
 C {devices/lab_pin.sym} -20 600 0 0 {name=lMPRg lab=pr}
 C {devices/lab_pin.sym} 20 570 0 1 {name=lMPRs lab=VDD}
@@ -103,12 +103,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CF model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 1200 570 0 1 {name=lCFc0 lab=VG}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=lCFc1 lab=VSS}
 T {7 pF: 35 kHz, P's and MR's noise kept off YR} 1250 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MBD L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MBD L=2 W=5.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=lMBDd lab=pdr}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=lMBDg lab=NB}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=lMBDs lab=VSS}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=lMBDb lab=VSS}
-T {one NB unit into the PMOS unit} 1650 580 0 0 0.2 0.2 {}
+T {as MBR: I1 tracks MR's current, so M1 runs at MR's density} 1650 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MPD L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=lMPDd lab=pdr}
 C {devices/lab_pin.sym} -20 800 0 0 {name=lMPDg lab=pdr}
