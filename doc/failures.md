@@ -219,3 +219,35 @@ corners; they chose the model's form and are not figures of the product.
   1 MHz steps from 1 to 300 MHz; the row reads 144.2 nA at tt (`signoff sim signoff/lynqor.toml
   noise --corner tt`), against 150. The record deck benches/noise_parts.sp keeps the decade sweep
   for its per-device breakdown, so its figures (README, Records) cover 1 to 282 MHz.
+
+## YR's active return (lynqor_vref)
+
+Entries marked scratch come from `signoff sim` on decks under build/scratch (the trial return
+alone on lynqor_bias with a test current, or the whole front end with an operating point).
+
+- **A flipped follower with a PMOS M1 held YR at 37 to 63 ohm at DC (scratch, tt).** Cause: M1's
+  drain node sits one VGS of the shunt above ground, so M1 (pfet_01v8_lvt) kept only 0.3 V and its
+  gds (48 to 190 uS) set the node's gain; a separate pull-up had to carry M1's current and M2's,
+  so M2 ran at 56 uA and 1.2 mS. Fix: an NMOS common gate M1 into a PMOS source, a follower MSF
+  from its drain to M2's gate, so M1's drain sits a VGS above the gate and M1's current is M2's:
+  5 to 8 ohm at DC within the same current.
+- **|Z(YR)| peaked at 24 to 29 ohm near 100 MHz with C2 alone (scratch, tt and ss_hot).** Cause:
+  above its drain node's pole the loop looks like an inductance, C_A / (gm1 gm2), which
+  resonates with C2. Fix: RS, 10 ohm in series with C2, near sqrt(L / C2): the return and the
+  damped MIM add to a nearly constant resistance, 15.1 ohm at tt and 19.5 ohm at ss_hot
+  (`signoff sim signoff/lynqor.toml yr`).
+- **With M1 and its replica MR on the substrate, MR's PMOS source left saturation at ss_cold
+  (scratch).** Cause: body effect put MR's gate 0.7 V above YR, 1.59 V, 0.12 to 0.2 V under VDD at
+  1.71 V; MR's current fell 11 % below the sink that takes it out of P, and P moved 50 mV.
+  Fix: M1 and MR in their own p-well with the body on YR, so MR's gate sits 0.55 V above YR.
+- **P read 48 mV low with the replica in a p-well of its own on P (scratch, tt).** Cause: the
+  combined set's pw2dn (series resistance 900e-12 ohm over the area) on P left the operating point
+  3.6 uA off Kirchhoff's law at P; the same circuit with zero-volt sources beside P solved 48 mV
+  higher. Fix: MR shares M1's p-well on YR (its source P sits within millivolts of YR), so the only
+  junction is on YR, whose loop takes any such error up at a few ohm.
+- **YR's level spread 13.8 mV sigma at ss_cold (30 samples, scratch) and headroom_zb fell to
+  0.139 V against 0.147 V with the passive divider (`signoff sim signoff/lynqor.toml headroom
+  --corner ss_cold`).** Cause: MR's 10 uA enters P and one local NB copy takes it back out; with
+  single NB units (W 3, L 0.5, 6.7 % sigma each) the difference moved P through its 12 kOhm.
+  Fix: the local NB copies at L 2 (W 5.4, 11 um2) and MR's PMOS pair at L 4: 5.3 mV sigma,
+  headroom_zb 0.163 V at ss_cold and 0.161 V at ss_hot.
