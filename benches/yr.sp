@@ -10,7 +10,7 @@ iyr 0 xdut.yr dc 0 ac 1
 
 * zyr_ohm is the largest |v(YR)| per ampere from 1 kHz to 300 MHz: the return's loop below the
 * MIM's reach, the MIM above it, and any peak between them. yr_noise_uv is the noise at YR from
-* 1 to 300 MHz, which reaches Z in full; 1 MHz steps end exactly at 300 MHz
+* 1 to 300 MHz at 50 uA, which reaches Z in full; 1 MHz steps end exactly at 300 MHz
 .control
 save xdut.yr
 foreach current 0 50u 100u
