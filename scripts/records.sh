@@ -25,6 +25,10 @@ done
         echo "mz_floor_$corner mz_floor --corner $corner --schematic"
     done
     echo "noise_parts_tt noise_parts --corner tt --schematic"
+    for corner in tt ss_cold; do
+        echo "psrr_$corner psrr --corner $corner"
+        echo "overload_$corner overload --corner $corner"
+    done
     for group in $groups; do
         echo "offset_$group offset --corner tt --schematic --samples 50 -D netdir=$out/groups/$group"
     done
