@@ -32,7 +32,8 @@ foreach ua 200 300 500 1000
     wrdata overload_{$ua}.txt v(out)
     let x_low_v = vecmin(v(in))
     let x_high_v = vecmax(v(in))
-    echo "overload: $ua uA, $&length(time) points, x from $&x_low_v to $&x_high_v V"
+    let points = length(time)
+    echo "overload: $ua uA, $&points points, x from $&x_low_v to $&x_high_v V"
   end
   destroy all
 end

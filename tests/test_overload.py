@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -366,8 +367,6 @@ def test_bad_input_gives_no_figure(tmp_path, kind):
 
 
 def test_no_folder_gives_no_figure(tmp_path):
-    import os
-
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     done = subprocess.run([sys.executable, str(OVERLOAD)], capture_output=True, text=True, timeout=60, env=environment)
     assert done.returncode != 0 and not done.stdout.strip() and done.stderr.strip()
@@ -379,3 +378,20 @@ def test_bad_options_give_no_figure(tmp_path, options):
     write_set(tmp_path)
     code, figures, error = run_overload(tmp_path, *options)
     assert code != 0 and not figures and error.strip()
+
+
+def test_plot_is_small_and_600_by_400(tmp_path):
+    write_set(tmp_path, extra=tail(0.5, 10e-9))
+    png = tmp_path / "overload.png"
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "overload_plot.py"), "--dir", str(tmp_path),
+                           "--output", str(png)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    from matplotlib import image
+
+    assert png.stat().st_size < 80 * 1024
+    assert image.imread(png).shape[:2] == (400, 600)
+    (tmp_path / "overload_300.txt").unlink()
+    png.unlink()
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "overload_plot.py"), "--dir", str(tmp_path),
+                           "--output", str(png)], capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0 and done.stderr.strip() and not png.exists()

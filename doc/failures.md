@@ -219,3 +219,19 @@ corners; they chose the model's form and are not figures of the product.
   1 MHz steps from 1 to 300 MHz; the row reads 144.2 nA at tt (`signoff sim signoff/lynqor.toml
   noise --corner tt`), against 150. The record deck benches/noise_parts.sp keeps the decade sweep
   for its per-device breakdown, so its figures (README, Records) cover 1 to 282 MHz.
+
+## Supply rejection and overload (benches/psrr.sp, benches/overload.sp, records)
+
+- **The supply-rejection deck gave no figure ("RHS invalid").** Cause: a vector made by `let`
+  belongs to the plot of its analysis; the next `ac` opens a new plot that does not see it. Fix:
+  the supply run's |v(out)| is carried into the photocurrent run as a variable (`set
+  supply_value = $&supply_out`).
+- **The overload deck wrote one file named `overload_`.** Cause: ngspice reads `$ua.txt` as the
+  variable `ua.txt`. Fix: `overload_{$ua}.txt`.
+- **Whole overload runs at tt and ss_cold gave no figure, their waveforms complete.** Cause: an
+  echo line used `$&length(time)`, which ngspice can't expand, and any ngspice error voids the
+  run. Fix: the count made by `let` first; about 10 minutes a corner lost.
+- **At ss_cold the eye in the burst closed at 300 and 500 uA and opened again by 8 mV at 1 mA.**
+  Cause: at 300 uA MC cuts off (X falls to 0.14 V) and O sticks, while at 1 mA O sits at its
+  upper limit through the burst. A plain largest open amplitude would have read 1 mA. Fix: the
+  bench gives the largest amplitude up to which every listed one stays open (200 uA at ss_cold).
