@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lynqor_bias lynqor_vref lynqor_core lynqor_zbuf lynqor_obuf lynqor_trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist eye test startup-standin records clean plots model-params model-eye
+.PHONY: all netlist eye test startup-standin records clean plots model-params model-eye overload-plots
 
 all: netlist
 
@@ -67,9 +67,15 @@ test: netlist layout
 startup-standin: netlist
 	python3 scripts/startup_standin.py --jobs 2
 
-# record runs outside CI (Gm, loop gain, noise parts, offset groups, crossings, MZ's floor)
+# record runs outside CI (Gm, loop gain, noise parts, offset groups, crossings, MZ's floor,
+# supply rejection and overload at tt and ss_cold)
 records: netlist layout
 	JOBS=$(JOBS) bash scripts/records.sh
+
+# doc/overload_tt.png and doc/overload_ss_cold.png from the overload runs that make records left
+overload-plots:
+	for c in tt ss_cold; do python3 scripts/overload_plot.py --dir build/signoff/records/overload_$$c/spec/overload/$$c \
+	  --output doc/overload_$$c.png --title "O through a 50-bit burst at 300 uA and 1 mA, $$c" || exit 1; done
 
 clean:
 	rm -rf build
