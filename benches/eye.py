@@ -100,7 +100,7 @@ def _integral(time, value, at):
     return nodes[segment] + value[segment] * elapsed + 0.5 * slopes[segment] * elapsed**2
 
 
-def measure(time, value, bit_s=2e-9, skip_s=600e-9):
+def measure(time, value, bit_s=2e-9, skip_s=150e-9):
     bits = numpy.array(prbs7_bits())
     step = bit_s / STEPS
     pattern_s = PERIOD * bit_s
@@ -169,7 +169,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="vertical eye opening at o")
     parser.add_argument("--file", help="wrdata output, default $SIGNOFF_DIR/eye.txt")
     parser.add_argument("--bit-ps", type=float, default=2000)
-    parser.add_argument("--skip-ns", type=float, default=600)
+    parser.add_argument("--skip-ns", type=float, default=150)
     arguments = parser.parse_args(argv)
     path = arguments.file
     if path is None:

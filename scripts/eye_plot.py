@@ -18,7 +18,7 @@ def main(argv=None):
     parser.add_argument("--file", help="wrdata output, default $SIGNOFF_DIR/eye.txt")
     parser.add_argument("--output", help="png to write, default eye.png beside the input")
     parser.add_argument("--bit-ps", type=float, default=2000)
-    parser.add_argument("--skip-ns", type=float, default=600)
+    parser.add_argument("--skip-ns", type=float, default=150)
     arguments = parser.parse_args(argv)
     try:
         import matplotlib

@@ -258,11 +258,11 @@ def test_scale_and_offset(tmp_path, time):
 
 def test_window_starts_at_skip(tmp_path, time):
     wave = 1.3 + 0.25 * ramp_nrz(time)
-    wave[time < 500e-9] = 0.2
+    wave[time < 120e-9] = 0.2
     path = write_wrdata(tmp_path / "eye.txt", (time, wave))
     code, figures, _ = run_eye(path)
     assert code == 0 and figures["opening_pct"] == pytest.approx(100, abs=0.5)
-    code, figures, _ = run_eye(path, "--skip-ns", "300")
+    code, figures, _ = run_eye(path, "--skip-ns", "60")
     assert code == 0 and figures["opening_pct"] < 0
 
 
@@ -295,7 +295,7 @@ def bad_input(tmp_path, kind):
         path.write_text("")
         return path
     if kind == "short":
-        keep = time <= 800e-9
+        keep = time <= 350e-9
         return write_wrdata(path, (time[keep], wave[keep]))
     if kind == "flat":
         return write_wrdata(path, (time, numpy.full_like(time, 1.4)))

@@ -137,6 +137,36 @@ are not figures of the product.
   that into 5 to 9 uA. The trim's reach (11.8 mV and more each way) covers the drift and the
   3-sigma random offset.
 
+## The trim's zero over corners
+
+Entries marked scratch come from the trim bench on the schematic core (`signoff sim
+signoff/lynqor.toml trim --corner C --schematic` on trial device tables); figures read tt / ss_hot /
+ss_cold / ff_cold, X - Y at code 10000.
+
+- **A cascode on MDL alone left the zero at +2.3 to +5.7 mV (scratch).** Cause: with MDL at G's
+  load's drain voltage, MN1's drain (the local diode through the cascode, near 1 V) and MN2's (TN,
+  near 0.3 V) still differed by 0.7 V, and the pair's output conductance turned that into current.
+  Fix: MHC, a cascode on NC between MN1's drain HD and the diode line, so that HD sits at TN's
+  level as MN2's drain does.
+- **Trim units built from MNT's finger read 4 % high against MNT at ss_cold (scratch).** Cause: the
+  units sat at TN while MNT's drain (TAILN) sat 0.3 V lower, and the comparison that sets the zero
+  is the half-scale against the units, not the units against the tail. Fix: the half-scale (MH0 to
+  MH3, MNT's finger, four in series) on the Y side at HD, the units at TN, both at TN's level.
+- **MS with its drain on TN carried 2.5 % more than ML (scratch).** Cause: MS's drain at TN (0.3 V)
+  against ML's at G (near VDD - 0.3 V). Fix: MSC, MS's cascode on Y at MDC's density, so that MS's
+  drain SD sits at DL's level as MDL's and ML's do.
+- **The first drawing of the cascodes failed DRC.** Cause: odd finger counts at L 0.15 put gate pads
+  off the 0.01 um grid, and MHC's gate pad stood alone below the minimum metal area. Fix: even
+  fingers, coordinates on the 0.01 um grid, and MHC's gate pads joined by their rail.
+- **Two `signoff sim` runs of the same bench at once gave wrong figures.** Cause: both wrote the
+  default folder build/signoff/lynqor and overwrote each other's files. Fix: each run names its own
+  `--out` folder.
+- Result on the drawn core (`signoff sim signoff/lynqor.toml trim --corner C`): +0.07 / -0.54 /
+  +0.13 / +0.62 mV, within the own row's 1 mV at every corner, reach at least 11.96 mV each way,
+  step at most 0.958 mV. At the record crossings (runs/records.toml) it reads +1.51 mV (ff, 85 C,
+  1.71 V, res low), +2.09 (the same, res high), +0.74 (ff_cold, res high), +0.28 (ss_cold, res low)
+  and -0.81 (ss_hot, res low); the crossings are not rows.
+
 ## Start-up bench
 
 - **The follower loop was suspected of oscillating during the supply ramp.** It does not: with
