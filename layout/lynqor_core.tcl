@@ -115,13 +115,6 @@ proc gvia {n s fingers {x1 ""} {x2 ""}} {
   hw m2 [pady $n $s] $a $b 0.4
   foreach k $fingers {v1 [fgx $n $k] [pady $n $s] h}
 }
-# single-finger dummy: gate and both sides joined at the top, up to a tap row at ytap
-proc dummy {name model L w x y ytap} {
-  mos $name $model $L $w 1 $x $y
-  set p [g $name 5]
-  rect m1 [expr {$x-$p/2-0.115}] [expr {$y+$w/2-0.3}] [expr {$x+$p/2+0.115}] [expr {[pady $name t]+0.115}]
-  vw m1 $x [pady $name t] $ytap 0.3
-}
 # tap line: kind p or n, horizontal (h) or vertical (v), centre line c from a to b
 proc tap {kind o c a b {e 0.12}} {
   set d [expr {$kind eq "p" ? "psd" : "nsd"}]; set k [expr {$kind eq "p" ? "psc" : "nsc"}]
@@ -387,7 +380,7 @@ grail MZ b
 pin PQ m1 [fgx MF 0] [pady MF t]
 pin PC m1 [fgx MZ 0] [pady MZ t]
 
-# row D: the local PMOS set, interdigitated in units of two fingers
+# row D: the local PMOS set, interdigitated in units of two fingers, a dummy finger at each end
 set drain [dict create MDL DL ML G MS SD MPT TAILP]
 set tl {}; set halves {}
 foreach n {MDL ML MS MPT} {
@@ -404,39 +397,41 @@ foreach t [lsort -real -index 0 $tl] {
 }
 if {[llength $halves] >= 1} {set n [lindex $halves 0]; lappend fD $n; lappend cD [dict get $drain $n]}
 set nD [llength $fD]
+set nDd [expr {$nD + 2}]
 set pD [pitch $L(MDL)]
 set xG [colx MNC 1]
 set xD0 [expr {$xG - 2.5}]
-set xDc [expr {$xD0 + $pD + 0.29 + 0.3 + ($nD*$pD + 0.29)/2}]
-mos MD pfet_01v8_lvt $L(MDL) $w(MDL) $nD $xDc $yD
-dummy DDL pfet_01v8_lvt $L(MDL) $w(MDL) [expr {$xD0 + ($pD+0.29)/2}] $yD $yringT
-set xD1 [expr {$xDc + ($nD*$pD + 0.29)/2 + 0.3 + $pD + 0.29}]
-dummy DDR pfet_01v8_lvt $L(MDL) $w(MDL) [expr {$xD1 - ($pD+0.29)/2}] $yD $yringT
+mos MD pfet_01v8_lvt $L(MDL) $w(MDL) $nDd [expr {$xD0 + ($nDd*$pD + 0.29)/2}] $yD
+set xD1 [expr {$xD0 + [span MD]}]
 set lvD [dict create VDD [expr {$yD-5.0}] DL [expr {$yD-2.5}] G $yD SD [expr {$yD+2.5}] TAILP [expr {$yD+5.0}]]
-sd MD $cD $lvD 1.0
-foreach net {DL G SD TAILP} {hw m2 [dict get $lvD $net] [expr {min($xG,[colx MD 0])-0.3}] [expr {[colx MD $nD]+0.2}] 1.0}
+# the end fingers are dummies: gate on VDD (up to the ring), both sides on the end column's net
+sd MD [concat [lindex $cD 0] $cD [lindex $cD end]] $lvD 1.0
+foreach k [list 0 [expr {$nDd-1}]] {vw m1 [fgx MD $k] [pady MD t] $yringT 0.3}
+foreach net {DL G SD TAILP} {hw m2 [dict get $lvD $net] [expr {min($xG,[colx MD 1])-0.3}] [expr {[colx MD [expr {$nD+1}]]+0.2}] 1.0}
 set fa {}; set fb {}
-for {set k 0} {$k < $nD} {incr k} {if {[lindex $fD $k] eq "MDL"} {lappend fa $k} else {lappend fb $k}}
+for {set k 0} {$k < $nD} {incr k} {if {[lindex $fD $k] eq "MDL"} {lappend fa [expr {$k+1}]} else {lappend fb [expr {$k+1}]}}
 gvia MD t $fa
 gvia MD b $fb
 
-# row D, upper strip: cascodes of MDL and MS on Y at one density, DL and SD at TAILP's level
+# row D, upper strip: cascodes of MDL and MS on Y at one density, DL and SD at TAILP's level;
+# a dummy finger at the outer end of each (MSC's left, MDC's right), the gap between them as it was
 set pD2 [pitch $L(MDC)]
 set xMSC [expr {$xTrTN + 0.6}]
-mos MSC pfet_01v8_lvt $L(MSC) $w(MSC) $NF(MSC) $xMSC $yD2
-set xMDC [expr {$xMSC + [span MSC]/2 + 0.6 + [span MSC]/2 + ($NF(MDC)-$NF(MSC))*$pD2/2}]
-mos MDC pfet_01v8_lvt $L(MDC) $w(MDC) $NF(MDC) $xMDC $yD2
-dummy DD2L pfet_01v8_lvt $L(MDC) $w(MDC) [expr {$xMSC - [span MSC]/2 - 0.3 - ($pD2+0.29)/2}] $yD2 $yringT
-dummy DD2R pfet_01v8_lvt $L(MDC) $w(MDC) [expr {$xMDC + [span MDC]/2 + 0.3 + ($pD2+0.29)/2}] $yD2 $yringT
+set xMDC [expr {$xMSC + ($NF(MSC)*$pD2 + 0.29)/2 + 0.6 + ($NF(MDC)*$pD2 + 0.29)/2}]
+mos MSC pfet_01v8_lvt $L(MSC) $w(MSC) [expr {$NF(MSC)+1}] [expr {$xMSC - $pD2/2}] $yD2
+mos MDC pfet_01v8_lvt $L(MDC) $w(MDC) [expr {$NF(MDC)+1}] [expr {$xMDC + $pD2/2}] $yD2
 set lvD2 [dict create SD [expr {$yD2-1.3}] TN [expr {$yD2+1.3}] DL [expr {$yD2-1.3}] PLD [expr {$yD2+1.3}]]
+# the end fingers are dummies: gate on VDD (up to the ring), both sides on the end column's net
 set cols {}; for {set j 0} {$j <= $NF(MSC)} {incr j} {lappend cols [expr {$j % 2 ? "TN" : "SD"}]}
-sd MSC $cols $lvD2
+sd MSC [concat [lindex $cols 0] $cols] $lvD2
 set cols {}; for {set j 0} {$j <= $NF(MDC)} {incr j} {lappend cols [expr {$j % 2 ? "PLD" : "DL"}]}
-sd MDC $cols $lvD2
-set all {}; for {set k 0} {$k < $NF(MSC)} {incr k} {lappend all $k}
+sd MDC [concat $cols [lindex $cols end]] $lvD2
+vw m1 [fgx MSC 0] [pady MSC t] $yringT 0.3
+vw m1 [fgx MDC $NF(MDC)] [pady MDC t] $yringT 0.3
+set all {}; for {set k 1} {$k <= $NF(MSC)} {incr k} {lappend all $k}
 gvia MSC b $all
 set all {}; for {set k 0} {$k < $NF(MDC)} {incr k} {lappend all $k}
-gvia MDC b $all [colx MSC 0]
+gvia MDC b $all [colx MSC 1]
 # DL and SD up from row D
 set xDL [colx MDC 10]
 vw m3 $xDL [dict get $lvD DL] [expr {$yD2-1.3}]
