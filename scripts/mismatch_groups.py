@@ -15,7 +15,8 @@ from pathlib import Path
 
 CELLS = ["lynqor_bias", "lynqor_vref", "lynqor_core", "lynqor_trim", "lynqor_zbuf", "lynqor_obuf"]
 
-# cell and instance patterns of each group
+# cell and instance patterns of each group; the core's end-finger dummies (XDN*, XDP*, XDD*) are in
+# none: they are off, and their draw stays out of every group's run
 GROUPS = {
     "pair": {"lynqor_core": r"XM(N|P)[12]"},
     "tails": {"lynqor_core": r"XM(NT|PT)"},

@@ -61,3 +61,17 @@ def test_garbled_netlist_fails(tmp_path):
     (folder / "lynqor_vref.spice").write_text("garbage\n")
     with pytest.raises(SystemExit):
         mismatch_groups.write("pair", folder, tmp_path / "out")
+
+
+def test_end_finger_dummies_are_in_no_group(tmp_path):
+    # the core's dummies (DN*, DP*, DD*: off end fingers) keep no draw in any group's run
+    table = (ROOT / "xschem/lynqor_core.dev").read_text().splitlines()
+    dummies = [line.split()[0] for line in table if line.startswith("D")]
+    assert {"DN1", "DP1", "DD1", "DD3", "DD4"} <= set(dummies)
+    folder = netlists(tmp_path)
+    lines = "".join(f"X{name} VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 mult=1 m=1\n" for name in dummies)
+    (folder / "lynqor_core.spice").write_text(CORE.replace(".ends", lines + ".ends"))
+    for group in mismatch_groups.GROUPS:
+        core = (mismatch_groups.write(group, folder, tmp_path / "out") / "lynqor_core.spice").read_text()
+        for name in dummies:
+            assert f"X{name} VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 mult=1e12 m=1" in core, (group, name)
