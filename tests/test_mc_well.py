@@ -31,3 +31,26 @@ def test_top_instantiates_the_junction_once():
     assert len(re.findall(r"^x\w+ IN VDD lynqor_mcwell$", top, re.M)) == 1
     blocks = (ROOT / "benches/blocks.inc").read_text()
     assert len(re.findall(r"^x\w+ in vdd lynqor_mcwell$", blocks, re.M)) == 1
+
+
+def junction_includes(deck):
+    """The MC junction files a deck includes: the kit's junction or the long transients' stand-in."""
+    text = deck.read_text()
+    return re.findall(r"^\.include (\.\./spice/lynqor_mcwell\.spice|mcwell_cap\.inc)$", text, re.M)
+
+
+def test_every_deck_with_the_top_carries_the_junction_once():
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    assert len(decks) > 10
+    for deck in decks:
+        text = deck.read_text()
+        if re.search(r"^\.include \.\./spice/lynqor\.spice$", text, re.M):
+            assert len(junction_includes(deck)) == 1, f"{deck.name}: MC's junction missing or twice"
+
+
+def test_junction_check_catches_a_missing_include(tmp_path):
+    deck = tmp_path / "bare.sp"
+    deck.write_text("title\n.include ../spice/lynqor.spice\n.include fixture.inc\n.end\n")
+    assert junction_includes(deck) == []
+    deck.write_text("title\n.include ../spice/lynqor.spice\n.include mcwell_cap.inc\n.end\n")
+    assert junction_includes(deck) == ["mcwell_cap.inc"]
