@@ -9,8 +9,13 @@ At signoff's corner, in $SIGNOFF_DIR:
      r_p, c_x  Zin at 2 GHz less the loop branch (r_in + j w l_in): 1/Re and Im / w of the rest
      alpha, f_f  the current into Z held at AC ground, over the test current at X less what
             c_x takes: its magnitude at 10 MHz and its -3 dB frequency
-     r_z, c_z  1 / Re and Im / w of Y_Z at 100 MHz (c_z as benches/zcap.sp), where C_YR shorts YR
-     r_th   1 / Re Y_Z at 1 kHz less r_z        c_yr  Im / w of 1 / (Z_Z less c_z and r_z) at 3 MHz
+     r_yr   Re Z(YR) at 10 MHz, from a test current at YR. YR is an active return: its loop,
+            and C2 through RS above the loop's reach, hold it to a few ohm from 1 kHz to past
+            the band (at tt, 50 uA: 8.1 ohm, within 0.4 ohm from 1 to 30 MHz, 14.5 at most), so
+            the model carries it as one resistance in series with R_Z, its value in the loop's
+            flat band. It is read at YR: Z's own impedance hides it, Z's resistance moving by as
+            much between 100 kHz and 100 MHz (R_Z's spread capacitance)
+     r_z, c_z  1 / Re Y_Z at 100 MHz less Re Z(YR) there, and Im Y_Z / w (c_z as benches/zcap.sp)
      a_b, f_b, q_b  v(O)/v(Z) of the Z run: its magnitude at 10 MHz; its peak over that gives q_b
             (0.707 with no peak), its -3 dB frequency and q_b give f_b
      in_density  the input noise current from 1 to 300 MHz over the root of the band
@@ -42,8 +47,10 @@ F_REF = 10e6
 # the gain and the bandwidth are read against the flat band at 100 kHz, as benches/tz.sp does
 TZ_REF = 100e3
 # file order of the model's parameters
-NAMES = ("ipd_op", "r_in", "l_in", "r_p", "c_x", "alpha", "f_f", "r_z", "c_z", "r_th", "c_yr",
-         "a_b", "f_b", "q_b", "in_density", "vz_op", "vo_op")
+NAMES = ("ipd_op", "r_in", "l_in", "r_p", "c_x", "alpha", "f_f", "r_z", "c_z", "r_yr", "a_b",
+         "f_b", "q_b", "in_density", "vz_op", "vo_op")
+# a constant r_yr may miss Z(YR) by at most this share of r_z from 1 kHz to 1 GHz
+YR_FORM = 0.01
 
 
 class BenchError(Exception):
@@ -110,19 +117,32 @@ def conveyed_parameters(freq, i_z, v_x, c_x):
     return abs(at(F_REF, freq, share)), bandwidth(freq, share)
 
 
-def z_parameters(freq, v_z):
-    """r_z, c_z, r_th, c_yr of Z_Z = (r_z + r_th || 1/(s c_yr)) || 1/(s c_z) from the voltage at
-    Z per unit test current into Z."""
-    w_hi, w_yr = 2 * math.pi * 100e6, 2 * math.pi * 3e6
+def yr_parameter(freq, z_yr):
+    """r_yr = Re Z(YR) at 10 MHz from the voltage at YR per unit test current into YR."""
+    r_yr = at(F_REF, freq, z_yr).real
+    if not r_yr > 0:
+        raise BenchError(f"YR's resistance at {F_REF:g} Hz is {r_yr:g} ohm")
+    return r_yr
+
+
+def z_parameters(freq, v_z, z_yr, r_yr):
+    """r_z, c_z of Z_Z = (r_z + Z(YR)) || 1/(s c_z) from the voltage at Z per unit test current
+    into Z, and Z(YR) on the same frequencies. The model keeps Z(YR) at r_yr: it must stay within
+    YR_FORM r_z of it from 1 kHz to 1 GHz."""
+    w_hi = 2 * math.pi * 100e6
     y_hi = 1.0 / at(100e6, freq, v_z)
-    r_z, c_z = 1.0 / y_hi.real, y_hi.imag / w_hi
-    r_th = 1.0 / (1.0 / at(1e3, freq, v_z)).real - r_z
-    z_yr = 1.0 / (1.0 / at(3e6, freq, v_z) - 1j * w_yr * c_z) - r_z
-    c_yr = (1.0 / z_yr).imag / w_yr
-    if not (r_z > 0 and c_z > 0 and r_th > 0 and c_yr > 0):
-        raise BenchError(f"Z is not R_Z to a decoupled YR with C_Z: r_z {r_z:g}, c_z {c_z:g}, "
-                         f"r_th {r_th:g}, c_yr {c_yr:g}")
-    return r_z, c_z, r_th, c_yr
+    r_z = 1.0 / y_hi.real - at(100e6, freq, z_yr).real
+    c_z = y_hi.imag / w_hi
+    if not (r_z > 0 and c_z > 0):
+        raise BenchError(f"Z is not R_Z to YR with C_Z: r_z {r_z:g}, c_z {c_z:g}")
+    if freq[0] > 1e3 * 1.0001 or freq[-1] < 1e9 * 0.9999:
+        raise BenchError(f"the Z and YR runs {freq[0]:g} to {freq[-1]:g} Hz miss 1 kHz to 1 GHz")
+    band = (freq >= 1e3 * 0.9999) & (freq <= 1e9 * 1.0001)
+    miss = float(numpy.abs(z_yr[band] - r_yr).max())
+    if not miss <= YR_FORM * r_z:
+        raise BenchError(f"YR is not a resistance beside R_Z: Z(YR) departs {miss:g} ohm from "
+                         f"r_yr {r_yr:g}, more than {100 * YR_FORM:g} % of r_z {r_z:g}")
+    return r_z, c_z
 
 
 def buffer_parameters(freq, h):
@@ -161,7 +181,11 @@ def write_params(path, values, header):
 def parameters(folder, label, ipd):
     """The model's parameters at one photocurrent from the block runs in folder."""
     f, (v_z_zz, v_o_zz) = read_columns(folder / f"zz_{label}", 2)
-    r_z, c_z, r_th, c_yr = z_parameters(f, v_z_zz)
+    f_yr, (z_yr,) = read_columns(folder / f"zyr_{label}", 1)
+    if len(f_yr) != len(f) or not numpy.allclose(f_yr, f, rtol=1e-9):
+        raise BenchError(f"zyr_{label} and zz_{label} do not share their frequencies")
+    r_yr = yr_parameter(f, z_yr)
+    r_z, c_z = z_parameters(f, v_z_zz, z_yr, r_yr)
     a_b, f_b, q_b = buffer_parameters(f, v_o_zz / v_z_zz)
     f, (zin,) = read_columns(folder / f"zin_{label}", 1)
     r_in, l_in, r_p, c_x = zin_parameters(f, zin)
@@ -172,7 +196,7 @@ def parameters(folder, label, ipd):
     in_density = noise_density(f, density)
     _, (vz_op, vo_op) = read_columns(folder / f"op_{label}", 2, complex_values=False)
     return {"ipd_op": ipd, "r_in": r_in, "l_in": l_in, "r_p": r_p, "c_x": c_x, "alpha": alpha,
-            "f_f": f_f, "r_z": r_z, "c_z": c_z, "r_th": r_th, "c_yr": c_yr, "a_b": a_b, "f_b": f_b, "q_b": q_b,
+            "f_f": f_f, "r_z": r_z, "c_z": c_z, "r_yr": r_yr, "a_b": a_b, "f_b": f_b, "q_b": q_b,
             "in_density": in_density, "vz_op": float(vz_op[0]), "vo_op": float(vo_op[0])}
 
 

@@ -5,7 +5,8 @@ lynqor model bench: the block runs that give the real-number model its parameter
 *   tz_I   photodiode AC into the whole front end: v(out), v(xdut.z)      (transistor response)
 *   zin_I  test current at X, the photodiode's capacitance and shunt removed: v(in)   (Zin)
 *   cv_I   test current at X, Z held by 1 uF: current into it, v(in)      (the conveyed current)
-*   zz_I   test current at Z from 1 kHz: v(xdut.z), v(out)                (Z node, YR, buffers)
+*   zz_I   test current at Z from 1 kHz: v(xdut.z), v(out)                (Z node, buffers)
+*   zyr_I  test current at YR from 1 kHz: v(xdut.yr)                      (the active return)
 *   nz_I   input noise density from .noise at O                           (noise)
 *   op_I   operating point: v(xdut.z), v(out)
 
@@ -14,20 +15,21 @@ lynqor model bench: the block runs that give the real-number model its parameter
 .include fixture.inc
 
 * bench photodiode (benches/photodiode.inc), its capacitance and shunt switched out for the X runs
-.param ipd=50u ac_pd=1 ac_x=0 ac_z=0 cpd_f=200f rpd_ohm=1meg chold=1a
+.param ipd=50u ac_pd=1 ac_x=0 ac_z=0 ac_yr=0 cpd_f=200f rpd_ohm=1meg chold=1a
 cpd vpd anode {cpd_f}
 rpd vpd anode {rpd_ohm}
 rseries anode in 20
 ipd vpd anode dc {ipd} ac {ac_pd}
 
-* test currents at X and at Z; Z's hold, open (1 aF) but in the conveyed-current run
+* test currents at X, at Z and at YR; Z's hold, open (1 aF) but in the conveyed-current run
 ix 0 in dc 0 ac {ac_x}
 iz 0 xdut.z dc 0 ac {ac_z}
+iyr 0 xdut.yr dc 0 ac {ac_yr}
 chold xdut.z zhold {chold}
 vhold zhold 0 dc 0
 
 .control
-save in out xdut.z vhold#branch
+save in out xdut.z xdut.yr vhold#branch
 foreach current 0 50u 100u
   alterparam ipd=$current
   alterparam ac_pd=1
@@ -47,6 +49,11 @@ foreach current 0 50u 100u
   ac dec 40 1e3 1e10
   wrdata zz_$current v(xdut.z) v(out)
   alterparam ac_z=0
+  alterparam ac_yr=1
+  reset
+  ac dec 40 1e3 1e10
+  wrdata zyr_$current v(xdut.yr)
+  alterparam ac_yr=0
   alterparam ac_x=1
   alterparam cpd_f=1a
   alterparam rpd_ohm=1e12

@@ -11,10 +11,11 @@
 //                 has given up, C_X the capacitance at X
 //   F pole      dif/dt = 2 pi F_F (ALPHA (il + vx/R_P) - if)
 //                 the current that MC passes, less what F's own resistance keeps, through F's pole
-//   Z pole      C_Z  dvz/dt = if - (vz - vyr)/R_Z
-//   YR          C_YR dvyr/dt = (vz - vyr)/R_Z - vyr/R_TH
-//                 R_Z returns to YR, the divider's R_TH decoupled by C_YR: above the YR corner
-//                 1/(2 pi R_TH C_YR) the gain to Z is R_Z, below it R_Z + R_TH
+//   Z pole      C_Z  dvz/dt = if - vz/(R_Z + R_YR)
+//                 R_Z returns to YR, an active return: its loop, and C2 through RS above the
+//                 loop's reach, hold YR to a few ohm up to past the band, within 1 % of R_Z of
+//                 R_YR, its value in the loop's band; so the model takes YR as that resistance,
+//                 and the gain to Z is R_Z + R_YR below the Z pole
 //   buffers     dvo/dt = 2 pi F_B wo,  dwo/dt = 2 pi F_B (A_B vz - vo - wo/Q_B)
 //                 that is d2vo/dt2 = (2 pi F_B)^2 (A_B vz - vo) - (2 pi F_B / Q_B) dvo/dt
 //   pins        OUT = VO_OP + vo, and Z (no pin) = VZ_OP + vz
@@ -46,16 +47,15 @@ module lynqor #(
 );
 
   // parameters from the file
-  localparam int NP = 17;
-  real ipd_op, r_in, l_in, r_p, c_x, alpha, f_f, r_z, c_z, r_th, c_yr, a_b, f_b, q_b, in_density;
+  localparam int NP = 16;
+  real ipd_op, r_in, l_in, r_p, c_x, alpha, f_f, r_z, c_z, r_yr, a_b, f_b, q_b, in_density;
   real vz_op, vo_op;
   real v_z = 0.0;                          // Z, V (no pin)
   string NAMES[0:NP-1] = '{"ipd_op", "r_in", "l_in", "r_p", "c_x", "alpha", "f_f", "r_z", "c_z",
-                           "r_th", "c_yr", "a_b", "f_b", "q_b", "in_density", "vz_op", "vo_op"};
+                           "r_yr", "a_b", "f_b", "q_b", "in_density", "vz_op", "vo_op"};
 
-  // states: va, vx, il, if, vz, vyr, vo, wo; the input u sits in column NS of the augmented
-  // matrix
-  localparam int VA = 0, VX = 1, IL = 2, IF = 3, VZ = 4, VY = 5, VO = 6, WO = 7, NS = 8;
+  // states: va, vx, il, if, vz, vo, wo; the input u sits in column NS of the augmented matrix
+  localparam int VA = 0, VX = 1, IL = 2, IF = 3, VZ = 4, VO = 5, WO = 6, NS = 7;
   real a[0:NS][0:NS];                      // [A B; 0 0], continuous time
   real phi[0:NS][0:NS];                    // exp([A B; 0 0] STEP) = [PHI GAMMA; 0 1]
   real x[0:NS-1];
@@ -96,13 +96,12 @@ module lynqor #(
         6: f_f = value;
         7: r_z = value;
         8: c_z = value;
-        9: r_th = value;
-        10: c_yr = value;
-        11: a_b = value;
-        12: f_b = value;
-        13: q_b = value;
-        14: in_density = value;
-        15: vz_op = value;
+        9: r_yr = value;
+        10: a_b = value;
+        11: f_b = value;
+        12: q_b = value;
+        13: in_density = value;
+        14: vz_op = value;
         default: vo_op = value;
       endcase
       if (seen[count]) $fatal(1, "lynqor model: %s:%0d: '%s' given twice", path, lineno, key);
@@ -111,9 +110,9 @@ module lynqor #(
     $fclose(fd);
     if (seen != '1) $fatal(1, "lynqor model: %s: missing parameters (found mask %b)", path, seen);
     if (!(r_in > 0 && l_in > 0 && r_p > 0 && c_x > 0 && alpha > 0 && f_f > 0 && r_z > 0 &&
-          c_z > 0 && r_th > 0 && c_yr > 0 && a_b > 0 && f_b > 0 && q_b > 0 && in_density >= 0 && ipd_op >= 0))
-      $fatal(1, "lynqor model: %s: a value is out of range (all but the levels must be positive)",
-             path);
+          c_z > 0 && r_yr >= 0 && a_b > 0 && f_b > 0 && q_b > 0 && in_density >= 0 && ipd_op >= 0))
+      $fatal(1, "lynqor model: %s: a value is out of range (r_yr, in_density, ipd_op >= 0, %s",
+             path, "vz_op and vo_op free, the rest > 0)");
     if (!(C_PD > 0 && R_SH > 0 && R_S > 0 && STEP_PS > 0))
       $fatal(1, "lynqor model: C_PD, R_SH, R_S and STEP_PS must be positive");
   endtask
@@ -136,10 +135,7 @@ module lynqor #(
     a[IF][VX] = wf * alpha / r_p;
     a[IF][IF] = -wf;
     a[VZ][IF] = 1.0 / c_z;
-    a[VZ][VZ] = -1.0 / (r_z * c_z);
-    a[VZ][VY] = 1.0 / (r_z * c_z);
-    a[VY][VZ] = 1.0 / (r_z * c_yr);
-    a[VY][VY] = -(1.0 / r_z + 1.0 / r_th) / c_yr;
+    a[VZ][VZ] = -1.0 / ((r_z + r_yr) * c_z);
     a[VO][WO] = wb;
     a[WO][VZ] = wb * a_b;
     a[WO][VO] = -wb;
@@ -229,24 +225,22 @@ module lynqor #(
     v_out = vo_op + x[VO];
     u = i_pd - ipd_op + (NOISE ? sigma_n * gaussian() : 0.0);
     // x <- PHI x + GAMMA u written out: Icarus runs the same product in loops about 17 times slower
-    xn[0] = phi[0][8] * u + phi[0][0] * x[0] + phi[0][1] * x[1] + phi[0][2] * x[2]
-            + phi[0][3] * x[3] + phi[0][4] * x[4] + phi[0][5] * x[5] + phi[0][6] * x[6] + phi[0][7] * x[7];
-    xn[1] = phi[1][8] * u + phi[1][0] * x[0] + phi[1][1] * x[1] + phi[1][2] * x[2]
-            + phi[1][3] * x[3] + phi[1][4] * x[4] + phi[1][5] * x[5] + phi[1][6] * x[6] + phi[1][7] * x[7];
-    xn[2] = phi[2][8] * u + phi[2][0] * x[0] + phi[2][1] * x[1] + phi[2][2] * x[2]
-            + phi[2][3] * x[3] + phi[2][4] * x[4] + phi[2][5] * x[5] + phi[2][6] * x[6] + phi[2][7] * x[7];
-    xn[3] = phi[3][8] * u + phi[3][0] * x[0] + phi[3][1] * x[1] + phi[3][2] * x[2]
-            + phi[3][3] * x[3] + phi[3][4] * x[4] + phi[3][5] * x[5] + phi[3][6] * x[6] + phi[3][7] * x[7];
-    xn[4] = phi[4][8] * u + phi[4][0] * x[0] + phi[4][1] * x[1] + phi[4][2] * x[2]
-            + phi[4][3] * x[3] + phi[4][4] * x[4] + phi[4][5] * x[5] + phi[4][6] * x[6] + phi[4][7] * x[7];
-    xn[5] = phi[5][8] * u + phi[5][0] * x[0] + phi[5][1] * x[1] + phi[5][2] * x[2]
-            + phi[5][3] * x[3] + phi[5][4] * x[4] + phi[5][5] * x[5] + phi[5][6] * x[6] + phi[5][7] * x[7];
-    xn[6] = phi[6][8] * u + phi[6][0] * x[0] + phi[6][1] * x[1] + phi[6][2] * x[2]
-            + phi[6][3] * x[3] + phi[6][4] * x[4] + phi[6][5] * x[5] + phi[6][6] * x[6] + phi[6][7] * x[7];
-    xn[7] = phi[7][8] * u + phi[7][0] * x[0] + phi[7][1] * x[1] + phi[7][2] * x[2]
-            + phi[7][3] * x[3] + phi[7][4] * x[4] + phi[7][5] * x[5] + phi[7][6] * x[6] + phi[7][7] * x[7];
+    xn[0] = phi[0][7] * u + phi[0][0] * x[0] + phi[0][1] * x[1] + phi[0][2] * x[2]
+            + phi[0][3] * x[3] + phi[0][4] * x[4] + phi[0][5] * x[5] + phi[0][6] * x[6];
+    xn[1] = phi[1][7] * u + phi[1][0] * x[0] + phi[1][1] * x[1] + phi[1][2] * x[2]
+            + phi[1][3] * x[3] + phi[1][4] * x[4] + phi[1][5] * x[5] + phi[1][6] * x[6];
+    xn[2] = phi[2][7] * u + phi[2][0] * x[0] + phi[2][1] * x[1] + phi[2][2] * x[2]
+            + phi[2][3] * x[3] + phi[2][4] * x[4] + phi[2][5] * x[5] + phi[2][6] * x[6];
+    xn[3] = phi[3][7] * u + phi[3][0] * x[0] + phi[3][1] * x[1] + phi[3][2] * x[2]
+            + phi[3][3] * x[3] + phi[3][4] * x[4] + phi[3][5] * x[5] + phi[3][6] * x[6];
+    xn[4] = phi[4][7] * u + phi[4][0] * x[0] + phi[4][1] * x[1] + phi[4][2] * x[2]
+            + phi[4][3] * x[3] + phi[4][4] * x[4] + phi[4][5] * x[5] + phi[4][6] * x[6];
+    xn[5] = phi[5][7] * u + phi[5][0] * x[0] + phi[5][1] * x[1] + phi[5][2] * x[2]
+            + phi[5][3] * x[3] + phi[5][4] * x[4] + phi[5][5] * x[5] + phi[5][6] * x[6];
+    xn[6] = phi[6][7] * u + phi[6][0] * x[0] + phi[6][1] * x[1] + phi[6][2] * x[2]
+            + phi[6][3] * x[3] + phi[6][4] * x[4] + phi[6][5] * x[5] + phi[6][6] * x[6];
     x[0] = xn[0]; x[1] = xn[1]; x[2] = xn[2]; x[3] = xn[3];
-    x[4] = xn[4]; x[5] = xn[5]; x[6] = xn[6]; x[7] = xn[7];
+    x[4] = xn[4]; x[5] = xn[5]; x[6] = xn[6];
   endtask
 
 endmodule

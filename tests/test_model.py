@@ -1,6 +1,7 @@
 """The real-number model's own tests (model/lynqor.sv), run in Icarus.
 
-- a known gain and pole give the -3 dB point (model/lynqor_ac.sv) within 2 %;
+- a known gain and pole give the -3 dB point (model/lynqor_ac.sv) within 2 %, and so do they
+  with half of the resistance at Z moved to YR (r_yr in series with r_z);
 - a realistic parameter set gives the bandwidth of the model's equations, solved here in the
   frequency domain, within 1 %;
 - a step gives its known 10-90 % rise and its known final value;
@@ -79,8 +80,7 @@ def equations_response(p, f, c_pd=200e-15, r_sh=1e6, r_s=20.0):
     z_pd = 1.0 / (s * c_pd + 1.0 / r_sh)
     v_x = z_pd / (z_pd + r_s + z_x) * z_x
     i_f = p["alpha"] * v_x * y_loop / (1 + s / (2 * math.pi * p["f_f"]))
-    z_yr = 1.0 / (1.0 / p["r_th"] + s * p["c_yr"])
-    z_z = 1.0 / (1.0 / (p["r_z"] + z_yr) + s * p["c_z"])
+    z_z = 1.0 / (1.0 / (p["r_z"] + p["r_yr"]) + s * p["c_z"])
     w_b = 2 * math.pi * p["f_b"]
     return numpy.abs(i_f * z_z * p["a_b"] / (1 + s / (w_b * p["q_b"]) + (s / w_b) ** 2))
 
@@ -99,6 +99,16 @@ def test_twice_the_capacitance_halves_the_bandwidth(tmp_path):
     params.write_text(text)
     got = ac(tmp_path, params, C_PD=1e-15, SETTLE_NS=100.0)
     assert got["bw_mhz"] == pytest.approx(100.0, rel=0.02)
+
+
+def test_r_yr_is_in_series_with_r_z(tmp_path):
+    # half of the 2500 ohm moved to YR: the same gain and pole as R_Z alone
+    text = (CASES / "single_pole.txt").read_text().replace("r_z 2500\n", "r_z 1250\n")
+    params = tmp_path / "split.txt"
+    params.write_text(text.replace("r_yr 0\n", "r_yr 1250\n"))
+    got = ac(tmp_path, params, C_PD=1e-15, SETTLE_NS=100.0)
+    assert got["bw_mhz"] == pytest.approx(200.0, rel=0.02)
+    assert got["gain_z_ohm"] == pytest.approx(2500.0 / math.sqrt(1 + (10 / 200) ** 2), rel=0.01)
 
 
 def test_realistic_set_against_its_equations(tmp_path):

@@ -51,18 +51,52 @@ def test_zin_without_its_form_fails():
         bench.zin_parameters(F, 1 / (S * 1e-12))        # a bare capacitor
 
 
-def test_z_parameters():
-    r_z, c_z, r_th, c_yr = 2500.0, 120e-15, 450.0, 90e-12
-    z = 1 / (1 / (r_z + 1 / (1 / r_th + S * c_yr)) + S * c_z)
-    got = bench.z_parameters(F, z)
-    for value, expected in zip(got, (r_z, c_z, r_th, c_yr)):
-        assert value == pytest.approx(expected, rel=0.02)
+def active_return(r_yr=7.0, l_yr=20e-9, r_b=10.0):
+    """A return of the active kind: r_yr, then a rise through l_yr up to r_b more (the loop giving
+    up to C2 behind RS): Re Z(YR) is about r_yr at 10 MHz and about r_yr + 6 ohm at 100 MHz."""
+    return r_yr + 1 / (1 / (S * l_yr) + 1 / r_b)
 
 
-def test_z_with_swapped_resistances_reads_them_swapped():
-    z = 1 / (1 / (450.0 + 1 / (1 / 2500.0 + S * 90e-12)) + S * 120e-15)
-    r_z, _, r_th, _ = bench.z_parameters(F, z)
-    assert r_z < r_th
+def z_of(r_z, c_z, z_yr):
+    return 1 / (1 / (r_z + z_yr) + S * c_z)
+
+
+def test_yr_and_z_parameters():
+    r_z, c_z = 2500.0, 120e-15
+    z_yr = active_return()
+    r_yr = bench.yr_parameter(F, z_yr)
+    assert r_yr == pytest.approx(bench.at(10e6, F, z_yr).real, rel=1e-3)
+    assert r_yr == pytest.approx(7.16, abs=0.02)
+    got_r_z, got_c_z = bench.z_parameters(F, z_of(r_z, c_z, z_yr), z_yr, r_yr)
+    # YR's 13 ohm at 100 MHz taken off: R_Z alone, to well within those 13 ohm
+    assert got_r_z == pytest.approx(r_z, abs=1.0)
+    assert got_c_z == pytest.approx(c_z, rel=0.02)
+
+
+def test_twice_the_return_reads_twice_r_yr_and_the_same_r_z():
+    z_yr = 2 * active_return()
+    r_yr = bench.yr_parameter(F, z_yr)
+    assert r_yr == pytest.approx(2 * 7.16, abs=0.04)
+    r_z, _ = bench.z_parameters(F, z_of(2500.0, 120e-15, z_yr), z_yr, r_yr)
+    assert r_z == pytest.approx(2500.0, abs=1.0)
+
+
+def test_yr_that_is_no_resistance_fails():
+    # a resonance of the return's loop with C2: 100 ohm at 150 MHz, past 1 % of R_Z
+    w0, q = 2 * math.pi * 150e6, 10.0
+    ringing = active_return() + 100 * (S / (w0 * q)) / (1 + S / (w0 * q) + (S / w0) ** 2)
+    r_yr = bench.yr_parameter(F, ringing)
+    with pytest.raises(bench.BenchError):
+        bench.z_parameters(F, z_of(2500.0, 120e-15, ringing), ringing, r_yr)
+    # a return read with its sign swapped
+    with pytest.raises(bench.BenchError):
+        bench.yr_parameter(F, -active_return())
+
+
+def test_z_without_its_form_fails():
+    z_yr = active_return()
+    with pytest.raises(bench.BenchError):      # an inductor at Z: no capacitance
+        bench.z_parameters(F, 2500.0 + S * 1e-6, z_yr, 7.16)
 
 
 @pytest.mark.parametrize("q", [0.6, 0.77, 1.2])
@@ -129,3 +163,58 @@ def test_model_output():
                  "bw_mhz = nan\n", "ref_ohm = 2184\ngain_z_ohm = 2473\nbw_mhz = -5\n"):
         with pytest.raises(bench.BenchError):
             bench.parse_model_output(text)
+
+
+def write_runs(folder, label="50u"):
+    """Block runs of known values in the wrdata form that benches/model.py reads."""
+    r_in, l_in, r_p, c_x, alpha, f_f = 3.0, 90e-9, 400.0, 300e-15, 0.95, 700e6
+    r_z, c_z = 2500.0, 120e-15
+    w_b, q_b = 2 * math.pi * 1.4e9, 0.9
+    f, s = F, S
+    z_yr = active_return()
+    v_z = 1 / (1 / (r_z + z_yr) + s * c_z)
+    v_o = v_z * 0.88 / (1 + s / (w_b * q_b) + (s / w_b) ** 2)
+    v_x = 1 / (1 / (r_in + s * l_in) + 1 / r_p + s * c_x)
+    i_z = alpha / (1 + s / (2 * math.pi * f_f)) * (1 - s * c_x * v_x)
+
+    def complex_file(name, *vectors):
+        numpy.savetxt(folder / f"{name}_{label}", numpy.column_stack(
+            [c for v in vectors for c in (f, v.real, v.imag)]))
+    complex_file("zz", v_z, v_o)
+    complex_file("zyr", z_yr)
+    complex_file("zin", v_x)
+    complex_file("cv", i_z, v_x)
+    fn = numpy.logspace(6, 9, 61)
+    numpy.savetxt(folder / f"nz_{label}", numpy.column_stack((fn, numpy.full_like(fn, 8e-12))))
+    (folder / f"op_{label}").write_text("0 0.95 0 1.33\n")
+
+
+def test_parameters_from_runs(tmp_path):
+    write_runs(tmp_path)
+    got = bench.parameters(tmp_path, "50u", 50e-6)
+    assert set(got) == set(bench.NAMES)
+    assert got["r_yr"] == pytest.approx(7.16, abs=0.02)
+    assert got["r_z"] == pytest.approx(2500.0, abs=1.0)
+    assert got["c_z"] == pytest.approx(120e-15, rel=0.02)
+    assert got["a_b"] == pytest.approx(0.88, rel=0.005)
+    assert got["vz_op"] == 0.95 and got["vo_op"] == 1.33
+    path = tmp_path / "params.txt"
+    bench.write_params(path, got, ["test"])
+    names = [line.split()[0] for line in path.read_text().splitlines()[1:]]
+    assert names == list(bench.NAMES) and "r_yr" in names and "r_th" not in names
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "other frequencies"])
+def test_parameters_with_a_bad_yr_run_fail(tmp_path, fault):
+    write_runs(tmp_path)
+    run = tmp_path / "zyr_50u"
+    if fault == "missing":
+        run.unlink()
+    elif fault == "garbled":
+        run.write_text(run.read_text().replace("e", "x", 5))
+    else:
+        half = F[::2]
+        numpy.savetxt(run, numpy.column_stack((half, numpy.full_like(half, 7.0),
+                                               numpy.zeros_like(half))))
+    with pytest.raises(bench.BenchError):
+        bench.parameters(tmp_path, "50u", 50e-6)
