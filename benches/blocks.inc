@@ -23,6 +23,7 @@ xtrim 0 trim4 trim3 trim2 trim1 trim0 nb tn lynqor_trim
 xzbuf vdd 0 z zb nb lynqor_zbuf
 xobuf vdd 0 zb out pb lynqor_obuf
 xmcwell in vdd lynqor_mcwell
+xzbwell zb vdd lynqor_zbwell
 cout out 0 100f
 
 cwin in 0 {cw_in}

@@ -1,7 +1,7 @@
 lynqor core alone: transimpedance from the bench photodiode to Z
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include ../build/netlist/lynqor_bias.spice
 .include ../build/netlist/lynqor_vref.spice
 .include ../build/netlist/lynqor_trim.spice

@@ -1,7 +1,7 @@
 lynqor error amplifier transconductance at 0, 50 and 100 uA (named devices: run with --schematic)
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include fixture.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd}

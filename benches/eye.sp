@@ -1,7 +1,7 @@
 lynqor eye with a PRBS7 photocurrent
 
 .include ../spice/lynqor.spice
-.include mcwell_cap.inc
+.include wells_cap.inc
 .include fixture.inc
 .include photodiode.inc
 .include prbs7.inc

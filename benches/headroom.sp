@@ -1,7 +1,7 @@
 lynqor headroom: ZB at no photocurrent, room above F, across MZ and above OUT at 100 uA
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include fixture.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd}

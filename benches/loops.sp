@@ -1,7 +1,7 @@
 lynqor follower loop, broken at MC's gate; gain_xg is the loop gain at 100 kHz, X to G
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include blocks.inc
 .include photodiode.inc
 .param vprobe=1 iprobe=0

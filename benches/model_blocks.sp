@@ -11,7 +11,7 @@ lynqor model bench: the block runs that give the real-number model its parameter
 *   op_I   operating point: v(xdut.z), v(out)
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include fixture.inc
 
 * bench photodiode (benches/photodiode.inc), its capacitance and shunt switched out for the X runs

@@ -1,7 +1,7 @@
 lynqor MZ's least current on the PRBS7's falling edges (named devices: run with --schematic)
 
 .include ../spice/lynqor.spice
-.include mcwell_cap.inc
+.include wells_cap.inc
 .include fixture.inc
 .include photodiode.inc
 .include prbs7.inc

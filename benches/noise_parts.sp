@@ -1,7 +1,7 @@
 lynqor input noise by device (run with --schematic, for the record)
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include fixture.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd} ac 1

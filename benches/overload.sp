@@ -1,7 +1,7 @@
 lynqor overload: a 50-bit PRBS7 burst of 200 uA to 1 mA inside the 0 to 100 uA stream
 
 .include ../spice/lynqor.spice
-.include mcwell_cap.inc
+.include wells_cap.inc
 .include fixture.inc
 .include photodiode.inc
 .include burst.inc

@@ -1,7 +1,7 @@
 lynqor supply rejection: 1 mV on VDD at 1, 10 and 300 MHz, referred to the input
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include fixture.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd} ac 0

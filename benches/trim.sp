@@ -1,7 +1,7 @@
 lynqor offset trim: X - Y at codes 00000, 10000 and 11111
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include fixture.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd}

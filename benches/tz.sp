@@ -1,7 +1,7 @@
 lynqor transimpedance, flatness and bandwidth at 0, 50 and 100 uA
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include fixture.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd} ac 1

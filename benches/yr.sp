@@ -1,7 +1,7 @@
 lynqor YR: impedance of the active return at 0, 50 and 100 uA, and its noise
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include fixture.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd}

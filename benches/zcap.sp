@@ -1,7 +1,7 @@
 lynqor capacitance at Z
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include blocks.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd}

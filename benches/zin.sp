@@ -1,7 +1,7 @@
 lynqor input impedance at X at 0, 50 and 100 uA
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_mcwell.spice
+.include ../spice/lynqor_wells.spice
 .include fixture.inc
 
 * photodiode reduced to its DC current, capacitance and shunt removed

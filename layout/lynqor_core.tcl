@@ -25,7 +25,7 @@ array set size {
   RX  {1.41 11.45 2}
   RF  {1.41 7.68 4}
   R0  {1.41 34.15 1}
-  RZ  {1.41 10.15 1}
+  RZ  {1.41 10.42 1}
   CC  {5.5 5.5}
 }
 
@@ -611,7 +611,7 @@ stack $xb $yTop 1 3 h
 # write
 file mkdir build/layout
 cd build/layout
-# MC's well junction as spice/lynqor_mcwell.spice must carry it
+# MC's well junction as spice/lynqor_wells.spice must carry it
 set out [open mc_well.txt w]
 puts $out "area [lindex $mcwell 0] perim [lindex $mcwell 1]"
 close $out

@@ -11,6 +11,7 @@ xtrim VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB TN lynqor_trim
 xzbuf VDD VSS Z ZB NB lynqor_zbuf
 xobuf VDD VSS ZB OUT PB lynqor_obuf
 xmcwell IN VDD lynqor_mcwell
+xzbwell ZB VDD lynqor_zbwell
 
 * wiring
 cwin IN VSS {cw_in}

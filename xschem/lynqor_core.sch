@@ -248,8 +248,8 @@ C {devices/lab_pin.sym} 1600 1370 0 1 {name=lR0p lab=S0}
 C {devices/lab_pin.sym} 1600 1430 0 1 {name=lR0m lab=VSS}
 C {devices/lab_pin.sym} 1580 1400 0 0 {name=lR0b lab=VSS}
 T {0.5 V of degeneration at tt} 1650 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RZ W=1.41 L=10.15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RZ W=1.41 L=10.42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1570 0 1 {name=lRZp lab=YR}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=lRZm lab=Z}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=lRZb lab=VSS}
-T {R_Z about 2.45 kOhm} 50 1580 0 0 0.2 0.2 {}
+T {R_Z about 2.5 kOhm: 66.3 dBOhm at ff_cold, 69.2 at ss_hot, inside 66 to 69.5 at the crossings too} 50 1580 0 0 0.2 0.2 {}

@@ -16,13 +16,9 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lM1g lab=Z}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lM1s lab=ZB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lM1b lab=ZB}
 T {own p-well, body on ZB: 0.13 V less VGS; W 30: 15 fF at Z} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 400 0 0 0 {name=DW model=model__parasitic__diode_pw2dn area=60 perim=32 spiceprefix=X}
-C {devices/lab_pin.sym} 400 30 0 1 {name=lDWa lab=ZB}
-C {devices/lab_pin.sym} 400 -30 0 1 {name=lDWc lab=VDD}
-T {M1's p-well on deep n-well, estimated} 450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M2 L=0.5 W=60 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=lM2d lab=ZB}
-C {devices/lab_pin.sym} 780 0 0 0 {name=lM2g lab=NB}
-C {devices/lab_pin.sym} 820 30 0 1 {name=lM2s lab=VSS}
-C {devices/lab_pin.sym} 820 0 0 1 {name=lM2b lab=VSS}
-T {20 NB units, 200 uA} 850 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.5 W=60 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=lM2d lab=ZB}
+C {devices/lab_pin.sym} 380 0 0 0 {name=lM2g lab=NB}
+C {devices/lab_pin.sym} 420 30 0 1 {name=lM2s lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 1 {name=lM2b lab=VSS}
+T {20 NB units, 200 uA} 450 -20 0 0 0.2 0.2 {}

@@ -309,6 +309,34 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
   single NB units (W 3, L 0.5, 6.7 % sigma each) the difference moved P through its 12 kOhm.
   Fix: the local NB copies at L 2 (W 5.4, 11 um2) and MR's PMOS pair at L 4: 5.3 mV sigma,
   headroom_zb 0.163 V at ss_cold and 0.161 V at ss_hot.
+- **The model bench stopped on the active return: "Z is not R_Z to a decoupled YR with C_Z",
+  r_th 0.686 ohm and c_yr -1.03e-8 F at tt (`signoff sim signoff/lynqor.toml model --corner tt`).**
+  Cause: the model still carried YR as a divider behind 91 pF; the active return holds YR at a few
+  ohm with no corner near 3 MHz, so the capacitance read there came out negative. Reading YR off
+  Z's impedance at low frequency less r_z would not do either: at tt and 50 uA Z reads 2563.44 ohm
+  at 100 kHz and 2564.32 ohm at 100 MHz, while YR's own real part is 7.7 and 11.2 ohm there. Fix:
+  YR is one resistance r_yr in series with R_Z, read at YR itself (a test current into YR,
+  benches/model_blocks.sp) at 10 MHz, r_z corrected by Z(YR) at 100 MHz, and the bench stops if
+  Z(YR) strays from r_yr by more than 1 % of r_z from 1 kHz to 1 GHz.
+
+- **With the active return the eye ran 8.6 minutes at tt for 1 us, and the 420 ns run 12 minutes
+  at ss_cold (`signoff sim signoff/lynqor.toml eye --corner ss_cold`).** Cause, in two parts. YR no
+  longer wanders, so 600 ns of settling before the judged period were no longer needed: on the
+  1 us runs the opening read from 50 to 700 ns agreed within 0.2 % at tt, ss_hot and ff_cold. And
+  at ss_cold, under signoff's `ngbehavior=hsa`, the Z buffer's well junction (the kit's pw2dn,
+  1.5e-11 ohm in series at ZB) cost 181,573 Newton iterations for the first 120 ns against 26,184
+  with a capacitor in its place (scratch copies of the run folder; the same deck without
+  `ngbehavior=hsa` took 2 minutes). Fix: the eye runs 420 ns and judges one PRBS7 period from
+  150 ns; the Z buffer's junction left its cell for spice/lynqor_wells.spice beside MC's (renamed
+  from lynqor_mcwell.spice), so that the long transients (eye, overload, mz_floor) include
+  benches/wells_cap.inc, where it is 30.2 fF, its value at ss_hot with ZB at 0.426 V (100 uA).
+  Every other bench keeps the kit's junction; tests/test_mc_well.py holds each deck with the top
+  to one of the two files and the buffer's cell free of its own junction.
+- **The gain missed 66 dBOhm at a crossing once YR's R_th left it: 65.86 dBOhm at ss, 0 C, 1.71 V,
+  res low (`make records`, crossing_ss_cold_rlow), and ff_cold read 66.12 against 66.** Cause:
+  R_Z (L 10.15) had been centred with R_th's shelf in the gain. Fix: R_Z at L 10.42 (+0.21 dB):
+  66.32 dBOhm at ff_cold and 69.21 at ss_hot, 66.06 and 69.34 at the two extreme crossings
+  (`signoff sim signoff/lynqor.toml tz --corner C`, `signoff sim runs/records.toml tz --corner C`).
 
 ## Supply rejection and overload (benches/psrr.sp, benches/overload.sp, records)
 
