@@ -25,8 +25,8 @@ eye: netlist layout
 	signoff sim signoff/lynqor.toml eye --corner tt
 	python3 scripts/eye_plot.py --file $(EYE_RUN)/eye.txt --output build/eye_tt.png
 
-# datasheet plots (doc/tz_corners.png, zin.png, noise_density.png, eye_worst.png) from the curves
-# that the last whole sign-off run left in its spec folder
+# datasheet plots (doc/tz_corners.png, zin.png, noise_density.png, yr_impedance.png,
+# eye_worst.png) from the curves that the last whole sign-off run left in its spec folder
 plots:
 	python3 scripts/plots.py build/signoff/lynqor/spec --output doc
 

@@ -5,14 +5,20 @@ Input, one folder a bench and corner (SPEC/BENCH/CORNER/), as ngspice's wrdata w
 - tz/CORNER/tz_0, tz_50u, tz_100u: |v(out)| and |v(z)| for 1 A of photocurrent (benches/tz.sp)
 - zin/CORNER/zin_0, zin_50u, zin_100u: |Zin| at X (benches/zin.sp)
 - noise/CORNER/noise_in: input noise current density, noise1 inoise_spectrum (benches/noise.sp)
+- yr/CORNER/zyr_0, zyr_50u, zyr_100u: |Z(YR)|, |v(YR)| for 1 A of test current into YR (benches/yr.sp)
 - eye/CORNER/eye.txt: v(out) of the PRBS7 transient (benches/eye.sp), and spec/values.csv
 
 Output, 600 x 400 px PNGs of at most 60 kB each:
-- tz_corners.png: |v(out)/i_pd| in dBOhm at 50 uA, one curve a corner, the -3 dB point against
-  the 10 MHz value marked (the lock's definition of tz.bw_mhz; linear interpolation in frequency
-  between the two points around the crossing, as ngspice's meas does)
+- tz_corners.png: |v(out)/i_pd| in dBOhm at 50 uA from the curve's first frequency (1 kHz) to
+  4 GHz, one curve a corner, the -3 dB point against the 100 kHz value marked (the lock's
+  definition of tz.bw_mhz: the first frequency above 100 kHz where the curve falls to its 100 kHz
+  value over sqrt 2; linear interpolation in frequency between the two points around the
+  crossing, as ngspice's meas does)
 - zin.png: |Zin| at 0, 50 and 100 uA, each corner
 - noise_density.png: input noise current density in pA/rtHz, each corner
+- yr_impedance.png: |Z(YR)| at 0, 50 and 100 uA, one colour a corner and one line style a
+  photocurrent, the limit of the row of yr.zyr_ohm as a horizontal line, and in the legend each
+  corner's largest |Z(YR)| over the band (the largest sample, as ngspice's meas max reads it)
 - eye_worst.png: scripts/eye_plot.py's eye at the corner with the lowest eye.opening_pct in the
   eye run's values.csv
 
@@ -43,7 +49,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from signoff_run import RunError, corner_of, load_config, read_values  # noqa: E402
 
 CURRENTS = [("0", "0 uA"), ("50u", "50 uA"), ("100u", "100 uA")]
-REFERENCE_HZ = 10e6
+REFERENCE_HZ = 100e3  # the lock reads the gain, and the bandwidth against it, at 100 kHz
 SIZE_INCHES, DPI = (6, 4), 100
 LARGEST_PNG = 60 * 1024
 COLORS = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange", "tab:brown"]
@@ -111,6 +117,20 @@ def read_curves(path, count):
     return frequency, [data[:, column] for column in range(1, 2 * count, 2)]
 
 
+def row_limit(config, figure, bound):
+    """The `bound` ("max" or "min") of the one row that judges `figure`, for a limit line."""
+    found = [row for row in config["rows"] if row["figure"] == figure and bound in row]
+    if len(found) != 1:
+        raise PlotError(f"{len(found)} rows of the configuration give a {bound} for {figure}, not one")
+    try:
+        limit = float(found[0][bound])
+    except (TypeError, ValueError):
+        raise PlotError(f"row {found[0]['name']}: {bound} {found[0][bound]!r} is not a number")
+    if not math.isfinite(limit):
+        raise PlotError(f"row {found[0]['name']}: {bound} {limit} is not finite")
+    return limit
+
+
 def worst_eye(values, config):
     """(corner, opening_pct) of the lowest eye opening among the rows that judge eye.opening_pct."""
     names = {row["name"] for row in config["rows"] if row["figure"] == "eye.opening_pct"}
@@ -168,7 +188,21 @@ def minus_3db(frequency, magnitude, reference_hz=REFERENCE_HZ):
         if magnitude[index - 1] >= edge > magnitude[index]:
             share = (magnitude[index - 1] - edge) / (magnitude[index - 1] - magnitude[index])
             return float(frequency[index - 1] + share * (frequency[index] - frequency[index - 1]))
-    raise PlotError(f"the curve does not fall 3 dB below its {reference_hz / 1e6:g} MHz value")
+    raise PlotError(f"the curve does not fall 3 dB below its {_hz(reference_hz)} value")
+
+
+def _hz(frequency):
+    """100000.0 -> '100 kHz'."""
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if frequency >= scale:
+            return f"{frequency / scale:.3g} {unit}"
+    return f"{frequency:g} Hz"
+
+
+def peak(frequency, value):
+    """(largest value, its frequency) over the curve's samples."""
+    index = int(numpy.argmax(value))
+    return float(value[index]), float(frequency[index])
 
 
 def density_pa(spectrum):
@@ -220,7 +254,7 @@ def plot_tz(spec, config, output):
     corners = bench_corners(spec, config, "tz")
     pyplot = _pyplot()
     figure, axes = _figure(pyplot)
-    found = {}
+    found, first = {}, []
     for index, corner in enumerate(corners):
         frequency, (out, _) = read_curves(spec / "tz" / corner / "tz_50u", 2)
         bandwidth = minus_3db(frequency, out)
@@ -230,12 +264,14 @@ def plot_tz(spec, config, output):
                       label=f"{corner}: {bandwidth / 1e6:.0f} MHz")
         axes.plot([bandwidth], [20 * math.log10(at_edge)], "o", color=color, markersize=5)
         found[corner] = {"bw_mhz": bandwidth / 1e6,
-                         "tz10_dbohm": 20 * math.log10(at_frequency(frequency, out, REFERENCE_HZ))}
-    axes.set_xlim(frequency[0], 4e9)
+                         "tz100k_dbohm": 20 * math.log10(at_frequency(frequency, out, REFERENCE_HZ))}
+        first.append(frequency[0])
+    axes.set_xlim(min(first), 4e9)
     axes.set_ylim(40, 75)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|v(out) / i_pd| (dBOhm)")
-    axes.legend(title="-3 dB from 10 MHz (dot)", fontsize=8, title_fontsize=8)
+    axes.legend(title=f"-3 dB from {_hz(REFERENCE_HZ)} (dot)", fontsize=8, title_fontsize=8,
+                loc="lower left")
     _finish(figure, axes, "Transimpedance to O at 50 uA, O loaded with 100 fF",
             describe_run(spec, config, "tz", corners), output)
     return found
@@ -281,6 +317,50 @@ def plot_noise(spec, config, output):
     return found
 
 
+def plot_yr(spec, config, output):
+    from matplotlib.lines import Line2D
+
+    corners = bench_corners(spec, config, "yr")
+    limit = row_limit(config, "yr.zyr_ohm", "max")
+    pyplot = _pyplot()
+    figure, axes = _figure(pyplot)
+    found, peaks, first, last, lowest = {}, [], [], [], []
+    for index, corner in enumerate(corners):
+        color = COLORS[index % len(COLORS)]
+        largest = None
+        for style, (suffix, label) in zip(STYLES, CURRENTS):
+            frequency, (zyr,) = read_curves(spec / "yr" / corner / f"zyr_{suffix}", 1)
+            if numpy.any(zyr <= 0):
+                raise PlotError(f"{spec / 'yr' / corner / f'zyr_{suffix}'}: |Z(YR)| not positive")
+            axes.loglog(frequency, zyr, style, color=color, linewidth=1)
+            value, where = peak(frequency, zyr)
+            if largest is None or value > largest[0]:
+                largest = (value, where, label)
+            first.append(frequency[0])
+            last.append(frequency[-1])
+            lowest.append(float(numpy.min(zyr)))
+        value, where, label = largest
+        found[corner] = {"zyr_ohm": value, "at_hz": where, "current": label}
+        peaks.append(Line2D([], [], color=color, label=f"{corner}: {value:.1f} ohm ({label}, {_hz(where)})"))
+    keys = [Line2D([], [], color="black", linestyle=style, linewidth=1, label=label)
+            for style, (_, label) in zip(STYLES, CURRENTS)]
+    axes.axhline(limit, color="black", linewidth=1.5, alpha=0.6)
+    keys.append(Line2D([], [], color="black", linewidth=1.5, alpha=0.6, label=f"limit {limit:g} ohm"))
+    axes.set_xlim(min(first), max(last))
+    # the limit line at 65 % of the log height, the legends above it
+    bottom = min(min(lowest), limit) / 1.5
+    top = max(bottom * (limit / bottom) ** (1 / 0.65), 1.5 * max(entry["zyr_ohm"] for entry in found.values()))
+    axes.set_ylim(bottom, top)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|Z(YR)| (ohm)")
+    axes.add_artist(axes.legend(handles=peaks, title="largest |Z(YR)| over the band", fontsize=6.5,
+                                title_fontsize=7, loc="upper left"))
+    axes.legend(handles=keys, fontsize=6.5, loc="upper right", ncol=2)
+    _finish(figure, axes, "Impedance of the active return at YR, 0, 50 and 100 uA",
+            describe_run(spec, config, "yr", corners), output)
+    return found
+
+
 def plot_eye(spec, config, output):
     import eye_plot
 
@@ -318,7 +398,7 @@ def main(argv=None):
                         "(default: the same folder)")
     parser.add_argument("--config", default="signoff/lynqor.toml")
     parser.add_argument("--output", default="doc", help="folder for the PNGs (default doc)")
-    parser.add_argument("--only", choices=["tz", "zin", "noise", "eye"], action="append",
+    parser.add_argument("--only", choices=["tz", "zin", "noise", "yr", "eye"], action="append",
                         help="draw only these plots (repeatable)")
     arguments = parser.parse_args(argv)
     spec = pathlib.Path(arguments.spec)
@@ -328,6 +408,7 @@ def main(argv=None):
         ("tz", lambda: plot_tz(spec, config, output / "tz_corners.png")),
         ("zin", lambda: plot_zin(spec, config, output / "zin.png")),
         ("noise", lambda: plot_noise(spec, config, output / "noise_density.png")),
+        ("yr", lambda: plot_yr(spec, config, output / "yr_impedance.png")),
         ("eye", lambda: plot_eye(eye_spec, config, output / "eye_worst.png")),
     ]
     try:

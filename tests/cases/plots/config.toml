@@ -35,3 +35,9 @@ name = "eye_opening"
 figure = "eye.opening_pct"
 min = 70
 unit = "%"
+
+[[spec]]
+name = "yr_impedance"
+figure = "yr.zyr_ohm"
+max = 25.0
+unit = "ohm"
