@@ -319,6 +319,7 @@ def plot_noise(spec, config, output):
 
 def plot_yr(spec, config, output):
     from matplotlib.lines import Line2D
+    from matplotlib.ticker import FuncFormatter, NullFormatter
 
     corners = bench_corners(spec, config, "yr")
     limit = row_limit(config, "yr.zyr_ohm", "max")
@@ -351,6 +352,12 @@ def plot_yr(spec, config, output):
     bottom = min(min(lowest), limit) / 1.5
     top = max(bottom * (limit / bottom) ** (1 / 0.65), 1.5 * max(entry["zyr_ohm"] for entry in found.values()))
     axes.set_ylim(bottom, top)
+    # plain 1-2-5 labels: the curves span less than two decades
+    decades = range(math.floor(math.log10(bottom)), math.ceil(math.log10(top)) + 1)
+    axes.set_yticks([step * 10.0 ** decade for decade in decades for step in (1, 2, 5)
+                     if bottom <= step * 10.0 ** decade <= top])
+    axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axes.yaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|Z(YR)| (ohm)")
     axes.add_artist(axes.legend(handles=peaks, title="largest |Z(YR)| over the band", fontsize=6.5,

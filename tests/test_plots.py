@@ -132,6 +132,8 @@ def test_yr_draws_the_limit_of_its_row_and_the_peaks_in_the_legend(tmp_path, mon
     assert labels[2:] == ["0 uA", "50 uA", "100 uA", "limit 25 ohm"]
     assert caption.startswith("signoff sim tests/cases/plots/config.toml yr --corner tt,ss_hot")
     assert axes.get_xscale() == "log" and axes.get_yscale() == "log"
+    assert [axes.yaxis.get_major_formatter()(tick, 0) for tick in axes.get_yticks()] == \
+        ["0.5", "1", "2", "5", "10", "20", "50", "100", "200"]
 
 
 def test_yr_fails_without_a_limit_row(tmp_path):
