@@ -14,33 +14,42 @@ is doc/datasheet.md.
 ## Block diagram
 
 ```
- VPD (= VDD on the benches)                                lynqor_vref: Y divider + MIM,
-   |  photodiode: i_pd 0..100 uA, 200 fF, 1 MOhm, 20 ohm      YR = VGS(diode) + 0.25 V, R_th 0.4 kOhm, 91 pF
+ VPD (= VDD on the benches)                                lynqor_vref: Y divider + MIM; YR an active
+   |  photodiode: i_pd 0..100 uA, 200 fF, 1 MOhm, 20 ohm      return (M1, MSF, M2) on 91 pF + 10 ohm, <= 25 ohm
    v                                                          Y (no signal)        YR (R_Z's return)
   IN = X --+-----------------------------------+   I_F (PQ)     |                     |
-           |            lynqor_core (drawn)    |      |         |           R_Z 2.45 kOhm
+           |            lynqor_core (drawn)    |      |         |           R_Z 2.5 kOhm
    Y ----> [N pair]--TN--[MNC]--G--RC,CC       |      v         |                     |
            [P pair]--TN   ^ PMOS set on PL <-- MN1   F --[MZ]--> Z --------------------+
            ^                  G --> [MC in own p-well]          |
            +------- X ------- I_X sink (NQ) ---+        I_0 sink (NQ) +--> lynqor_zbuf --ZB--> lynqor_obuf --> OUT
    TRIM4..0 --> lynqor_trim --TN (NMOS units from NB)         (nfet lvt SF, own p-well)  (pfet SF, own well, 100 fF)
-   lynqor_bias (beta multiplier + start-up) --NB, PB (low VDsat), NQ, PQ (degenerated replicas), NC, PC--> core and buffers
+   lynqor_bias (beta multiplier + start-up) --NB, PB (low VDsat), NQ, PQ (degenerated replicas), NC, PC--> core, vref, buffers
 ```
 
 | cell | source | what it is |
 |---|---|---|
-| lynqor | spice/lynqor.spice (hand-written SPICE) | the top: six blocks and estimated wire loads between them |
-| lynqor_bias | xschem/lynqor_bias.sch | constant-gm beta multiplier, start-up, lines NB PB NQ PQ NC PC filtered at 25 kHz |
-| lynqor_vref | xschem/lynqor_vref.sch | Y divider (no signal current) and YR (R_Z's return, 91 pF of MIM) |
+| lynqor | spice/lynqor.spice (hand-written SPICE) | the top: six blocks, the two isolated p-wells' junctions and estimated wire loads between them |
+| lynqor_bias | xschem/lynqor_bias.sch | constant-gm beta multiplier, start-up, lines NB PB NQ PQ NC PC filtered at 25 kHz or lower |
+| lynqor_vref | xschem/lynqor_vref.sch | Y divider (no signal current) and YR, R_Z's active return: a regulated common gate M1 senses YR, the follower MSF and the shunt M2 sink R_Z's current, on 91 pF of MIM with 10 ohm in series; its level from a 1/27 copy of the first divider |
 | lynqor_core | xschem/lynqor_core.sch, layout/lynqor_core.tcl | error amplifier, MC, MZ, I_X, I_F, I_0, R_Z, compensation |
-| lynqor_trim | xschem/lynqor_trim.sch | 5-bit offset-binary trim into TN, code 10000 is zero |
+| lynqor_trim | xschem/lynqor_trim.sch | 5-bit offset-binary trim into TN, code 10000 is zero; units and the core's half-scale from MNT's finger |
 | lynqor_zbuf | xschem/lynqor_zbuf.sch | nfet_01v8_lvt source follower in its own p-well |
 | lynqor_obuf | xschem/lynqor_obuf.sch | pfet_01v8 source follower in its own n-well, drives 100 fF |
+
+The isolated p-wells' junctions to their deep n-wells, MC's at X (the drawn area and perimeter,
+since Magic extracts only the wells' overlap) and the Z buffer's at ZB, stand in
+spice/lynqor_wells.spice and are instantiated once in the top (and in benches/blocks.inc for the
+benches that place the core alone). The long transients (eye, overload, mz_floor) include
+benches/wells_cap.inc in its place, a capacitor of each junction's largest value at its node's
+bias (47.8 and 30.2 fF at ss_hot), since the kit's junction stalls their time step
+(doc/failures.md).
 
 Each leaf cell is kept as a device table, xschem/CELL.dev (one device a line, its nets, sizes and
 the reason for its size), which scripts/schgen.py types out as the xschem schematic
 xschem/CELL.sch; both are committed, the table is the one edited. benches/prbs7.inc is generated
-by scripts/prbs7_pwl.py and says so in its first line.
+by scripts/prbs7_pwl.py, benches/burst.inc by scripts/burst_pwl.py and xschem/lynqor_trim.dev by
+scripts/trimgen.py, and each says so in its first line.
 
 | port of lynqor | direction | what it is |
 |---|---|---|
@@ -52,77 +61,87 @@ by scripts/prbs7_pwl.py and says so in its first line.
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run signoff/lynqor.toml` (the run
-that `make test` makes), with the core simulated from its drawn layout (Magic extraction,
-capacitance only) and the other blocks as schematic with estimated wire loads. Rows judged at 0,
-50 and 100 uA give the worst of the three at each corner. The headline row comes first.
+that `make test` makes; this one of 2026-12-25), with the core simulated from its drawn layout
+(Magic extraction, capacitance only) and the other blocks as schematic with estimated wire loads.
+Rows judged at 0, 50 and 100 uA give the worst of the three at each corner. The gain is read at
+100 kHz and the bandwidth against it, as the locked limits define them. The headline row comes
+first.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst |
 |---|---|---|---|---|---|---|
-| bandwidth (headline: slow corner, extracted) | >= 250 MHz | 475 | **351** | 402 | 611 | 351 MHz, ss_hot, 0 uA |
-| bandwidth_slow_stretch | >= 300 MHz (stretch) | | 351 | 402 | | 351 MHz, ss_hot, met |
-| transimpedance_tt | 67 to 69 dBOhm | 67.84 | | | | met |
-| transimpedance | 66 to 69.5 dBOhm | 67.84 | 69.08 | 68.68 | 66.57 | 66.57 at ff_cold, met |
-| input_impedance | <= 100 ohm | 59.1 | 92.5 | 88.7 | 40.3 | 92.5 ohm at ss_hot, 100 uA, met |
-| z_capacitance | <= 160 fF | 117.7 | 129.5 | 119.2 | 112.0 | 129.5 fF at ss_hot, met |
-| input_noise | <= 150 nA rms | 144.2 | | | | met |
-| offset_sigma | <= 3 mV, 50 samples | 1.53 | | | | met |
-| eye_opening | >= 70 % | 93.4 | 94.0 | 94.8 | 92.2 | 92.2 % at ff_cold, met |
-| supply_current | <= 2.5 mA | 1.91 | | | | met |
-| loop_phase_margin | >= 45 degrees | 49.1 | 51.6 | 50.8 | 47.5 | 47.5 at ff_cold, met |
+| bandwidth (headline: slow corner, extracted) | >= 250 MHz | 453 | **330** | 363 | 602 | 330 MHz, ss_hot, 0 uA |
+| bandwidth_slow_stretch | >= 300 MHz (stretch) | | 330 | 363 | | 330 MHz, ss_hot, met |
+| transimpedance_tt | 67 to 69 dBOhm | 67.68 to 67.89 | | | | met |
+| transimpedance | 66 to 69.5 dBOhm | 67.89 | 69.21 | 68.80 | 66.32 | 69.21 at ss_hot, 66.32 at ff_cold, met |
+| flatness (own) | <= 0.3 dB, 1 kHz to 10 MHz | 0.054 | 0.055 | 0.045 | 0.057 | 0.057 dB at ff_cold, met |
+| input_impedance | <= 100 ohm | 58.8 | 86.8 | 82.0 | 40.2 | 86.8 ohm at ss_hot, 0 uA, met |
+| z_capacitance | <= 160 fF | 109.2 | 122.3 | 112.2 | 101.5 | 122.3 fF at ss_hot, met |
+| input_noise | <= 150 nA rms | 142.2 | | | | met |
+| offset_sigma | <= 3 mV, 50 samples | 2.06 | | | | met |
+| eye_opening | >= 70 % | 99.98 | 99.31 | 99.99 | 99.96 | 99.31 % at ss_hot, met |
+| supply_current | <= 2.5 mA | 1.64 | | | | met |
+| loop_phase_margin | >= 45 degrees | 51.9 | 54.0 | 54.0 | 50.2 | 50.2 at ff_cold, 100 uA, met |
 | startup | >= 66 dBOhm | no figure | no figure | no figure | no figure | tool row, see below |
 | startup_release | <= 1 % | no figure | no figure | no figure | no figure | tool row, see below |
-| model_bandwidth_agreement | <= 10 %, 0 / 50 / 100 uA | 5.20 | 5.19 | 6.56 | 5.73 | 6.56 % at ss_cold, 50 uA, met |
-| trim_zero (own) | -1 to 1 mV | +0.01 | -3.22 | -5.45 | +3.22 | -5.45 mV at ss_cold, not met |
-| trim_reach_high (own) | >= 10 mV | 13.11 | 14.86 | 14.91 | 11.77 | met |
-| trim_reach_low (own) | >= 10 mV | 13.85 | 15.63 | 15.52 | 12.47 | met |
-| trim_step (own) | 0 to 1 mV | 0.870 | 0.984 | 0.981 | 0.782 | met |
-| headroom_zb (own) | >= 0.12 V, 30 samples | | | 0.147 | | met |
-| headroom_f (own) | >= 0.31 V, 30 samples | | | 0.320 | | met |
-| headroom_out (own) | >= 0.12 V, 30 samples | | | 0.195 | | met |
+| model_bandwidth_agreement | <= 10 %, 0 / 50 / 100 uA | 4.16 | 4.53 | 2.96 | 2.65 | 4.53 % at ss_hot, 0 uA, met |
+| yr_impedance (own) | <= 25 ohm, 1 kHz to 300 MHz | 15.5 | 20.5 | 17.2 | 13.5 | 20.5 ohm at ss_hot, 0 uA, met |
+| yr_noise (own) | <= 61 uV rms, 1 to 300 MHz | 52.1 | | | | met |
+| trim_zero (own) | -1 to 1 mV | +0.04 | -0.58 | +0.09 | +0.60 | +0.60 mV at ff_cold, met |
+| trim_reach_high (own) | >= 10 mV | 12.74 | 14.34 | 11.96 | 12.15 | met |
+| trim_reach_low (own) | >= 10 mV | 13.66 | 15.37 | 12.90 | 12.99 | met |
+| trim_step (own) | 0 to 1 mV | 0.852 | 0.958 | 0.802 | 0.811 | met |
+| headroom_zb (own) | >= 0.12 V, 30 samples | | 0.146 | 0.149 | | met |
+| headroom_f (own) | >= 0.31 V, 30 samples | | 0.419 | 0.322 | | met |
+| headroom_mz (own) | >= 0.15 V, 30 samples | | 0.179 | 0.251 | | met |
+| headroom_out (own) | >= 0.12 V, 30 samples | | 0.373 | 0.245 | | met |
+
+doc/electrical.md, generated from the same run (`python3 doc/electrical.py`), gives every row's
+minimum, typical and maximum.
 
 The start-up rows stay open with a reason that starts with 'tool:': the combined model set's
-well junction (the Z buffer's isolated p-well, pw2dn, series resistance 900e-12 ohm over its
-area) is below what ngspice resolves, so the supply ramp crawls at steps near 1e-14 s and the
-bench stops at its bound of 10000 points with no figure. The same bench on the kit's noresistor
-junctions (`make startup-standin`, run by `make test`) gives 68.96, 70.24, 69.86 and 67.56 dBOhm
-and a release of 2.2e-15, 1.6e-12, 2.2e-17 and 5.1e-17 % at tt, ss_hot, ss_cold and ff_cold, with
-the core as schematic. The drawn core alone is signed off by `signoff run
-signoff/lynqor_core.toml`: DRC clean, LVS matched, 6728 um2, its own row core_transimpedance_tt
-met and the planted layout fault (tests/faults/pair_crosswired.patch) caught by LVS.
+well junctions (pw2dn and pd2nw, series resistance 900e-12 ohm over the area) are below what
+ngspice resolves, so the supply ramp crawls at steps near 1e-14 s and the bench stops at its bound
+of 10000 points with no figure (at 0.35 to 0.93 us of the 1 us ramp). The same bench on the kit's
+noresistor junctions (`make startup-standin`, run by `make test`; 4 junctions swapped, the core as
+schematic) gives 67.80, 69.07, 68.67 and 66.42 dBOhm and a release of 2.18e-15, 1.55e-12,
+2.24e-17 and 5.14e-17 % at tt, ss_hot, ss_cold and ff_cold. The drawn core alone is signed off by
+`signoff run signoff/lynqor_core.toml`: SIGNOFF PASS, DRC clean, LVS matched (47 devices), 7606.8
+um2 (84.7 x 89.8 um, the GDS's bounding box), its own row core_transimpedance_tt met and the
+planted layout fault (tests/faults/pair_crosswired.patch) caught by LVS.
 
 ## The real-number model
 
 model/lynqor.sv is a real-number SystemVerilog model of the front end (Icarus 13, `iverilog
 -g2012`), from the photocurrent at IN to OUT: the photodiode (C_PD, R_SH, R_S as module
 parameters), Zin = (R_in + s L_in) || R_P || 1/(s C_X) at X, the conveyed share and F's pole, the
-Z pole with R_Z's return to the decoupled YR, the buffers' pole pair, and a seeded input noise
-current. Its parameters come from one file a corner, model/params/CORNER.txt, which the model
-bench (benches/model.py, bench model in signoff/lynqor.toml) writes from block runs of the
-transistors at that corner; `make model-params` copies them from the sign-off run. The model
+Z pole with R_Z in series with YR's return resistance r_yr, the buffers' pole pair, and a seeded
+input noise current. Its parameters come from one file a corner, model/params/CORNER.txt, which
+the model bench (benches/model.py, bench model in signoff/lynqor.toml) writes from block runs of
+the transistors at that corner; `make model-params` copies them from the sign-off run. The model
 bench compares the model's own bandwidth (model/lynqor_ac.sv, in Icarus) with the transistors'
-at 0, 50 and 100 uA (sign-off run, core extracted):
+at 0, 50 and 100 uA, both read against their response at 100 kHz (sign-off run, core extracted):
 
-| corner | transistors, MHz (0 / 50 / 100 uA) | model, MHz | bw_error_pct | gain to Z, transistors / model |
+| corner | transistors, MHz (0 / 50 / 100 uA) | model, MHz | bw_error_pct | gain to Z at 50 uA, transistors / model |
 |---|---|---|---|---|
-| tt | 475.4 / 608.5 / 631.4 | 467.9 / 576.9 / 602.2 | 1.57 / 5.20 / 4.63 | 67.84 / 67.83 dBOhm |
-| ss_hot | 350.9 / 478.7 / 407.0 | 350.7 / 453.8 / 418.8 | 0.04 / 5.19 / 2.90 | 69.08 / 69.05 dBOhm |
-| ss_cold | 402.3 / 539.4 / 547.0 | 386.5 / 504.0 / 522.3 | 3.93 / 6.56 / 4.52 | 68.68 / 68.67 dBOhm |
-| ff_cold | 610.9 / 751.2 / 791.6 | 594.3 / 708.1 / 747.2 | 2.72 / 5.73 / 5.62 | 66.57 / 66.56 dBOhm |
+| tt | 453.3 / 610.7 / 656.0 | 472.1 / 622.1 / 666.4 | 4.16 / 1.86 / 1.58 | 67.88 / 67.87 dBOhm |
+| ss_hot | 330.0 / 477.7 / 475.6 | 344.9 / 485.8 / 496.0 | 4.53 / 1.70 / 4.29 | 69.21 / 69.18 dBOhm |
+| ss_cold | 362.9 / 535.5 / 569.0 | 373.6 / 539.1 / 574.1 | 2.96 / 0.68 / 0.89 | 68.80 / 68.78 dBOhm |
+| ff_cold | 601.7 / 765.8 / 822.8 | 617.6 / 773.0 / 830.5 | 2.65 / 0.94 / 0.95 | 66.48 / 66.47 dBOhm |
 
-The long eye, `make -j4 model-eye` (about 70 s; model/lynqor_eye.sv, 10,160 PRBS7 bits at
+The long eye, `make -j4 model-eye` (model/lynqor_eye.sv, 10,160 PRBS7 bits at
 500 Mb/s, 0 to 100 uA, seed 1; scripts/model_eye.py judges 10,033 bits; plot doc/model_eye_ff_cold.png):
 
 | corner | opening with noise | without noise | noise at O | Q | bit-error estimate |
 |---|---|---|---|---|---|
-| tt | 92.95 % (202.5 mV) | 93.82 % | 0.433 mV rms | 236 | 10^-12088 |
-| ss_hot | 94.08 % (237.4 mV) | 95.21 % | 0.490 mV rms | 245 | 10^-13003 |
-| ss_cold | 94.17 % (226.7 mV) | 94.92 % | 0.418 mV rms | 274 | 10^-16269 |
-| ff_cold | 91.35 % (170.0 mV) | 92.52 % | 0.402 mV rms | 214 | 10^-9935 |
+| tt | 98.63 % (215.6 mV) | 100.00 % | 0.444 mV rms | 246 | 10^-13164 |
+| ss_hot | 98.65 % (251.5 mV) | 100.00 % | 0.506 mV rms | 252 | 10^-13760 |
+| ss_cold | 98.81 % (240.2 mV) | 100.00 % | 0.426 mV rms | 285 | 10^-17651 |
+| ff_cold | 98.47 % (182.5 mV) | 100.00 % | 0.413 mV rms | 224 | 10^-10912 |
 
 The bit-error estimate counts the front end's own input noise alone. The model's own tests
 (tests/test_model.py) check a known gain and pole against its -3 dB point, a realistic set against
-its equations solved in the frequency domain, a step's rise, a known noise density's rms, power-up
-and every kind of bad parameter file.
+its equations solved in the frequency domain, a gain that holds when resistance moves from r_z to
+r_yr, a step's rise, a known noise density's rms, power-up and every kind of bad parameter file.
 
 ## Planted faults
 
@@ -131,13 +150,12 @@ both sign-off runs):
 
 - tests/faults/pair_crosswired.patch (signoff/lynqor_core.toml): the two halves of a
   common-centroid pair cross-wired in the layout; LVS fails.
-- tests/faults/rz_half.patch (signoff/lynqor.toml): R_Z entered at half its length in the device
-  table, schematic and layout; transimpedance_tt fails (62.99 dBOhm at tt). On a patched copy the
-  model bench (`signoff sim signoff/lynqor.toml model --corner tt`) gives the transistors' gain
-  62.995 dBOhm and the model's 62.989 dBOhm, its bandwidth still within 7.8 %.
+- tests/faults/rz_half.patch (signoff/lynqor.toml): R_Z entered at half its length (L 5.21 um in
+  place of 10.42 um) in the device table, schematic and layout; transimpedance_tt fails, 62.62 to
+  62.90 dBOhm at tt in the sign-off run.
 - tests/faults/startup_gate.patch (signoff/lynqor.toml): the start-up device's gate on VDD. The
   start-up rows stand on a 'tool:' row, so the stand-in catches it: `make startup-standin` on the
-  patched copy prints `release_pct over 1` (17 to 23 % at the four corners) and fails.
+  patched copy prints `release_pct over 1` (17.4 to 23.4 % at the four corners) and fails.
 
 ## Records
 
@@ -185,17 +203,13 @@ row and is listed here as a miss.
 
 signoff/pending lists what is not met, each with its reason:
 
-- lynqor:spec:trim_zero, the project's own row: X - Y at the zero code is -5.45 mV at ss_cold,
-  -3.22 mV at ss_hot and +3.22 mV at ff_cold against 1 mV (met at tt, +0.01 mV); four attempts are
-  recorded in doc/failures.md. The trim's range covers it at every corner (doc/datasheet.md,
-  section 6).
 - lynqor:spec:startup and lynqor:spec:startup_release, 'tool:' rows: signoff's start-up runs stall
-  on the combined set's pw2dn junction and give no figure; the stand-in (`make startup-standin`)
+  on the combined set's well junctions and give no figure; the stand-in (`make startup-standin`)
   meets both rows at every corner, as above.
 
-`signoff run --release` (2026-12-24, at commit 7af3ae2): signoff/lynqor_core.toml ends in SIGNOFF PASS;
-signoff/lynqor.toml ends in SIGNOFF FAIL (exit 1), since a release allows nothing open and the
-three rows above are open (spec 17 of 20 items passed).
+Not built yet, from the plan (architecture, Layout and Modes): the other blocks' layouts and the
+top's, and the low-gain mode, whose overload rows wait for it; the overload and supply-rejection
+figures are records until then (below). `signoff run --release` was not run on this tree.
 
 ## Tools
 
@@ -229,27 +243,30 @@ about 3.5 minutes at each corner; the model bench takes about 75 s a corner.
 ## Files
 
 - xschem/: a device table (.dev) and its typed-out schematic (.sch) for each leaf cell;
-  scripts/schgen.py types them out. spice/lynqor.spice is the top.
-- layout/lynqor_core.tcl draws the core (`make layout` writes build/layout/); doc/lynqor_core_layout.png
-  is a picture of it.
+  scripts/schgen.py types them out (scripts/trimgen.py types the trim's table). spice/lynqor.spice
+  is the top; spice/lynqor_wells.spice holds the isolated p-wells' junctions.
+- layout/lynqor_core.tcl draws the core (`make layout` writes build/layout/, with mc_well.txt, the
+  area and perimeter of MC's well); doc/lynqor_core_layout.png is a picture of it (`make
+  layout-png`).
 - benches/: one ngspice deck a row (tz, zin, zcap, noise, offset, eye, supply, loops, startup),
-  the project's own (trim, headroom, core_tz) and the record decks (ea, noise_parts, mz_floor);
-  fixture.inc, blocks.inc and photodiode.inc are the shared bench parts; eye.py and
-  noise_parts.py are measurement scripts (product code, tested in tests/).
+  the project's own (trim, headroom, yr, core_tz) and the record decks (ea, noise_parts,
+  mz_floor, psrr, overload); fixture.inc, blocks.inc, photodiode.inc and wells_cap.inc are the
+  shared bench parts; eye.py, overload.py and noise_parts.py are measurement scripts (product
+  code, tested in tests/), and model.py with model_blocks.sp is the model bench.
 - signoff/lynqor.limits.toml is the locked copy of the limits; signoff/lynqor.toml adds the cells,
   the drawn core, benches and the project's own rows; signoff/lynqor_core.toml signs off the drawn
   core alone; signoff/pending lists what is not met or not built.
 - runs/records.toml and scripts/records.sh: the record runs; scripts/startup_standin.py: the
-  start-up stand-in.
+  start-up stand-in; scripts/overload_plot.py: the overload plots (`make overload-plots`).
 - doc/failures.md: every design failure met, its cause and fix; doc/design_review.rst: the review
-  cases and the run that covers each; doc/eye_tt.png: the eye at tt.
-- doc/datasheet.md: the datasheet (design, pins, conditions, trim, application notes, the model,
-  measurement definitions); doc/electrical.md, every row's min, typical and max, is generated by
-  doc/electrical.py from the sign-off run. `make plots` writes doc/tz_corners.png, zin.png,
-  noise_density.png and eye_worst.png from the sign-off run's curves (scripts/plots.py).
+  cases and the run that covers each.
+- doc/datasheet.md: the datasheet (design, pins, conditions, trim, application notes, supply
+  rejection, overload, noise, the model, measurement definitions); doc/electrical.md, every row's
+  min, typical and max, is generated by doc/electrical.py from the sign-off run. `make plots`
+  writes doc/tz_corners.png, zin.png, noise_density.png, yr_impedance.png and eye_worst.png from
+  the sign-off run's curves (scripts/plots.py).
 - model/: the real-number model (lynqor.sv), its frequency-response bench (lynqor_ac.sv) and
-  long-eye bench (lynqor_eye.sv), and model/params/, one generated parameter file a corner.
-  benches/model.py with benches/model_blocks.sp is the model bench; scripts/model_eye.py measures
-  the long eye.
-- tests/faults/: the planted faults, each a patch whose first lines say it is a deliberate test
-  bug.
+  long-eye bench (lynqor_eye.sv), and model/params/, one generated parameter file a corner;
+  scripts/model_eye.py measures the long eye.
+- tests/: the project's tests (pytest); tests/cases/: the inputs they use; tests/faults/: the
+  planted faults, each a patch whose first lines say it is a deliberate test bug.
