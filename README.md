@@ -159,45 +159,50 @@ both sign-off runs):
 
 ## Records
 
-These runs are outside CI; `make records` makes all of them on runs/records.toml (about 10
-minutes on 5 cores) and writes build/records/summary.txt. The error amplifier's Gm and MC's
-figures use the schematic core (named devices, `--schematic`); the rest use the drawn core.
+These runs are outside CI; `make records` makes all of them on runs/records.toml and writes
+build/records/summary.txt (this one with JOBS=6, on this tree). The error amplifier's Gm, MC's
+figures, MZ's floor and the noise parts use the schematic core (named devices, `--schematic`);
+the rest use the drawn core.
 
 | record | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Gm, X to TN, at 0 / 50 / 100 uA (schematic) | 1.50 mS | 1.27 mS | 1.21 mS | 1.81 mS |
-| loop gain X to G at 100 kHz, least of 0 / 50 / 100 uA | 78.9 | 48.4 | 52.5 | 99.1 |
-| phase margin, least of 0 / 50 / 100 uA (degrees) | 49.1 | 51.6 | 50.8 | 47.5 |
-| I_MC at 100 uA (schematic) | 242 uA | 215 uA | 168 uA | 300 uA |
-| MZ's least current on the PRBS7's falling edges | 57.3 uA | 50.7 uA | 40.7 uA | 69.6 uA |
+| Gm, X to TN, at 0 / 50 / 100 uA (schematic) | 1.60 mS | 1.36 mS | 1.35 mS | 1.90 mS |
+| loop gain X to G at 100 kHz, least of 0 / 50 / 100 uA | 74.7 | 44.0 | 46.1 | 95.6 |
+| phase margin, least of 0 / 50 / 100 uA (degrees) | 51.9 | 54.0 | 54.0 | 50.2 |
+| I_MC at 100 uA (schematic) | 258 uA | 230 uA | 183 uA | 317 uA |
+| MZ's least current on the PRBS7's falling edges (schematic) | 56.3 uA | 50.6 uA | 40.8 uA | 67.7 uA |
+| 1 mV on VDD at O, 1 / 10 / 300 MHz (datasheet 7.4) | 95.6 / 99.2 / 416 uV | | 95.0 / 98.0 / 427 uV | |
+| largest burst whose eye stays open; bits to recover after 1 mA (datasheet 7.5) | 300 uA; 5 | | 200 uA; 6 | |
 
 Offset sigma at tt with the mismatch of one group of devices kept (50 samples each, schematic;
-scripts/mismatch_groups.py): N and P pairs 1.28 mV, PMOS set on PL with the cascode 0.65 mV, bias
-lines 0.28 mV, tails 0.21 mV, trim 0.04 mV, output branch 0.02 mV, buffers and dividers 0.01 mV.
-All devices together give 1.53 mV in the sign-off run.
+scripts/mismatch_groups.py): N and P pairs 1.50 mV, PMOS set on PL with the cascodes 0.61 mV,
+trim 0.20 mV, tails 0.13 mV, bias lines 0.04 mV, output branch 0.02 mV, buffers and dividers
+0.01 mV. All devices together give 2.06 mV in the sign-off run.
 
-Input noise at tt, 135.3 nA rms from 1 to 282 MHz, the record deck's decade sweep, on the schematic core
-(benches/noise_parts.sp; the row's bench now sweeps to 300 MHz, doc/failures.md); its ten largest
-devices, input-referred: RF (I_F's degeneration) 71.3 nA, RX 48.4, R_Z 44.3, MF 34.8, MX 33.5,
-MN2 26.9, the trim's 16-unit cascode 26.6, MNT 23.4, ML 22.6, the bias reference MREF 22.0; these
-ten carry 80 % of the noise power.
+Input noise at tt, 133.9 nA rms from 1 to 282 MHz, the record deck's decade sweep, on the
+schematic core (benches/noise_parts.sp; the row's bench sweeps to 300 MHz); its largest devices,
+input-referred: RF (I_F's degeneration, four strips) 71.7 nA, RX 48.6, R_Z 44.1, MF 35.1, MX 33.7,
+MN2 29.0, MNT 27.9, ML 24.7, R0 21.6, MN1 20.9; these ten carry 83 % of the noise power (the
+datasheet, section 7.6, lists more).
 
 Crossings of the specification's ranges, each block's shortest benches on the drawn core
 (fast and hot at 1.71 V, and each process corner against the other resistor corner):
 
-| crossing | gain dBOhm | bw MHz | Zin ohm | C_Z fF | PM deg | ZB / VDD-F / VDD-OUT V | trim zero mV | gain X to G |
-|---|---|---|---|---|---|---|---|---|
-| ff, 85 C, 1.71 V, res low | 66.80 | 404 | 50.3 | 140.6 | 49.8 | 0.249 / 0.518 / 0.351 | +0.80 | 58.0 |
-| ff, 85 C, 1.71 V, res high | 69.18 | 344 | 95.7 | 127.3 | 52.4 | 0.259 / 0.453 / 0.299 | +2.71 | 75.0 |
-| ff, 0 C, 1.89 V, res high | 68.92 | 487 | 79.7 | 107.6 | 49.6 | 0.310 / 0.392 / 0.292 | +4.57 | 100.5 |
-| ss, 0 C, 1.71 V, res low | 66.36 | 502 | 44.8 | 123.5 | 49.1 | 0.155 / 0.395 / 0.279 | -7.06 | 37.9 |
-| ss, 85 C, 1.71 V, res low | 66.73 | 414 | 49.1 | 141.0 | 49.2 | 0.155 / 0.509 / 0.400 | -5.52 | 31.0 |
+| crossing | gain dBOhm | bw MHz | flatness dB | Zin ohm | C_Z fF | PM deg | ZB / VDD-F / F-Z / VDD-OUT V | trim zero mV | gain X to G | supply mA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.71 V, res low | 66.33 to 66.76 | 454 | 0.083 | 49.0 | 128.8 | 52.1 | 0.240 / 0.529 / 0.190 / 0.387 | +1.48 | 54.1 | 2.23 |
+| ff, 85 C, 1.71 V, res high | 69.05 to 69.34 | 356 | 0.052 | 88.8 | 119.4 | 54.7 | 0.246 / 0.466 / 0.196 / 0.345 | +2.06 | 71.3 | 1.56 |
+| ff, 0 C, 1.89 V, res high | 68.81 to 69.03 | 440 | 0.039 | 76.0 | 101.2 | 52.1 | 0.304 / 0.400 / 0.369 / 0.333 | +0.72 | 97.9 | 1.34 |
+| ss, 0 C, 1.71 V, res low | 66.06 to 66.29 | 493 | 0.062 | 43.6 | 112.6 | 52.8 | 0.155 / 0.400 / 0.291 / 0.306 | +0.24 | 31.1 | 1.79 |
+| ss, 85 C, 1.71 V, res low | 66.23 to 66.67 | 418 | 0.082 | 48.0 | 129.9 | 52.0 | 0.152 / 0.517 / 0.196 / 0.430 | -0.87 | 26.7 | 2.21 |
 
-Every specification row holds at the crossings. Two figures miss there: the zero trim code (the
-own row trim_zero, open as above) and the loop gain from X to G, under the plan's 40 at ss with
-low resistors (31.0 and 37.9), where the bias current is highest and G's load has least output
-resistance. Zin, trim reach and offset still hold at those crossings; the gain target is not a
-row and is listed here as a miss.
+Every specification row holds at the crossings. Two own rows, judged at the four sign-off corners
+only, miss there: the zero trim code reads +1.48 and +2.06 mV at ff, 85 C, 1.71 V (trim_zero,
+1 mV), which the trim's reach (at least 11.4 mV each way) covers, and the trim step is 1.021 mV at
+ss, 85 C, res low (trim_step, 1 mV). The loop gain from X to G falls under the
+plan's 40 at ss with low resistors (31.1 and 26.7), where the bias current is highest and G's load
+has least output resistance; Zin, trim reach and offset still hold there, and the gain target is
+not a row, so it is listed here as a miss.
 
 ## Open items
 

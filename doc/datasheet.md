@@ -3,7 +3,7 @@
 Transimpedance front end for a 500 Mb/s optical receiver, SKY130, 1.8 V devices only.
 
 Every figure here names the run that made it. "The sign-off run" is `signoff run
-signoff/lynqor.toml` (the run that `make test` makes), of 2026-12-24, with lynqor_core simulated
+signoff/lynqor.toml` (the run that `make test` makes), of 2026-12-25, with lynqor_core simulated
 from its drawn layout (Magic extraction, capacitance only) and the other five blocks as schematic
 with estimated wire loads. The corners are those of the locked limits (signoff/lynqor.limits.toml):
 
@@ -21,38 +21,41 @@ amplifier. An error amplifier (a cascoded N pair and a small folded P pair, summ
 compensation at G) holds X at the reference Y through the follower MC, an nfet_01v8_lvt in its own
 p-well. The photocurrent passes through MC into F and through the common-gate MZ into Z: a current
 gain of 1 that no device ratio sets, with no current mirror in the signal path. R_Z (res_high_po,
-about 2.45 kOhm) returns Z to YR, a divider decoupled on chip by 91 pF of MIM, and sets 68 dBOhm.
-Quiet degenerated sources I_X, I_F and I_0 carry the standing currents; a constant-gm bias with a
-start-up that lets go feeds every line, filtered at 25 kHz. Two source followers (nfet_01v8_lvt in
-its own p-well, then pfet_01v8 in its own n-well) carry Z to OUT, which drives 100 fF. A 5-bit
-offset-binary trim steers current into the error amplifier's fold node to null X - Y. The core is
-drawn (layout/lynqor_core.tcl, Magic) and passes DRC and LVS (`signoff run
-signoff/lynqor_core.toml`: SIGNOFF PASS).
+about 2.5 kOhm) returns Z to YR and sets 68 dBOhm. YR is an active return: a regulated common gate
+senses YR and a shunt sinks R_Z's current, on 91 pF of MIM with 10 ohm in series, so that YR's
+impedance stays at most 20.5 ohm from 1 kHz to 300 MHz and the gain is flat from 1 kHz on. Quiet
+degenerated sources I_X, I_F and I_0 carry the standing currents; a constant-gm bias with a
+start-up that lets go feeds every line, filtered at 25 kHz or lower. Two source followers
+(nfet_01v8_lvt in its own p-well, then pfet_01v8 in its own n-well) carry Z to OUT, which drives
+100 fF. A 5-bit offset-binary trim steers current into the error amplifier's fold node to null
+X - Y; its zero code holds within 1 mV at every corner. The core is drawn
+(layout/lynqor_core.tcl, Magic) and passes DRC and LVS (`signoff run signoff/lynqor_core.toml`:
+SIGNOFF PASS, 7606.8 um2).
 
 ## 2. Block diagram
 
 ```
- VPD (photodiode cathode)                                  lynqor_vref: Y divider + MIM,
-   |  photodiode: i_pd 0..100 uA, 200 fF, 1 MOhm, 20 ohm      YR: R_th 0.45 kOhm, 91 pF MIM
+ VPD (photodiode cathode)                                  lynqor_vref: Y divider + MIM; YR an active
+   |  photodiode: i_pd 0..100 uA, 200 fF, 1 MOhm, 20 ohm      return (M1, MSF, M2) on 91 pF + 10 ohm
    v                                                          Y (no signal)        YR (R_Z's return)
   IN = X --+-----------------------------------+   I_F (PQ)     |                     |
-           |            lynqor_core (drawn)    |      |         |           R_Z 2.45 kOhm
+           |            lynqor_core (drawn)    |      |         |           R_Z 2.5 kOhm
    Y ----> [N pair]--TN--[MNC]--G--RC,CC       |      v         |                     |
            [P pair]--TN   ^ PMOS set on PL <-- MN1   F --[MZ]--> Z --------------------+
            ^                  G --> [MC in own p-well]          |
            +------- X ------- I_X sink (NQ) ---+        I_0 sink (NQ) +--> lynqor_zbuf --ZB--> lynqor_obuf --> OUT
    TRIM4..0 --> lynqor_trim --TN                              (nfet lvt SF, own p-well)  (pfet SF, own well)
-   lynqor_bias (beta multiplier + start-up) --NB, PB, NQ, PQ, NC, PC (25 kHz filters)--> core and buffers
+   lynqor_bias (beta multiplier + start-up) --NB, PB, NQ, PQ, NC, PC (25 kHz filters)--> core, vref, buffers
 ```
 
 ## 3. Pins
 
 | pin | type | level | what it is |
 |---|---|---|---|
-| VDD | supply | 1.71 to 1.89 V | supply, 1.91 mA at tt (sign-off run, supply row) |
+| VDD | supply | 1.71 to 1.89 V | supply, 1.64 mA at tt (sign-off run, supply row) |
 | VSS | ground | 0 V | ground, substrate |
 | IN | analog input | 0.85 V at tt (X = Y = 0.47 VDD) | the photodiode's anode; the photocurrent flows into IN |
-| OUT | analog output | 1.35 V at tt and 50 uA (model/params/tt.txt, vo_op) | O, rises with the photocurrent; rated into 100 fF |
+| OUT | analog output | 1.33 V at tt and 50 uA (model/params/tt.txt, vo_op) | O, rises with the photocurrent; rated into 100 fF |
 | TRIM4..TRIM0 | static digital inputs | 0 or VDD | offset trim code; 10000 is zero, a higher code lowers X (section 6) |
 
 Z, YR and the bias lines are internal: there is no pin to decouple or load.
@@ -81,23 +84,26 @@ lines, from the same run:
 
 | parameter | condition | min | typ (tt) | max | limit | unit |
 |---|---|---|---|---|---|---|
-| transimpedance to Z | 10 MHz, 50 uA | 66.57 (ff_cold) | 67.84 | 69.08 (ss_hot) | 67 to 69 at tt, 66 to 69.5 at every corner | dBOhm |
-| bandwidth to O | -3 dB from 10 MHz, 0/50/100 uA | 350.9 (ss_hot, 0 uA) | 475 / 609 / 631 | 791.7 (ff_cold, 100 uA) | at least 250 (300 stretch, slow corners) | MHz |
-| input impedance at X | largest, 1 kHz to 100 MHz | 38.0 (ff_cold) | 55.6 to 59.1 | 92.5 (ss_hot, 100 uA) | at most 100 | ohm |
-| capacitance at Z | 100 MHz | 112.0 (ff_cold) | 117.7 | 129.5 (ss_hot) | at most 160 | fF |
-| input noise current | 1 to 300 MHz, tt | | 144.2 | | at most 150 | nA rms |
-| offset sigma X - Y | trim at zero code, 50 samples | | 1.53 | | at most 3 | mV |
-| eye opening at O | PRBS7, 500 Mb/s, 0 to 100 uA | 92.2 (ff_cold) | 93.4 | 94.8 (ss_cold) | at least 70 | % |
-| supply current | tt, photocurrent excluded | | 1.91 | | at most 2.5 | mA |
-| follower loop phase margin | 0/50/100 uA | 47.5 (ff_cold) | 49.1 to 53.5 | 56.7 (ss_cold) | at least 45 | deg |
-| model bandwidth agreement | 0/50/100 uA | 0.04 (ss_hot) | 1.6 / 5.2 / 4.6 | 6.56 (ss_cold, 50 uA) | at most 10 | % |
-| X - Y at zero trim code | nominal devices | -5.45 (ss_cold) | +0.01 | +3.22 (ff_cold) | -1 to 1 (own row) | mV |
+| transimpedance to Z | 100 kHz, 0/50/100 uA | 66.32 (ff_cold) | 67.68 / 67.88 / 67.89 | 69.21 (ss_hot) | 67 to 69 at tt, 66 to 69.5 at every corner | dBOhm |
+| flatness of the gain to Z | 1 kHz to 10 MHz against 100 kHz | 0.031 (ss_cold) | 0.039 to 0.054 | 0.057 (ff_cold) | at most 0.3 (own row) | dB |
+| bandwidth to O | -3 dB from 100 kHz, 0/50/100 uA | 330.1 (ss_hot, 0 uA) | 453 / 611 / 656 | 823.1 (ff_cold, 100 uA) | at least 250 (300 stretch, slow corners) | MHz |
+| input impedance at X | largest, 1 kHz to 100 MHz | 36.6 (ff_cold) | 53.2 to 58.8 | 86.8 (ss_hot, 0 uA) | at most 100 | ohm |
+| capacitance at Z | 100 MHz | 101.5 (ff_cold) | 109.2 | 122.3 (ss_hot) | at most 160 | fF |
+| input noise current | 1 to 300 MHz, tt | | 142.2 | | at most 150 | nA rms |
+| offset sigma X - Y | trim at zero code, 50 samples | | 2.06 | | at most 3 | mV |
+| eye opening at O | PRBS7, 500 Mb/s, 0 to 100 uA | 99.31 (ss_hot) | 99.98 | 99.99 (ss_cold) | at least 70 | % |
+| supply current | tt, photocurrent excluded | | 1.64 | | at most 2.5 | mA |
+| follower loop phase margin | 0/50/100 uA | 50.2 (ff_cold, 100 uA) | 51.9 to 56.8 | 60.6 (ss_cold) | at least 45 | deg |
+| YR's impedance | largest, 1 kHz to 300 MHz, 0/50/100 uA | 12.4 (ff_cold) | 14.2 to 15.5 | 20.5 (ss_hot, 0 uA) | at most 25 (own row) | ohm |
+| noise at YR | 1 to 300 MHz, 50 uA, tt | | 52.1 | | at most 61 (own row) | uV rms |
+| model bandwidth agreement | 0/50/100 uA | 0.68 (ss_cold, 50 uA) | 4.16 / 1.86 / 1.58 | 4.53 (ss_hot, 0 uA) | at most 10 | % |
+| X - Y at zero trim code | nominal devices | -0.58 (ss_hot) | +0.04 | +0.60 (ff_cold) | -1 to 1 (own row) | mV |
 | start-up gain, release | 1 us ramp from 0 V | no figure (section 10) | | | 66 dBOhm, 1 % | |
 
 Start-up, from the stand-in on the kit's noresistor junctions (`make startup-standin`, run by
-`make test`): transimpedance after the ramp 68.96, 70.24, 69.86, 67.56 dBOhm and start-up device
-current 2.2e-15, 1.6e-12, 2.2e-17, 5.1e-17 % of the reference branch at tt, ss_hot, ss_cold,
-ff_cold.
+`make test`, the core as schematic): transimpedance after the ramp 67.80, 69.07, 68.67, 66.42
+dBOhm and start-up device current 2.18e-15, 1.55e-12, 2.24e-17, 5.14e-17 % of the reference branch
+at tt, ss_hot, ss_cold, ff_cold.
 
 ## 6. Trim
 
@@ -107,58 +113,121 @@ lowering X. From the sign-off run (trim bench, nominal devices):
 
 | corner | X at 10000 (mV from Y) | 00000 raises X by (mV) | 11111 lowers X by (mV) | mean step (mV) |
 |---|---|---|---|---|
-| tt | +0.01 | 13.85 | 13.11 | 0.870 |
-| ss_hot | -3.22 | 15.63 | 14.86 | 0.984 |
-| ss_cold | -5.45 | 15.52 | 14.91 | 0.981 |
-| ff_cold | +3.22 | 12.47 | 11.77 | 0.782 |
+| tt | +0.04 | 13.66 | 12.74 | 0.852 |
+| ss_hot | -0.58 | 15.37 | 14.34 | 0.958 |
+| ss_cold | +0.09 | 12.90 | 11.96 | 0.802 |
+| ff_cold | +0.60 | 12.99 | 12.15 | 0.811 |
 
 X - Y at a code, to the step's accuracy: (X at 10000) - (code - 16) x (mean step), the code read
-as a binary number (00000 = 0, 10000 = 16, 11111 = 31). With the offset sigma of 1.53 mV (tt) the
-range of at least 11.8 mV each way covers more than 7 sigma at every corner. The zero code misses
-its own 1 mV window away from tt (signoff/pending; doc/failures.md records four attempts): a
-product trims at its operating point, so the corner shift of the zero code is taken up by the trim
-search at test.
+as a binary number (00000 = 0, 10000 = 16, 11111 = 31). The zero code holds because the
+half-scale and every unit are built from the tail's unit device (MNT's finger, L 0.5 um) at a
+matched drain voltage, and G's load diode sees the load's own drain voltage through a cascode.
+With the offset sigma of 2.06 mV (tt) the range of at least 11.96 mV each way covers more than
+5.8 sigma at every corner. At the record crossings (runs/records.toml, `make records`) the zero
+code reads -0.87 to +2.06 mV (ff, 85 C, 1.71 V with high resistors the largest); a product trims at
+its operating point.
 
 ## 7. Application notes
 
 ### 7.1 Photodiode
 
-The amplifier's input impedance rises with frequency (an inductance of 60 to 130 nH above a few
+The amplifier's input impedance rises with frequency (an inductance of 57 to 124 nH above a few
 MHz, Zin = (R_in + s L_in) || R_P || 1/(s C_X), section 8), and the photodiode's capacitance
 resonates with it: more capacitance lifts the bandwidth until the resonance starts to peak.
 Bandwidth to O at 50 uA from the model (model/lynqor_ac.sv in Icarus on model/params/CORNER.txt
-with C_PD set, 20 ohm series):
+with C_PD set, 20 ohm series, read against 100 kHz: `iverilog -g2012 -s lynqor_ac
+-Plynqor_ac.PARAMS=\"model/params/CORNER.txt\" -Plynqor_ac.C_PD=... -Plynqor_ac.F_REF=100000
+model/lynqor.sv model/lynqor_ac.sv`, then vvp):
 
 | photodiode capacitance | 100 fF | 200 fF | 300 fF | 400 fF |
 |---|---|---|---|---|
-| tt | 534 MHz | 577 MHz | 600 MHz | 607 MHz |
-| ss_hot | 426 MHz | 454 MHz | 471 MHz | 477 MHz |
+| tt | 586 MHz | 622 MHz | 637 MHz | 637 MHz |
+| ss_hot | 461 MHz | 486 MHz | 498 MHz | 500 MHz |
 
-The model's equations, solved in the frequency domain (the function of tests/test_model.py),
-give no peaking over the 10 MHz value up to 400 fF and 0.18 dB at tt with 600 fF. A photodiode of
-100 fF still leaves 426 MHz at ss_hot. Keep the anode's wiring short: its capacitance adds to the
-photodiode's, and its series resistance damps the resonance (20 ohm on every bench). The cathode
-goes to a quiet supply; the benches tie it to VDD.
+A photodiode of 100 fF still leaves 461 MHz at ss_hot. Keep the anode's wiring short: its
+capacitance adds to the photodiode's, and its series resistance damps the resonance (20 ohm on
+every bench). The cathode goes to a quiet supply; the benches tie it to VDD.
 
-### 7.2 YR's decoupling
+### 7.2 YR, R_Z's return
 
-R_Z returns to YR, a divider with a Thevenin resistance R_th of 0.45 kOhm (0.38 to 0.54 kOhm
-over the corners) decoupled on chip by 91 pF of MIM (C2 in lynqor_vref). The model bench reads
-R_th = 454 ohm and C_YR = 92.4 pF at tt (model/params/tt.txt, r_th and c_yr): YR's corner
-1/(2 pi R_th C_YR) lies at 3.8 MHz. Above it the signal current sees R_Z alone; below it R_Z +
-R_th. YR has no pin and needs nothing outside; it settles in the first 600 ns after power-up,
-which the eye bench skips.
+R_Z returns to YR, an active return inside lynqor_vref: M1 (nfet_01v8_lvt, W 180, in its own
+p-well with the body on YR) holds YR at its level as a regulated common gate, the follower MSF
+drives the shunt M2, which sinks R_Z's 0 to 100 uA beside the loop's own 150 uA, and C2 (91 pF of
+cap_mim_m3_1 with RS, 10 ohm, in series) takes over above the loop's reach; RS damps the loop's
+inductive rise against C2, so no resonance stands above 25 ohm. The largest |Z(YR)| from 1 kHz to
+300 MHz is 15.5 ohm at tt and 20.5 ohm at ss_hot (0 uA, near 75 MHz), against 25 ohm (own row
+yr_impedance, sign-off run; doc/yr_impedance.png). YR's level comes from a 1/27 copy of the first
+divider with a weak-inversion diode, so it falls with temperature as Z's window does, and M1's
+replica MR sets M1's gate from it; its noise at YR is 52.1 uV rms from 1 to 300 MHz at tt (own row
+yr_noise, limit 61), which reaches Z in full. YR has no pin and needs nothing outside; its loop
+settles within 50 ns (doc/failures.md, the eye bench).
 
 ### 7.3 Low-frequency gain
 
-The transimpedance to Z is specified at 10 MHz. Below YR's corner it rises by R_th: at tt the
-model bench's Z run gives R_Z + R_th = 3000 ohm at 1 kHz against R_Z = 2546 ohm at 100 MHz
-(model/params/tt.txt), and with the conveyed share alpha = 0.946 the gain to Z is 69.06 dBOhm at
-low frequency against 67.84 dBOhm at 10 MHz (+1.2 dB). A decision circuit behind OUT sees this as
-a slow baseline shift with the pattern's density (time constant R_th C_YR, 42 ns at tt), which
-the eye rows include; a DC-coupled slicer should take its threshold from a filtered OUT, not from
-a fixed level. The DC level of OUT rises with the mean photocurrent (1.35 V at 50 uA at tt, 1.22
-to 1.43 V over the corners).
+The gain to Z is flat from 1 kHz: it departs from its 100 kHz value by at most 0.057 dB up to
+10 MHz at every corner and photocurrent (own row flatness, sign-off run), and YR's 8 to 13 ohm at
+50 uA (model/params, r_yr) adds under 0.05 dB to R_Z's 2.2 to 3.0 kOhm. A decision circuit behind
+OUT sees no baseline shift with the pattern's density. The DC level of OUT rises with the mean
+photocurrent (1.33 V at 50 uA at tt, 1.20 to 1.42 V over the corners, model/params vo_op); a
+DC-coupled slicer should take its threshold from a filtered OUT, not from a fixed level.
+
+### 7.4 Supply rejection
+
+1 mV on VDD alone (the photodiode's own supply and the trim drives quiet, the photocurrent at its
+50 uA average) gives at O, and referred to the input through the front end's own gain at the same
+frequency (`make records`: psrr at tt and ss_cold, drawn core; benches/psrr.sp):
+
+| corner | 1 MHz | 10 MHz | 300 MHz |
+|---|---|---|---|
+| tt, at O | 95.6 uV | 99.2 uV | 416 uV |
+| tt, at the input | 43.7 nA | 45.3 nA | 208 nA |
+| ss_cold, at O | 95.0 uV | 98.0 uV | 427 uV |
+| ss_cold, at the input | 39.0 nA | 40.3 nA | 194 nA |
+
+Supply noise of 1 mV rms near 300 MHz thus equals about 200 nA at the input, more than the
+front end's own 142 nA from 1 to 300 MHz: VDD wants its own quiet supply, decoupled on the
+package. The output is single-ended; a differential output from a replica front end is left to
+the next product.
+
+### 7.5 Overload
+
+A 50-bit burst of 200 uA to 1 mA inside the 0 to 100 uA PRBS7 stream (bits 32 to 81; `make
+records`: overload at tt and ss_cold, drawn core; benches/overload.sp and benches/overload.py):
+
+| corner | largest burst whose eye stays open | eye in the burst at 200 / 300 / 500 / 1000 uA (mV) | bits to return within 10 % after 1 mA |
+|---|---|---|---|
+| tt | 300 uA | 420 / 512 / -20 / -8 | 5 bits (10 ns) |
+| ss_cold | 200 uA | 433 / -88 / -8 / 9 | 6 bits (12 ns) |
+
+At ss_cold and 300 uA MC cuts off as X falls and O sticks; above that O sits at its upper limit
+through the burst. The stream's eye returns within 10 % of its swing 5 to 6 bits after a 1 mA
+burst (doc/overload_tt.png, doc/overload_ss_cold.png). These are figures, not rows, until the
+low-gain mode.
+
+### 7.6 Noise by device
+
+The input noise row reads 142.2 nA rms from 1 to 300 MHz at tt (sign-off run, drawn core). The
+record deck benches/noise_parts.sp (schematic core, decade sweep from 1 to 282 MHz, 133.9 nA;
+`make records`) splits it by device, input-referred:
+
+| device | nA rms | cumulative share of the noise power |
+|---|---|---|
+| RF1..RF4, I_F's degeneration | 71.7 | 28.7 % |
+| RX1, RX2, I_X's degeneration | 48.6 | 41.8 % |
+| RZ, R_Z | 44.1 | 52.7 % |
+| MF, I_F | 35.1 | 59.6 % |
+| MX, I_X | 33.7 | 65.9 % |
+| MN2, the N pair's X side | 29.0 | 70.6 % |
+| MNT, the N tail | 27.9 | 75.0 % |
+| ML, G's load | 24.7 | 78.4 % |
+| R0, I_0's degeneration | 21.6 | 81.0 % |
+| MN1, the N pair's Y side | 20.9 | 83.4 % |
+| M1 and M2 of the Z buffer | 20.7, 19.7 | 88.0 % |
+| MS, the fold's source | 18.5 | 89.9 % |
+| M1 of YR's return | 17.7 | 91.6 % |
+
+The three quiet sources and R_Z set the floor, as planned; every bias line sits behind a filter at
+25 kHz or lower (PC included) and none of the bias block's devices is among the largest.
 
 ## 8. Real-number model
 
@@ -170,7 +239,7 @@ header states its equations:
 - X: C_X dvx/dt = (va - vx)/R_S - il - vx/R_P; loop branch L_IN dil/dt = vx - R_IN il, so that
   Zin = (R_IN + s L_IN) || R_P || 1/(s C_X)
 - F pole: the conveyed current alpha (il + vx/R_P) through one pole at F_F
-- Z pole: C_Z dvz/dt = if - (vz - vyr)/R_Z; YR: C_YR dvyr/dt = (vz - vyr)/R_Z - vyr/R_TH
+- Z pole: C_Z dvz/dt = if - vz/(R_Z + R_YR), R_YR the active return's resistance at YR
 - buffers' pole pair: A_B, F_B, Q_B
 - input noise: a seeded Gaussian current of density IN_DENSITY, held over each step
 
@@ -181,62 +250,64 @@ output is ever unknown: OUT is a real that starts at 0 V. The TRIM pins carry no
 not modelled. Verilator is not used by the project.
 
 Parameters, one file a corner, model/params/CORNER.txt, generated by benches/model.py at 50 uA
-(`make model-params` copies them from the sign-off run):
+(`make model-params` copies them from the sign-off run). r_yr is the real part of Z(YR) at
+10 MHz, read with a test current into YR; r_z is 1/Re Y_Z at 100 MHz less YR's real part there:
 
 | parameter | what | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| r_in | Zin at low frequency (ohm) | 2.56 | 4.89 | 4.34 | 1.72 |
-| l_in | Zin's rise (nH) | 88.6 | 130.9 | 124.7 | 60.2 |
-| r_p | 1/gm of MC (ohm) | 388 | 423 | 435 | 338 |
-| c_x | capacitance at X (fF) | 325 | 362 | 327 | 311 |
-| alpha | conveyed share | 0.946 | 0.949 | 0.942 | 0.945 |
-| f_f | F's pole (MHz) | 652 | 544 | 591 | 786 |
-| r_z | R_Z (ohm) | 2546 | 2946 | 2838 | 2171 |
-| c_z | capacitance at Z (fF) | 117.7 | 129.5 | 119.2 | 112.0 |
-| r_th, c_yr | YR (ohm, pF) | 454, 92.4 | 543, 101.6 | 506, 104.1 | 381, 82.3 |
-| a_b, f_b, q_b | buffers (-, MHz, -) | 0.883, 1396, 0.77 | 0.886, 1127, 0.77 | 0.883, 1107, 0.75 | 0.879, 1775, 0.78 |
-| in_density | input noise (pA/rtHz) | 8.34 | 9.11 | 7.73 | 8.29 |
+| r_in | Zin at low frequency (ohm) | 2.69 | 5.28 | 4.80 | 1.78 |
+| l_in | Zin's rise (nH) | 84.2 | 123.6 | 116.4 | 57.4 |
+| r_p | 1/gm of MC (ohm) | 382 | 427 | 439 | 322 |
+| c_x | capacitance at X (fF) | 348 | 399 | 361 | 321 |
+| alpha | conveyed share | 0.944 | 0.947 | 0.940 | 0.943 |
+| f_f | F's pole (MHz) | 662 | 548 | 594 | 805 |
+| r_z | R_Z (ohm) | 2612 | 3025 | 2913 | 2226 |
+| c_z | capacitance at Z (fF) | 109.2 | 122.3 | 112.2 | 101.5 |
+| r_yr | YR's return (ohm) | 8.37 | 12.89 | 10.41 | 8.15 |
+| a_b, f_b, q_b | buffers (-, MHz, -) | 0.883, 1397, 0.77 | 0.886, 1127, 0.77 | 0.884, 1108, 0.75 | 0.879, 1776, 0.78 |
+| in_density | input noise (pA/rtHz) | 8.23 | 9.07 | 7.60 | 8.09 |
 
 Each parameter is read off a block run of the transistors at the same corner, never off the
 response that it is compared with (benches/model.py gives the reading of each). The model bench
 (`signoff run`, bench model) compares the model's bandwidth, measured by the model itself in
-Icarus, with the transistors' at 0, 50 and 100 uA:
+Icarus, with the transistors' at 0, 50 and 100 uA, both against their response at 100 kHz:
 
-| corner | transistors (MHz) 0 / 50 / 100 uA | model (MHz) | error (%) | gain to Z, transistors / model (dBOhm) |
+| corner | transistors (MHz) 0 / 50 / 100 uA | model (MHz) | error (%) | gain to Z at 50 uA, transistors / model (dBOhm) |
 |---|---|---|---|---|
-| tt | 475.4 / 608.5 / 631.4 | 467.9 / 576.9 / 602.2 | 1.57 / 5.20 / 4.63 | 67.84 / 67.83 |
-| ss_hot | 350.9 / 478.7 / 407.0 | 350.7 / 453.8 / 418.8 | 0.04 / 5.19 / 2.90 | 69.08 / 69.05 |
-| ss_cold | 402.3 / 539.4 / 547.0 | 386.5 / 504.0 / 522.3 | 3.93 / 6.56 / 4.52 | 68.68 / 68.67 |
-| ff_cold | 610.9 / 751.2 / 791.6 | 594.3 / 708.1 / 747.2 | 2.72 / 5.73 / 5.62 | 66.57 / 66.56 |
-
-With R_Z entered at half its length (tests/faults/rz_half.patch, on a patched copy: `signoff sim
-signoff/lynqor.toml model --corner tt`), the transistors' gain falls to 62.995 dBOhm and the
-model's follows to 62.989 dBOhm (r_z 1428 ohm), its bandwidth still within 7.8 %.
+| tt | 453.3 / 610.7 / 656.0 | 472.1 / 622.1 / 666.4 | 4.16 / 1.86 / 1.58 | 67.88 / 67.87 |
+| ss_hot | 330.0 / 477.7 / 475.6 | 344.9 / 485.8 / 496.0 | 4.53 / 1.70 / 4.29 | 69.21 / 69.18 |
+| ss_cold | 362.9 / 535.5 / 569.0 | 373.6 / 539.1 / 574.1 | 2.96 / 0.68 / 0.89 | 68.80 / 68.78 |
+| ff_cold | 601.7 / 765.8 / 822.8 | 617.6 / 773.0 / 830.5 | 2.65 / 0.94 / 0.95 | 66.48 / 66.47 |
 
 Long eye (`make -j4 model-eye`: model/lynqor_eye.sv, 10,160 bits of PRBS7 at 500 Mb/s, 0 to
 100 uA with 100 ps edges, seed 1, step 5 ps; scripts/model_eye.py, 10,033 bits judged):
 
 | corner | opening with noise (%) | opening (mV) | without noise (%) | noise at O (mV rms) | Q | bit-error estimate |
 |---|---|---|---|---|---|---|
-| tt | 92.95 | 202.5 | 93.82 | 0.433 | 236 | 10^-12088 |
-| ss_hot | 94.08 | 237.4 | 95.21 | 0.490 | 245 | 10^-13003 |
-| ss_cold | 94.17 | 226.7 | 94.92 | 0.418 | 274 | 10^-16269 |
-| ff_cold | 91.35 | 170.0 | 92.52 | 0.402 | 214 | 10^-9935 |
+| tt | 98.63 | 215.6 | 100.00 | 0.444 | 246 | 10^-13164 |
+| ss_hot | 98.65 | 251.5 | 100.00 | 0.506 | 252 | 10^-13760 |
+| ss_cold | 98.81 | 240.2 | 100.00 | 0.426 | 285 | 10^-17651 |
+| ff_cold | 98.47 | 182.5 | 100.00 | 0.413 | 224 | 10^-10912 |
 
 The bit-error estimate is that of the front end's own input noise alone: below any figure that a
 receiver's other noise sources leave, so read it as "no error from the front end's noise". The
-model's eye without noise lies within 1.3 points of the transistors' at every corner (92.17,
-93.38, 93.99, 94.82 % at ff_cold, tt, ss_hot, ss_cold in the sign-off run); what closes it is
-mostly YR's baseline shift (section 7.3).
+model's eye without noise lies within 0.7 points of the transistors' at every corner (99.96,
+99.98, 99.31, 99.99 % at ff_cold, tt, ss_hot, ss_cold in the sign-off run).
 
 ## 9. Measurement definitions
 
 Each figure is printed by its bench as `name = number`; signoff judges each printed value.
 
-- Transimpedance (tz, gain_dbohm): |v(Z) / i_pd| at 10 MHz from an AC run at 50 uA, the bench
-  photodiode driven by an AC current, OUT loaded with 100 fF.
-- Bandwidth (tz, bw_mhz): the first frequency above 10 MHz where |v(O) / i_pd| falls to its 10 MHz
-  value over sqrt 2, at 0, 50 and 100 uA (an operating point at each).
+- Transimpedance (tz, gain_dbohm): |v(Z) / i_pd| at 100 kHz from an AC run from 1 kHz (40
+  points a decade) at 0, 50 and 100 uA (an operating point at each), the bench photodiode driven
+  by an AC current, OUT loaded with 100 fF.
+- Bandwidth (tz, bw_mhz): the first frequency above 100 kHz where |v(O) / i_pd| falls to its
+  100 kHz value over sqrt 2, at 0, 50 and 100 uA.
+- Flatness (tz, flatness_db; own row): the largest departure of |v(Z) / i_pd| from its 100 kHz
+  value between 1 kHz and 10 MHz, in dB, at 0, 50 and 100 uA.
+- YR's impedance (yr, zyr_ohm; own row): the largest |v(YR) / i_test| from 1 kHz to 300 MHz, a
+  test current into YR with the whole front end connected, at 0, 50 and 100 uA; yr_noise_uv: the
+  noise voltage at YR integrated from 1 to 300 MHz at 50 uA (linear sweep in 1 MHz steps).
 - Input impedance (zin, zin_ohm): the largest |v(X) / i_test| from 1 kHz to 100 MHz, a test
   current into X, the photodiode reduced to its DC current (capacitance and shunt removed), at 0,
   50 and 100 uA.
@@ -256,8 +327,18 @@ Each figure is printed by its bench as `name = number`; signoff judges each prin
   branch's just before the step.
 - Trim (trim): v(X) - v(Y) at codes 00000, 10000 and 11111 on nominal devices; reach and the mean
   step per code from them.
-- Headroom (headroom): ZB at 0 uA, VDD - F and VDD - OUT at 100 uA, 30 mismatch samples at
-  ss_cold.
+- Headroom (headroom; own rows): ZB at 0 uA, VDD - F, F - Z and VDD - OUT at 100 uA, 30 mismatch
+  samples at ss_cold and at ss_hot; each sample is judged.
+- Supply rejection (psrr; record): 1 mV AC on VDD alone, the photodiode at 50 uA on its own
+  supply: |v(O)| at 1, 10 and 300 MHz, and that over the front end's own |v(O) / i_pd| at the same
+  frequency, the current at the input that would give the same output.
+- Overload (overload; record): the 0 to 100 uA PRBS7 stream with bits 32 to 81 at 0 to I, I = 200,
+  300, 500 and 1000 uA, 10 ps steps from the stream's 50 uA operating point; the stream's phase
+  and settled levels from bits 8 to 29; the burst's eye over its bits but the first two, open when
+  the best opening in a bit around that phase is above zero; burst_open_ua the largest I up to
+  which every listed one stays open; recovery_bits the bits from the burst's end to the last that
+  lies more than 10 % of the swing from its settled level after the 1 mA burst (benches/overload.py
+  gives the whole definition).
 - Model (model, bw_error_pct): 100 |model bandwidth - transistor bandwidth| / transistor
   bandwidth at 0, 50 and 100 uA, both bandwidths defined as above; the model's from its response
   to sines in Icarus (model/lynqor_ac.sv: a raised-cosine start over 50 ns, 400 ns to settle,
@@ -267,7 +348,7 @@ Each figure is printed by its bench as `name = number`; signoff judges each prin
   (2000 ps) and h = T / 100:
   - Pattern: PRBS7 of benches/prbs7.py (x^7 + x^6 + 1, all-ones seed); bit k of the ideal NRZ
     pattern x(t) is bit k mod 127 and spans k T <= t < (k + 1) T.
-  - Window: from t0 (600 ns for the transistors, 200 ns for the model) on, the largest whole
+  - Window: from t0 (150 ns for the transistors, whose run ends at 420 ns; 200 ns for the model) on, the largest whole
     number N >= 1 of pattern periods that the waveform holds, t0 <= t < t0 + 127 N T.
   - Latency d: the multiple of h in 0 <= d < 127 T that maximises the correlation over the
     window of v(t) - mean v with x(t - d) - mean x, with v linearly interpolated between the
@@ -291,21 +372,28 @@ Each figure is printed by its bench as `name = number`; signoff judges each prin
 
 ## 10. Open items
 
-signoff/pending lists what is not met: the zero trim code away from tt (the project's own row,
-four recorded attempts) and the two start-up rows, which signoff's start-up runs can't give a
-figure for (a junction model of the combined set stalls the ramp; the stand-in above runs the
-same bench on the kit's noresistor junctions). Both circuit faults (R_Z at half its length, the
-start-up device's gate on VDD) and the layout fault (a common-centroid pair cross-wired) are
-planted by the sign-off and caught.
+signoff/pending lists what is not met: the two start-up rows, which signoff's start-up runs can't
+give a figure for (the combined set's well junctions stall the ramp; the stand-in above runs the
+same bench on the kit's noresistor junctions and meets both at every corner). Both circuit faults
+(R_Z at half its length, the start-up device's gate on VDD) and the layout fault (a
+common-centroid pair cross-wired) are planted by the sign-off and caught. Not built yet: the other
+blocks' layouts, the top's, and the low-gain mode.
 
 ## 11. Plots
 
 From the sign-off run unless stated:
 
-- doc/tz_corners.png: transimpedance to O against frequency at 50 uA, each corner.
+- doc/tz_corners.png: transimpedance to O against frequency from 1 kHz at 50 uA, each corner, the
+  -3 dB point against the 100 kHz value marked.
+- doc/yr_impedance.png: |Z(YR)| against frequency at 0, 50 and 100 uA, each corner, with the own
+  row's 25 ohm.
 - doc/zin.png: |Zin| against frequency at 0, 50 and 100 uA, each corner.
 - doc/noise_density.png: input noise current density against frequency (tt, where the row is
   judged).
-- doc/eye_worst.png: the transistors' eye at ff_cold, the corner with the lowest opening (92.2 %).
-- doc/model_eye_ff_cold.png: the model's long eye with noise at ff_cold (`make -j4 model-eye`).
-- doc/lynqor_core_layout.png: the drawn core (`make layout`).
+- doc/eye_worst.png: the transistors' eye at ss_hot, the corner with the lowest opening (99.31 %);
+  doc/eye_tt.png the eye at tt (scripts/eye_plot.py on the same run's waveform).
+- doc/overload_tt.png, doc/overload_ss_cold.png: O through the 300 uA and 1 mA bursts (`make
+  records`, then `make overload-plots`).
+- doc/model_eye_ff_cold.png: the model's long eye with noise at ff_cold, its lowest opening (`make
+  -j4 model-eye`).
+- doc/lynqor_core_layout.png: the drawn core (`make layout-png`).
