@@ -228,7 +228,7 @@ later with numpy, matplotlib and pytest.
 
 The main job: the whole front end with the 0 to 100 uA PRBS7 photocurrent at 500 Mb/s at
 typical, the core drawn; prints the eye figures and writes the eye plot build/eye_tt.png (about
-5 minutes):
+3 minutes):
 
     python3 -m pip install numpy matplotlib pytest && make eye
 
@@ -239,11 +239,10 @@ signoff/pending:
 
     make test
 
-The whole test run took 6.1 minutes on 8 cores from a clean clone (`bash .ci/run` with an empty
-HOME at commit b7e08b7, `make test` 365 s). It ended in SIGNOFF PASS for lynqor_core and SIGNOFF
-OPEN for lynqor, with everything that failed on signoff/pending. Most of that time is the eye at
-four corners (about 5 minutes each) and the start-up bench, which stops at its point bound after
-about 3.5 minutes at each corner; the model bench takes about 75 s a corner.
+The whole sign-off run of signoff/lynqor.toml took its specification rows 645 s on 6 cores
+(`signoff run signoff/lynqor.toml -j 6`, 2026-12-25). The longest benches are the model bench
+(about 3 minutes a corner, one AC sweep more per photocurrent for YR), the eye (2.5 to 3.5
+minutes a corner, 420 ns of transient) and the start-up bench, which stops at its point bound.
 
 ## Files
 
