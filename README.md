@@ -239,7 +239,10 @@ signoff/pending:
 
     make test
 
-The whole sign-off run of signoff/lynqor.toml took its specification rows 645 s on 6 cores
+The whole test run took 11.9 minutes on 8 cores from a clean clone (`bash .ci/run` with an empty
+HOME at commit eb63fd8, `make test` 709 s; its specification rows 554 s). It ended in SIGNOFF PASS
+for lynqor_core and SIGNOFF OPEN for lynqor, with everything that failed on signoff/pending. The
+whole sign-off run of signoff/lynqor.toml alone took its specification rows 645 s on 6 cores
 (`signoff run signoff/lynqor.toml -j 6`, 2026-12-25). The longest benches are the model bench
 (about 3 minutes a corner, one AC sweep more per photocurrent for YR), the eye (2.5 to 3.5
 minutes a corner, 420 ns of transient) and the start-up bench, which stops at its point bound.
