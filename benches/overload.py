@@ -97,6 +97,11 @@ def recovery(time, value, phase_s, one, zero, bit_s, confirm):
     return count
 
 
+def read_waves(folder, amplitudes_ua):
+    """{amplitude: (time, v(out))} from the overload_UA.txt files that benches/overload.sp writes."""
+    return {a: read_wrdata(os.path.join(folder, f"overload_{a:g}.txt")) for a in amplitudes_ua}
+
+
 def measure(waves, recovery_ua=1000, confirm=20, bit_s=burst.BIT_PS * 1e-12):
     """waves: {amplitude in uA: (time, value)}. Figures as a dict, in print order."""
     if recovery_ua not in waves:
@@ -145,8 +150,7 @@ def main(argv=None):
               " amplitude; --confirm at least 1", file=sys.stderr)
         return 2
     try:
-        waves = {a: read_wrdata(os.path.join(folder, f"overload_{a:g}.txt")) for a in amplitudes}
-        figures = measure(waves, arguments.recovery_ua, arguments.confirm)
+        figures = measure(read_waves(folder, amplitudes), arguments.recovery_ua, arguments.confirm)
     except (EyeError, OverloadError) as error:
         print(f"overload.py: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import burst  # noqa: E402
 import overload  # noqa: E402
-from eye import EyeError, read_wrdata  # noqa: E402
+from eye import EyeError  # noqa: E402
 
 
 def main(argv=None):
@@ -31,7 +31,7 @@ def main(argv=None):
         print("overload_plot.py: give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        waves = {a: read_wrdata(os.path.join(folder, f"overload_{a:g}.txt")) for a in arguments.amplitudes_ua}
+        waves = overload.read_waves(folder, arguments.amplitudes_ua)
     except EyeError as error:
         print(f"overload_plot.py: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from prbs7 import PERIOD, prbs7_bits  # noqa: E402
+from printed import run_printing  # noqa: E402
 
 EYE = ROOT / "benches" / "eye.py"
 BIT = 2e-9
@@ -25,12 +26,7 @@ ZEROS_END = 12
 
 def run_eye(path, *options, environment=None):
     command = [sys.executable, str(EYE)] + (["--file", str(path)] if path is not None else []) + list(options)
-    done = subprocess.run(command, capture_output=True, text=True, timeout=60, env=environment)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        figures[name.strip()] = float(number)
-    return done.returncode, figures, done.stderr
+    return run_printing(command, environment=environment)
 
 
 def write_wrdata(path, *vectors, names=None):

@@ -1,7 +1,6 @@
 import math
 import pathlib
 import struct
-import subprocess
 import sys
 
 import numpy
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import eye  # noqa: E402
 import model_eye  # noqa: E402
 from prbs7 import PERIOD, prbs7_bits  # noqa: E402
+from printed import run_printing  # noqa: E402
 
 SCRIPT = ROOT / "scripts" / "model_eye.py"
 BITS = numpy.array(prbs7_bits())
@@ -59,12 +59,7 @@ def write_eye(path, time, *columns, bits, step_ps=20):
 
 def run(path, *options):
     command = [sys.executable, str(SCRIPT), "--file", str(path)] + list(options)
-    done = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        figures[name.strip()] = float(number)
-    return done.returncode, figures, done.stderr
+    return run_printing(command)
 
 
 def direct_ber(distance, sigma):

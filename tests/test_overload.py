@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import burst  # noqa: E402
 from prbs7 import PERIOD, prbs7_bits  # noqa: E402
+from printed import run_printing  # noqa: E402
 
 OVERLOAD = ROOT / "benches" / "overload.py"
 BIT = 2e-9
@@ -28,12 +29,7 @@ BASE = 1.3
 
 def run_overload(folder, *options):
     command = [sys.executable, str(OVERLOAD)] + (["--dir", str(folder)] if folder is not None else []) + list(options)
-    done = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        figures[name.strip()] = float(number)
-    return done.returncode, figures, done.stderr
+    return run_printing(command)
 
 
 def levels(amplitude_ua):
