@@ -206,15 +206,17 @@ not a row, so it is listed here as a miss.
 
 ## Open items
 
-signoff/pending lists what is not met, each with its reason:
+signoff/pending lists what is not met or not built, each with its reason:
 
 - lynqor:spec:startup and lynqor:spec:startup_release, 'tool:' rows: signoff's start-up runs stall
   on the combined set's well junctions and give no figure; the stand-in (`make startup-standin`)
   meets both rows at every corner, as above.
+- Not built yet, from the plan (architecture, Layout and Modes), each a row of its own with no
+  colon in its key: the other five blocks' layouts, the top's with its LEF, and the low-gain mode,
+  whose overload rows wait for it; the overload and supply-rejection figures are records until
+  then (below).
 
-Not built yet, from the plan (architecture, Layout and Modes): the other blocks' layouts and the
-top's, and the low-gain mode, whose overload rows wait for it; the overload and supply-rejection
-figures are records until then (below). `signoff run --release` was not run on this tree.
+`signoff run --release` was not run on this tree.
 
 ## Tools
 

@@ -376,8 +376,8 @@ signoff/pending lists what is not met: the two start-up rows, which signoff's st
 give a figure for (the combined set's well junctions stall the ramp; the stand-in above runs the
 same bench on the kit's noresistor junctions and meets both at every corner). Both circuit faults
 (R_Z at half its length, the start-up device's gate on VDD) and the layout fault (a
-common-centroid pair cross-wired) are planted by the sign-off and caught. Not built yet: the other
-blocks' layouts, the top's, and the low-gain mode.
+common-centroid pair cross-wired) are planted by the sign-off and caught. Not built yet, and
+listed on signoff/pending as well: the other blocks' layouts, the top's, and the low-gain mode.
 
 ## 11. Plots
 
