@@ -340,6 +340,10 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
 
 ## Supply rejection and overload (benches/psrr.sp, benches/overload.sp, records)
 
+- **The supply-rejection and overload decks simulated without MC's well junction.** Cause: both
+  came in beside the junction's file and included the top alone. Fix: psrr.sp includes the kit's
+  junction, overload.sp the long transients' stand-in, and tests/test_mc_well.py now holds every
+  deck that includes the top to exactly one of the two.
 - **The supply-rejection deck gave no figure ("RHS invalid").** Cause: a vector made by `let`
   belongs to the plot of its analysis; the next `ac` opens a new plot that does not see it. Fix:
   the supply run's |v(out)| is carried into the photocurrent run as a variable (`set
