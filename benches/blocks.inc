@@ -19,7 +19,7 @@ rtrim0 drive0 trim0 10k
 
 xbias vdd 0 nb pb nq pq nc pc lynqor_bias
 xvref vdd 0 y yr nb lynqor_vref
-xtrim 0 trim4 trim3 trim2 trim1 trim0 nb tn lynqor_trim
+xtrim 0 trim4 trim3 trim2 trim1 trim0 nb tn hd lynqor_trim
 xzbuf vdd 0 z zb nb lynqor_zbuf
 xobuf vdd 0 zb out pb lynqor_obuf
 xmcwell in vdd lynqor_mcwell

@@ -10,7 +10,7 @@ lynqor core alone: transimpedance from the bench photodiode to Z
 .include blocks.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd} ac 1
-xcore vdd 0 y yr in z g g nb nq pq nc pc tn lynqor_core
+xcore vdd 0 y yr in z g g nb nq pq nc pc tn hd lynqor_core
 
 .control
 save z

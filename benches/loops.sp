@@ -6,7 +6,7 @@ lynqor follower loop, broken at MC's gate; gain_xg is the loop gain at 100 kHz, 
 .include photodiode.inc
 .param vprobe=1 iprobe=0
 ipd vpd anode dc {ipd}
-xcore vdd 0 y yr in z g gc nb nq pq nc pc tn lynqor_core
+xcore vdd 0 y yr in z g gc nb nq pq nc pc tn hd lynqor_core
 
 * probe at the break: a series voltage and a shunt current, one at a time
 vprobe gc g dc 0 ac {vprobe}

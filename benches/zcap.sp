@@ -5,7 +5,7 @@ lynqor capacitance at Z
 .include blocks.inc
 .include photodiode.inc
 ipd vpd anode dc {ipd}
-xcore vdd 0 y yr in z g g nb nq pq nc pc tn lynqor_core
+xcore vdd 0 y yr in z g g nb nq pq nc pc tn hd lynqor_core
 
 * test current into Z
 iz 0 z dc 0 ac 1

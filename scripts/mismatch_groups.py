@@ -23,7 +23,7 @@ GROUPS = {
     "load": {"lynqor_core": r"XM(DL|DC|L|S|SC|NC)|XRPL"},
     "branch": {"lynqor_core": r"XM(C|X|F|Z|0)|XR(X|F|0|Z|C)"},
     "lines": {"lynqor_bias": r".*"},
-    "trim": {"lynqor_trim": r".*", "lynqor_core": r"XMH(C|\d)"},
+    "trim": {"lynqor_trim": r".*", "lynqor_core": r"XMHC"},
     "buffers": {"lynqor_zbuf": r".*", "lynqor_obuf": r".*", "lynqor_vref": r".*"},
 }
 

@@ -3,8 +3,9 @@
 
 Each bit k is a switch over 2^k strings of SERIES of MNT's finger (nfet_01v8_lvt, L 0.5, W 4 um, gate
 NB) in series: 2^k fingers a device, SERIES devices deep. One string carries 1/SERIES of an MNT finger,
-about 1.4 uA at tt, 0.8 to 1 mV a step at X. The half-scale that balances bit 4 at code 10000 sits on
-the Y side of the core (MH0..MH3, the same finger), not here.
+about 1.4 uA at tt, 0.8 to 1 mV a step at X. The half-scale that balances bit 4 at code 10000 (MH0..MH3,
+the same finger, 9 wide and 4 deep) sinks HD, the Y side of the core's pair, through the core's cascode
+MHC; it sits here beside the units, so that units and half-scale form one array on one ground tap.
 """
 from pathlib import Path
 
@@ -12,7 +13,12 @@ SERIES = 9
 
 lines = [
     "# typed out by scripts/trimgen.py: edit the script, not this table",
-    ".ports VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB TN",
+    ".ports VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB TN HD",
+    "# half-scale on the Y side (HD, through the core's MHC): balances bit 4 at code 10000",
+    "MH0 nfet_01v8_lvt HD NB H1 VSS L=0.5 W=36 nf=9 ; MNT's finger, 9 wide and 4 deep: 9/4 of a finger, set for zero at tt",
+    "MH1 nfet_01v8_lvt H1 NB H2 VSS L=0.5 W=36 nf=9 ; in series",
+    "MH2 nfet_01v8_lvt H2 NB H3 VSS L=0.5 W=36 nf=9 ; in series",
+    "MH3 nfet_01v8_lvt H3 NB VSS VSS L=0.5 W=36 nf=9 ; in series",
 ]
 for k in range(5):
     n = 2 ** k

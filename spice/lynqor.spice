@@ -6,8 +6,8 @@
 .subckt lynqor VDD VSS IN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xbias VDD VSS NB PB NQ PQ NC PC lynqor_bias
 xvref VDD VSS Y YR NB lynqor_vref
-xcore VDD VSS Y YR IN Z G G NB NQ PQ NC PC TN lynqor_core
-xtrim VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB TN lynqor_trim
+xcore VDD VSS Y YR IN Z G G NB NQ PQ NC PC TN HD lynqor_core
+xtrim VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB TN HD lynqor_trim
 xzbuf VDD VSS Z ZB NB lynqor_zbuf
 xobuf VDD VSS ZB OUT PB lynqor_obuf
 xmcwell IN VDD lynqor_mcwell

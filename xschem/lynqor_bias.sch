@@ -171,37 +171,37 @@ C {devices/lab_pin.sym} 800 970 0 1 {name=lRFNBp lab=nbu}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=lRFNBm lab=NB}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=lRFNBb lab=VSS}
 T {640 kOhm, no DC} 850 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CFNB model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CFNB model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 970 0 1 {name=lCFNBc0 lab=NB}
 C {devices/lab_pin.sym} 1200 1030 0 1 {name=lCFNBc1 lab=VSS}
-T {10 pF, 25 kHz corner} 1250 980 0 0 0.2 0.2 {}
+T {10.8 pF in six 30 um units (the kit's largest): 23 kHz corner} 1250 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RFPB W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 970 0 1 {name=lRFPBp lab=pbu}
 C {devices/lab_pin.sym} 1600 1030 0 1 {name=lRFPBm lab=PB}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=lRFPBb lab=VSS}
 T {640 kOhm, no DC} 1650 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CFPB model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CFPB model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=lCFPBc0 lab=VDD}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=lCFPBc1 lab=PB}
-T {10 pF, 25 kHz corner} 50 1180 0 0 0.2 0.2 {}
+T {10.8 pF in six 30 um units (the kit's largest): 23 kHz corner} 50 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RFNQ W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1170 0 1 {name=lRFNQp lab=nqu}
 C {devices/lab_pin.sym} 400 1230 0 1 {name=lRFNQm lab=NQ}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=lRFNQb lab=VSS}
 T {640 kOhm, no DC} 450 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CFNQ model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CFNQ model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1170 0 1 {name=lCFNQc0 lab=NQ}
 C {devices/lab_pin.sym} 800 1230 0 1 {name=lCFNQc1 lab=VSS}
-T {10 pF, 25 kHz corner} 850 1180 0 0 0.2 0.2 {}
+T {10.8 pF in six 30 um units (the kit's largest): 23 kHz corner} 850 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RFPQ W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=lRFPQp lab=pqu}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=lRFPQm lab=PQ}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=lRFPQb lab=VSS}
 T {640 kOhm, no DC} 1250 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CFPQ model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CFPQ model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1170 0 1 {name=lCFPQc0 lab=VDD}
 C {devices/lab_pin.sym} 1600 1230 0 1 {name=lCFPQc1 lab=PQ}
-T {10 pF, 25 kHz corner} 1650 1180 0 0 0.2 0.2 {}
+T {10.8 pF in six 30 um units (the kit's largest): 23 kHz corner} 1650 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=RQ2 W=1.41 L=55.35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1370 0 1 {name=lRQ2p lab=SQ2}
 C {devices/lab_pin.sym} 0 1430 0 1 {name=lRQ2m lab=VSS}

@@ -19,6 +19,7 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p11 lab=PQ}
 C {devices/iopin.sym} -400 -380 0 0 {name=p12 lab=NC}
 C {devices/iopin.sym} -400 -360 0 0 {name=p13 lab=PC}
 C {devices/iopin.sym} -400 -340 0 0 {name=p14 lab=TN}
+C {devices/iopin.sym} -400 -320 0 0 {name=p15 lab=HD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 L=0.5 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lMN1d lab=HD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lMN1g lab=Y}
@@ -150,106 +151,82 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=lMHCg lab=NC}
 C {devices/lab_pin.sym} 420 830 0 1 {name=lMHCs lab=HD}
 C {devices/lab_pin.sym} 420 800 0 1 {name=lMHCb lab=VSS}
 T {cascode on NC near MNC's density: HD, MN1's drain, sits at TN as MN2's does} 450 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MH0 L=0.5 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 1 {name=lMH0d lab=HD}
-C {devices/lab_pin.sym} 780 800 0 0 {name=lMH0g lab=NB}
-C {devices/lab_pin.sym} 820 830 0 1 {name=lMH0s lab=H1}
-C {devices/lab_pin.sym} 820 800 0 1 {name=lMH0b lab=VSS}
-T {MNT's finger, 9 wide and 4 deep: 9/4 of a finger, set for zero at tt} 850 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MH1 L=0.5 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=lMH1d lab=H1}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=lMH1g lab=NB}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=lMH1s lab=H2}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=lMH1b lab=VSS}
-T {MNT's finger, 9 wide and 4 deep: 9/4 of a finger, set for zero at tt} 1250 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=MH2 L=0.5 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 770 0 1 {name=lMH2d lab=H2}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=lMH2g lab=NB}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=lMH2s lab=H3}
-C {devices/lab_pin.sym} 1620 800 0 1 {name=lMH2b lab=VSS}
-T {MNT's finger, 9 wide and 4 deep: 9/4 of a finger, set for zero at tt} 1650 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MH3 L=0.5 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=lMH3d lab=H3}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=lMH3g lab=NB}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=lMH3s lab=VSS}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=lMH3b lab=VSS}
-T {MNT's finger, 9 wide and 4 deep: 9/4 of a finger, set for zero at tt} 50 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RC W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 970 0 1 {name=lRCp lab=G}
-C {devices/lab_pin.sym} 400 1030 0 1 {name=lRCm lab=GCC}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=lRCb lab=VSS}
-T {2.3 kOhm: zero near the X pole} 450 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=CC model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 970 0 1 {name=lCCc0 lab=GCC}
-C {devices/lab_pin.sym} 800 1030 0 1 {name=lCCc1 lab=VSS}
-T {55 fF sets the follower loop's crossover} 850 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=MC L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=lMCd lab=F}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=lMCg lab=GC}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=lMCs lab=X}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=lMCb lab=X}
-T {own p-well, body on X; gm 2.4 mS at 106 uA, ss_cold} 1250 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MX L=1 W=78 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 970 0 1 {name=lMXd lab=X}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=lMXg lab=NQ}
-C {devices/lab_pin.sym} 1620 1030 0 1 {name=lMXs lab=SX}
-C {devices/lab_pin.sym} 1620 1000 0 1 {name=lMXb lab=VSS}
-T {I_X: 39 NQ units, MC keeps 106 uA at 100 uA, ss_cold} 1650 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RX1 W=1.41 L=11.45 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=lRX1p lab=SX}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=lRX1m lab=VSS}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=lRX1b lab=VSS}
-T {two strips, 1.46 kOhm: 0.5 V of degeneration at tt, as wide as RQ2} 50 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RX2 W=1.41 L=11.45 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1170 0 1 {name=lRX2p lab=SX}
-C {devices/lab_pin.sym} 400 1230 0 1 {name=lRX2m lab=VSS}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=lRX2b lab=VSS}
-T {second strip} 450 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=MF L=0.5 W=542 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=lMFd lab=F}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=lMFg lab=PQ}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=lMFs lab=SF}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=lMFb lab=VDD}
-T {I_F: 45.5 PQ units, VSD,sat near 0.12 V} 850 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RF1 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1170 0 1 {name=lRF1p lab=VDD}
-C {devices/lab_pin.sym} 1200 1230 0 1 {name=lRF1m lab=SF}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=lRF1b lab=VSS}
-T {four strips, 512 ohm: 0.2 V of degeneration at tt, as wide as RQ4} 1250 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RF2 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1170 0 1 {name=lRF2p lab=VDD}
-C {devices/lab_pin.sym} 1600 1230 0 1 {name=lRF2m lab=SF}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=lRF2b lab=VSS}
-T {second strip} 1650 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=RF3 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1370 0 1 {name=lRF3p lab=VDD}
-C {devices/lab_pin.sym} 0 1430 0 1 {name=lRF3m lab=SF}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=lRF3b lab=VSS}
-T {third strip} 50 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1400 0 0 {name=RF4 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1370 0 1 {name=lRF4p lab=VDD}
-C {devices/lab_pin.sym} 400 1430 0 1 {name=lRF4m lab=SF}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=lRF4b lab=VSS}
-T {fourth strip} 450 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1400 0 0 {name=MZ L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 1430 0 1 {name=lMZd lab=Z}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=lMZg lab=PC}
-C {devices/lab_pin.sym} 820 1370 0 1 {name=lMZs lab=F}
-C {devices/lab_pin.sym} 820 1400 0 1 {name=lMZb lab=VDD}
-T {common gate, F to Z} 850 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M0 L=1 W=13 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1370 0 1 {name=lM0d lab=Z}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=lM0g lab=NQ}
-C {devices/lab_pin.sym} 1220 1430 0 1 {name=lM0s lab=S0}
-C {devices/lab_pin.sym} 1220 1400 0 1 {name=lM0b lab=VSS}
-T {I_0: 6.5 NQ units, fingers as MX's, MZ's floor on falling edges, takes I_F - I_X} 1250 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1400 0 0 {name=R0 W=1.41 L=34.15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1370 0 1 {name=lR0p lab=S0}
-C {devices/lab_pin.sym} 1600 1430 0 1 {name=lR0m lab=VSS}
-C {devices/lab_pin.sym} 1580 1400 0 0 {name=lR0b lab=VSS}
-T {0.5 V of degeneration at tt} 1650 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RZ W=1.41 L=10.42 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1570 0 1 {name=lRZp lab=YR}
-C {devices/lab_pin.sym} 0 1630 0 1 {name=lRZm lab=Z}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=lRZb lab=VSS}
-T {R_Z about 2.5 kOhm: 66.3 dBOhm at ff_cold, 69.2 at ss_hot, inside 66 to 69.5 at the crossings too} 50 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=RC W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 770 0 1 {name=lRCp lab=G}
+C {devices/lab_pin.sym} 800 830 0 1 {name=lRCm lab=GCC}
+C {devices/lab_pin.sym} 780 800 0 0 {name=lRCb lab=VSS}
+T {2.3 kOhm: zero near the X pole} 850 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CC model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 770 0 1 {name=lCCc0 lab=GCC}
+C {devices/lab_pin.sym} 1200 830 0 1 {name=lCCc1 lab=VSS}
+T {55 fF sets the follower loop's crossover} 1250 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=MC L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=lMCd lab=F}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=lMCg lab=GC}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=lMCs lab=X}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=lMCb lab=X}
+T {own p-well, body on X; gm 2.4 mS at 106 uA, ss_cold} 1650 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MX L=1 W=78 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=lMXd lab=X}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=lMXg lab=NQ}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=lMXs lab=SX}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=lMXb lab=VSS}
+T {I_X: 39 NQ units, MC keeps 106 uA at 100 uA, ss_cold} 50 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RX1 W=1.41 L=11.45 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 970 0 1 {name=lRX1p lab=SX}
+C {devices/lab_pin.sym} 400 1030 0 1 {name=lRX1m lab=VSS}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=lRX1b lab=VSS}
+T {two strips, 1.46 kOhm: 0.5 V of degeneration at tt, as wide as RQ2} 450 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RX2 W=1.41 L=11.45 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 970 0 1 {name=lRX2p lab=SX}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=lRX2m lab=VSS}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=lRX2b lab=VSS}
+T {second strip} 850 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MF L=0.5 W=542 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=lMFd lab=F}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=lMFg lab=PQ}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=lMFs lab=SF}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=lMFb lab=VDD}
+T {I_F: 45.5 PQ units, VSD,sat near 0.12 V} 1250 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RF1 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 970 0 1 {name=lRF1p lab=VDD}
+C {devices/lab_pin.sym} 1600 1030 0 1 {name=lRF1m lab=SF}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=lRF1b lab=VSS}
+T {four strips, 512 ohm: 0.2 V of degeneration at tt, as wide as RQ4} 1650 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RF2 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=lRF2p lab=VDD}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=lRF2m lab=SF}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=lRF2b lab=VSS}
+T {second strip} 50 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RF3 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1170 0 1 {name=lRF3p lab=VDD}
+C {devices/lab_pin.sym} 400 1230 0 1 {name=lRF3m lab=SF}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=lRF3b lab=VSS}
+T {third strip} 450 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=RF4 W=1.41 L=7.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1170 0 1 {name=lRF4p lab=VDD}
+C {devices/lab_pin.sym} 800 1230 0 1 {name=lRF4m lab=SF}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=lRF4b lab=VSS}
+T {fourth strip} 850 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MZ L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=lMZd lab=Z}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=lMZg lab=PC}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=lMZs lab=F}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=lMZb lab=VDD}
+T {common gate, F to Z} 1250 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=M0 L=1 W=13 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1170 0 1 {name=lM0d lab=Z}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=lM0g lab=NQ}
+C {devices/lab_pin.sym} 1620 1230 0 1 {name=lM0s lab=S0}
+C {devices/lab_pin.sym} 1620 1200 0 1 {name=lM0b lab=VSS}
+T {I_0: 6.5 NQ units, fingers as MX's, MZ's floor on falling edges, takes I_F - I_X} 1650 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=R0 W=1.41 L=34.15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1370 0 1 {name=lR0p lab=S0}
+C {devices/lab_pin.sym} 0 1430 0 1 {name=lR0m lab=VSS}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=lR0b lab=VSS}
+T {0.5 V of degeneration at tt} 50 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1400 0 0 {name=RZ W=1.41 L=10.42 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1370 0 1 {name=lRZp lab=YR}
+C {devices/lab_pin.sym} 400 1430 0 1 {name=lRZm lab=Z}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=lRZb lab=VSS}
+T {R_Z about 2.5 kOhm: 66.3 dBOhm at ff_cold, 69.2 at ss_hot, inside 66 to 69.5 at the crossings too} 450 1380 0 0 0.2 0.2 {}

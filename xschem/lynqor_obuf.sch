@@ -22,7 +22,3 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=lM1g lab=ZB}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lM1s lab=OUT}
 C {devices/lab_pin.sym} 420 0 0 1 {name=lM1b lab=OUT}
 T {own well, body = source} 450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 800 0 0 0 {name=D1 model=model__parasitic__diode_pd2nw area=460 perim=86 spiceprefix=X}
-C {devices/lab_pin.sym} 800 30 0 1 {name=lD1a lab=VSS}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=lD1c lab=OUT}
-T {M1 n-well, est. 20 x 23 um} 850 -20 0 0 0.2 0.2 {}

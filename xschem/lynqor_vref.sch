@@ -136,34 +136,30 @@ C {devices/lab_pin.sym} 1580 800 0 0 {name=lM1g lab=VG}
 C {devices/lab_pin.sym} 1620 830 0 1 {name=lM1s lab=YR}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=lM1b lab=YR}
 T {own p-well, body on YR; W 180: its noise at YR 46 uV, wider raises Z at ss_hot} 1650 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 1000 0 0 {name=DW model=model__parasitic__diode_pw2dn area=300 perim=80 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1030 0 1 {name=lDWa lab=YR}
-C {devices/lab_pin.sym} 0 970 0 1 {name=lDWc lab=VDD}
-T {M1 and MR's p-well on deep n-well, estimated} 50 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=MSF L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 970 0 1 {name=lMSFd lab=VDD}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=lMSFg lab=A}
-C {devices/lab_pin.sym} 420 1030 0 1 {name=lMSFs lab=B}
-C {devices/lab_pin.sym} 420 1000 0 1 {name=lMSFb lab=VSS}
-T {follower: A sits VGS above B, room for M1 and MPA} 450 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1000 0 0 {name=MSB L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 970 0 1 {name=lMSBd lab=B}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=lMSBg lab=NB}
-C {devices/lab_pin.sym} 820 1030 0 1 {name=lMSBs lab=VSS}
-C {devices/lab_pin.sym} 820 1000 0 1 {name=lMSBb lab=VSS}
-T {two NB units, 20 uA: B's pole near 1 GHz} 850 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=M2 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=lM2d lab=YR}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=lM2g lab=B}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=lM2s lab=VSS}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=lM2b lab=VSS}
-T {sinks I1 + i_pd; short: small C at B} 1250 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RS W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=10}
-C {devices/lab_pin.sym} 1600 970 0 1 {name=lRSp lab=YR}
-C {devices/lab_pin.sym} 1600 1030 0 1 {name=lRSm lab=YC}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=lRSb lab=VSS}
-T {10 ohm in series with C2: damps the loop's inductance against C2} 1650 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=50 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=lC2c0 lab=YC}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=lC2c1 lab=VSS}
-T {91 pF, 80 pF at cap low} 50 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MSF L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=lMSFd lab=VDD}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=lMSFg lab=A}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=lMSFs lab=B}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=lMSFb lab=VSS}
+T {follower: A sits VGS above B, room for M1 and MPA} 50 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=MSB L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 1 {name=lMSBd lab=B}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=lMSBg lab=NB}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=lMSBs lab=VSS}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=lMSBb lab=VSS}
+T {two NB units, 20 uA: B's pole near 1 GHz} 450 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1000 0 0 {name=M2 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 1 {name=lM2d lab=YR}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=lM2g lab=B}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=lM2s lab=VSS}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=lM2b lab=VSS}
+T {sinks I1 + i_pd; short: small C at B} 850 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RS W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=10}
+C {devices/lab_pin.sym} 1200 970 0 1 {name=lRSp lab=YR}
+C {devices/lab_pin.sym} 1200 1030 0 1 {name=lRSm lab=YC}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=lRSb lab=VSS}
+T {10 ohm in series with C2: damps the loop's inductance against C2} 1250 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1000 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=50 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 970 0 1 {name=lC2c0 lab=YC}
+C {devices/lab_pin.sym} 1600 1030 0 1 {name=lC2c1 lab=VSS}
+T {91 pF, 80 pF at cap low} 1650 980 0 0 0.2 0.2 {}
