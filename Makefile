@@ -84,12 +84,17 @@ clean:
 layout-png: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/lynqor_core.gds -rd png=doc/lynqor_core_layout.png
 
-# the drawn core: Magic runs layout/lynqor_core.tcl and writes build/layout/ (cells and GDS)
+# the drawn blocks: Magic runs each layout/CELL.tcl (over layout/lynqor_lib.tcl) and writes
+# build/layout/ (cells, GDS and the isolated wells' sizes); one after another, since the blocks
+# share the kit's PCells there
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN := $(filter-out lynqor_lib,$(basename $(notdir $(wildcard layout/lynqor*.tcl))))
 .PHONY: layout
-layout: build/layout/lynqor_core.mag
+layout: build/layout/.drawn
 
-build/layout/lynqor_core.mag: layout/lynqor_core.tcl
+build/layout/.drawn: $(DRAWN:%=layout/%.tcl) layout/lynqor_lib.tcl
 	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	@test -s $@ && test -s build/layout/lynqor_core.gds
+	for cell in $(DRAWN); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null || exit 1; \
+	  test -s build/layout/$$cell.mag && test -s build/layout/$$cell.gds || exit 1; done
+	touch $@

@@ -24,6 +24,8 @@ xzbuf vdd 0 z zb nb lynqor_zbuf
 xobuf vdd 0 zb out pb lynqor_obuf
 xmcwell in vdd lynqor_mcwell
 xzbwell zb vdd lynqor_zbwell
+xyrwell yr vdd lynqor_yrwell
+xobwell out 0 lynqor_obwell
 cout out 0 100f
 
 cwin in 0 {cw_in}

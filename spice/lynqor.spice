@@ -12,6 +12,8 @@ xzbuf VDD VSS Z ZB NB lynqor_zbuf
 xobuf VDD VSS ZB OUT PB lynqor_obuf
 xmcwell IN VDD lynqor_mcwell
 xzbwell ZB VDD lynqor_zbwell
+xyrwell YR VDD lynqor_yrwell
+xobwell OUT VSS lynqor_obwell
 
 * wiring
 cwin IN VSS {cw_in}

@@ -1,10 +1,14 @@
-* The isolated p-wells' junctions to their deep n-wells, which are tied to VDD, kept out of the
-* cells so that the long transients can swap them for capacitors (benches/wells_cap.inc):
+* Every isolated well's junction, kept out of the drawn cells (Magic's sky130A technology extracts
+* none) and out of the schematics, so that every simulated netlist carries each one once at the area
+* and perimeter that its block's script prints, and the long transients can swap them for
+* capacitors (benches/wells_cap.inc):
 * - MC's well at X: the kit's junction at the well's drawn area and perimeter
 *   (layout/lynqor_core.tcl prints them), since Magic's extraction of the core carries no well
 *   junction
 * - the Z buffer's well at ZB (M1 of lynqor_zbuf, body on ZB): area and perimeter estimated for
 *   M1's 30 um of fingers, as the buffer is not drawn yet
+* - the return's well at YR (M1 and MR of lynqor_vref, body on YR): estimated, as above
+* - the O buffer's n-well at OUT (M1 of lynqor_obuf, body on OUT) to the substrate: estimated
 
 .subckt lynqor_mcwell X DNW
 xd X DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=96.35 perim=39.38
@@ -13,3 +17,11 @@ xd X DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=96.35 perim=39.38
 .subckt lynqor_zbwell ZB DNW
 xd ZB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
 .ends lynqor_zbwell
+
+.subckt lynqor_yrwell YR DNW
+xd YR DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
+.ends lynqor_yrwell
+
+.subckt lynqor_obwell OUT SUB
+xd SUB OUT sky130_fd_pr__model__parasitic__diode_pd2nw area=460 perim=86
+.ends lynqor_obwell
