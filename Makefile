@@ -3,10 +3,16 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+# the Python packages that the tests and the benches' scripts import, in a virtual environment of
+# the project's own (a system Python may refuse a plain pip install); first on PATH, so that
+# every python3 that make and the sign-off's bench scripts start is this one
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := lynqor_bias lynqor_vref lynqor_core lynqor_zbuf lynqor_obuf lynqor_trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist eye test startup-standin records clean plots model-params model-eye layout-png overload-plots
+.PHONY: all venv netlist eye test records clean plots model-params model-eye layout-png overload-plots
 
 all: netlist
 
@@ -18,16 +24,23 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	touch $@
+
 # main job: the whole front end with the PRBS7 photocurrent at typical; prints the eye figures and
 # writes a small eye plot
 EYE_RUN := build/signoff/lynqor.sim.eye/spec/eye/tt
-eye: netlist layout
+eye: venv netlist layout
 	signoff sim signoff/lynqor.toml eye --corner tt
 	python3 scripts/eye_plot.py --file $(EYE_RUN)/eye.txt --output build/eye_tt.png
 
 # datasheet plots (doc/tz_corners.png, zin.png, noise_density.png, yr_impedance.png,
 # eye_worst.png) from the curves that the last whole sign-off run left in its spec folder
-plots:
+plots: venv
 	python3 scripts/plots.py build/signoff/lynqor/spec --output doc
 
 # the model's parameter files, one a corner: the 50 uA sets that the model bench of the last whole
@@ -42,7 +55,7 @@ model-params:
 # build/model_eye/CORNER.log, eye plots beside them; make -j4 model-eye runs the corners together
 model-eye: $(CORNERS:%=build/model_eye/%.log)
 
-build/model_eye/%.log: model/params/%.txt model/lynqor.sv model/lynqor_eye.sv scripts/model_eye.py
+build/model_eye/%.log: model/params/%.txt model/lynqor.sv model/lynqor_eye.sv scripts/model_eye.py | $(VENV)/.done
 	@mkdir -p $(@D)
 	iverilog -g2012 -s lynqor_eye -Plynqor_eye.PARAMS=\"$<\" -Plynqor_eye.FILE=\"$(@D)/$*.txt\" \
 	  -Plynqor_eye.CORNER=\"$*\" -o $(@D)/$*.vvp model/lynqor.sv model/lynqor_eye.sv
@@ -55,25 +68,19 @@ build/model_eye/%.log: model/params/%.txt model/lynqor.sv model/lynqor_eye.sv sc
 # configuration, then the open items. signoff run ends in SIGNOFF OPEN (exit 0) while everything
 # that fails stands in signoff/pending
 JOBS ?= 8
-test: netlist layout
+test: venv netlist layout
 	python3 -m pytest -q tests
-	status=0; $(MAKE) --no-print-directory startup-standin || status=1; \
-	for config in signoff/lynqor_core.toml signoff/lynqor.toml; do \
+	status=0; for config in signoff/lynqor_core.toml signoff/lynqor.toml; do \
 	  signoff run $$config -j $(JOBS) || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# startup bench on the kit's noresistor well junctions at every corner; stands in for signoff's
-# startup rows, whose runs stall on the combined set's junctions (doc/failures.md)
-startup-standin: netlist
-	python3 scripts/startup_standin.py --jobs 2
-
 # record runs outside CI (Gm, loop gain, noise parts, offset groups, crossings, MZ's floor,
 # supply rejection and overload at tt and ss_cold)
-records: netlist layout
+records: venv netlist layout
 	JOBS=$(JOBS) bash scripts/records.sh
 
 # doc/overload_tt.png and doc/overload_ss_cold.png from the overload runs that make records left
-overload-plots:
+overload-plots: venv
 	for c in tt ss_cold; do python3 scripts/overload_plot.py --dir build/signoff/records/overload_$$c/spec/overload/$$c \
 	  --output doc/overload_$$c.png --title "O through a 50-bit burst at 300 uA and 1 mA, $$c" || exit 1; done
 

@@ -13,7 +13,6 @@ array set size {
   MDC {0.5 80 20}
   MSC {0.5 24 6}
   MHC {0.15 32 8}
-  MH  {0.5 36 9}
   MPT {1 125 10}
   MC  {0.15 60 12}
   MX  {1 78 12}
@@ -366,33 +365,16 @@ pin YR m3 $xa [expr {$ya+0.7}]
 lassign [t2 RX] xa ya; vw m1 $xa $ya [expr {$ya > [rh RX]/2 ? $ytapB : $yo1}] 0.5
 lassign [t2 R0] xa ya; hw m1 $ya $xa $xo2 0.6
 
-# bottom band beside RX: the half-scale, MHC on NC (HD at TN's level) over MH0..MH3 in series
+# bottom band beside RX: MHC on NC, the half-scale's cascode (HD at TN's level); the half-scale
+# itself sits in lynqor_trim beside the units, on HD
 set yH $yband
-set pH [pitch $L(MH)]
 set xMHC [expr {$xTrPLD + 0.3}]
 mos MHC nfet_01v8_lvt $L(MHC) $w(MHC) $NF(MHC) $xMHC $yH
-# on the 0.01 um grid: pads and vias snap alike
-set x [expr {round(($xMHC + [span MHC]/2 + 1.0)*100)/100.0}]
-foreach k {0 1 2 3} {
-  mos MH$k nfet_01v8_lvt $L(MH) $w(MH) $NF(MH) [expr {$x + ($NF(MH)*$pH + 0.29)/2}] $yH
-  set x [expr {$x + $NF(MH)*$pH + 0.29 + 1.0}]
-}
-set lvH [dict create PLD [expr {$yH+1.3}] HD $yH H1 [expr {$yH-1.3}] H2 [expr {$yH+1.3}] H3 [expr {$yH-1.3}] VSS [expr {$yH+1.3}]]
-set nets {HD H1 H2 H3 VSS}
+set lvH [dict create PLD [expr {$yH+1.3}] HD $yH]
 set cols {}; for {set j 0} {$j <= $NF(MHC)} {incr j} {lappend cols [expr {$j % 2 ? "PLD" : "HD"}]}
 sd MHC $cols $lvH
-foreach k {0 1 2 3} {
-  set cols {}; for {set j 0} {$j <= $NF(MH)} {incr j} {lappend cols [lindex $nets [expr {$k + $j % 2}]]}
-  sd MH$k $cols $lvH
-}
-hw m2 $yH [expr {[colx MHC 0]-0.2}] [expr {[colx MH0 0]+0.2}] 0.8
-foreach k {0 1 2} {
-  set n [lindex $nets [expr {$k+1}]]
-  hw m2 [dict get $lvH $n] [colx MH$k $NF(MH)] [colx MH[expr {$k+1}] 0] 0.8
-}
-set all {}; for {set k 0} {$k < $NF(MH)} {incr k} {lappend all $k}
-foreach k {0 1 2 3} {gvia MH$k b $all}
-hw m2 [pady MH0 b] [colx MH0 0] [colx MH3 $NF(MH)] 0.4
+set xHD [expr {[colx MHC $NF(MHC)] + 0.8}]
+hw m2 $yH [expr {[colx MHC 0]-0.2}] [expr {$xHD+0.2}] 0.8
 # NC: from MNC's gate down the left edge and along under RX
 set xl [expr {[colx MHC 0] - 0.6}]
 grail MHC b $xl; grail MHC t $xl
@@ -402,20 +384,10 @@ hw m2 [pady MHC b] $xNC $xl 0.4
 v2 $xNC [pady MHC b]
 vw m3 $xNC [pady MHC b] $yA
 stack $xNC $yA 1 3
-# NB: from MNT's gate rail down past row B
-set xnb [fgx MNT 5]
-stack $xnb [pady MNT t] 1 3 h
-vw m3 $xnb [pady MH0 b] [pady MNT t]
-v2 $xnb [pady MH0 b]
-# HD: MN1's drains down to the gap between MHC and MH0
-set xHD [expr {([colx MHC $NF(MHC)] + [colx MH0 0])/2}]
+# HD: MN1's drains down to MHC's source, a port for the half-scale in lynqor_trim
 vw m3 $xHD $yH [expr {$yA-1.3}]
 v2 $xHD $yH; v2 $xHD [expr {$yA-1.3}]
-# VSS: MH3's source to the ring below
-set xv [expr {[colx MH3 $NF(MH)] + 0.8}]
-hw m2 [dict get $lvH VSS] [colx MH3 $NF(MH)] [expr {$xv+0.2}] 0.8
-v1 $xv [dict get $lvH VSS]
-vw m1 $xv $yo1 [dict get $lvH VSS]
+pin HD m3 $xHD [expr {$yH + 0.6}]
 
 # top band: RC over G, the MIM beside it, RPL, RF over SF
 set yb0 [expr {$ynwT + 1.5}]

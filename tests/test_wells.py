@@ -1,0 +1,101 @@
+"""Every isolated well's junction (review R29): Magic extracts none, so each stands in
+spice/lynqor_wells.spice at the area and perimeter that its block's layout script prints, is
+instantiated once in every simulated netlist, is in no schematic, and has a capacitor stand-in
+for the long transients (benches/wells_cap.inc) and for the start-up ramp (benches/wells_cap0.inc)."""
+import pathlib
+import re
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# subcircuit in the wells file -> (file that the block's script writes, its nodes, the kit's
+# junction, the schematics that must not carry it)
+WELLS = {
+    "lynqor_mcwell": ("mc_well", ("X", "DNW"), "pw2dn", "lynqor_core"),
+    "lynqor_zbwell": ("zb_well", ("ZB", "DNW"), "pw2dn", "lynqor_zbuf"),
+    "lynqor_yrwell": ("yr_well", ("YR", "DNW"), "pw2dn", "lynqor_vref"),
+    "lynqor_obwell": ("ob_well", ("OUT", "SUB"), "pd2nw", "lynqor_obuf"),
+}
+# how each subcircuit is instantiated in the top and in benches/blocks.inc
+TOP = {"lynqor_mcwell": "IN VDD", "lynqor_zbwell": "ZB VDD", "lynqor_yrwell": "YR VDD",
+       "lynqor_obwell": "OUT VSS"}
+BLOCKS = {"lynqor_mcwell": "in vdd", "lynqor_zbwell": "zb vdd", "lynqor_yrwell": "yr vdd",
+          "lynqor_obwell": "out 0"}
+STAND_INS = ("benches/wells_cap.inc", "benches/wells_cap0.inc")
+
+
+def subckt_body(text, name):
+    found = re.findall(rf"^\.subckt {name} .*?^\.ends {name}$", text, re.M | re.S)
+    assert len(found) == 1, f"one subckt {name}"
+    return found[0]
+
+
+def netlist_junction(name, kind):
+    body = subckt_body((ROOT / "spice/lynqor_wells.spice").read_text(), name)
+    lines = [line for line in body.splitlines() if f"diode_{kind}" in line]
+    assert len(lines) == 1, f"one {kind} junction in {name}"
+    values = dict(re.findall(r"(area|perim)=([0-9.]+)", lines[0]))
+    return float(values["area"]), float(values["perim"])
+
+
+def drawn_well(report):
+    path = ROOT / "build/layout" / f"{report}.txt"
+    assert path.is_file(), f"{path.name}: run make layout first"
+    words = path.read_text().split()
+    assert words[0::2] == ["area", "perim"], f"{path.name}: garbled"
+    return float(words[1]), float(words[3])
+
+
+def stand_in(path, name):
+    body = subckt_body((ROOT / path).read_text(), name)
+    assert "diode" not in body
+    node, other = WELLS[name][1]
+    values = re.findall(rf"^c\w* {node} {other} ([0-9.]+)f$", body, re.M)
+    assert len(values) == 1, f"{path}: {name} is one capacitor"
+    return float(values[0])
+
+
+@pytest.mark.parametrize("name", sorted(WELLS))
+def test_junction_matches_the_drawn_well(name):
+    report, _, kind, _ = WELLS[name]
+    area, perim = drawn_well(report)
+    assert area > 10 and perim > 10
+    assert netlist_junction(name, kind) == (area, perim)
+
+
+@pytest.mark.parametrize("name", sorted(WELLS))
+def test_each_junction_is_instantiated_once(name):
+    top = (ROOT / "spice/lynqor.spice").read_text()
+    assert len(re.findall(rf"^x\w+ {TOP[name]} {name}$", top, re.M)) == 1
+    blocks = (ROOT / "benches/blocks.inc").read_text()
+    assert len(re.findall(rf"^x\w+ {BLOCKS[name]} {name}$", blocks, re.M)) == 1
+
+
+@pytest.mark.parametrize("name", sorted(WELLS))
+def test_no_schematic_carries_a_well_junction(name):
+    cell = WELLS[name][3]
+    for path in (ROOT / f"xschem/{cell}.dev", ROOT / f"xschem/{cell}.sch"):
+        text = path.read_text()
+        assert "pw2dn" not in text and "pd2nw" not in text, path.name
+
+
+@pytest.mark.parametrize("name", sorted(WELLS))
+def test_stand_ins_are_capacitors_the_zero_bias_one_the_larger(name):
+    biased, zero = (stand_in(path, name) for path in STAND_INS)
+    assert 1 < biased < zero < 1000
+
+
+def test_every_deck_with_the_top_carries_one_set_of_junctions():
+    pattern = r"^\.include (\.\./spice/lynqor_wells\.spice|wells_cap\.inc|wells_cap0\.inc)$"
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    assert len(decks) > 10
+    for deck in decks:
+        text = deck.read_text()
+        if re.search(r"^\.include \.\./spice/lynqor\.spice$", text, re.M):
+            assert len(re.findall(pattern, text, re.M)) == 1, f"{deck.name}: junctions missing or twice"
+
+
+def test_the_start_up_ramp_uses_the_zero_bias_stand_ins():
+    text = (ROOT / "benches/startup.sp").read_text()
+    assert re.findall(r"^\.include (\S*well\S*)$", text, re.M) == ["wells_cap0.inc"]
