@@ -64,13 +64,14 @@ build/model_eye/%.log: model/params/%.txt model/lynqor.sv model/lynqor_eye.sv sc
 	mv $@.tmp $@
 	@echo "model eye, $*:"; cat $@
 
-# what CI runs: netlists and the drawn core from source, the own tests, the whole sign-off of each
-# configuration, then the open items. signoff run ends in SIGNOFF OPEN (exit 0) while everything
-# that fails stands in signoff/pending
+# what CI runs: netlists and the drawn blocks from source, the own tests, the whole sign-off of
+# each configuration (every drawn block's alone, then the front end's), then the open items.
+# signoff run ends in SIGNOFF OPEN (exit 0) while everything that fails stands in signoff/pending
 JOBS ?= 8
+BLOCK_CONFIGS := $(sort $(wildcard signoff/lynqor_*.toml))
 test: venv netlist layout
 	python3 -m pytest -q tests
-	status=0; for config in signoff/lynqor_core.toml signoff/lynqor.toml; do \
+	status=0; for config in $(BLOCK_CONFIGS) signoff/lynqor.toml; do \
 	  signoff run $$config -j $(JOBS) || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -87,9 +88,11 @@ overload-plots: venv
 clean:
 	rm -rf build
 
-# the picture of the drawn core in the datasheet (KLayout, the kit's layer colours)
+# the pictures of the drawn blocks in the datasheet, doc/CELL_layout.png (KLayout, the kit's
+# layer colours)
 layout-png: layout
-	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/lynqor_core.gds -rd png=doc/lynqor_core_layout.png
+	for cell in $(DRAWN); do klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds \
+	  -rd png=doc/$${cell}_layout.png || exit 1; done
 
 # the drawn blocks: Magic runs each layout/CELL.tcl (over layout/lynqor_lib.tcl) and writes
 # build/layout/ (cells, GDS and the isolated wells' sizes); one after another, since the blocks
