@@ -228,3 +228,39 @@ C {devices/lab_pin.sym} 1580 1400 0 0 {name=lMQ7g lab=PC}
 C {devices/lab_pin.sym} 1620 1370 0 1 {name=lMQ7s lab=dq4}
 C {devices/lab_pin.sym} 1620 1400 0 1 {name=lMQ7b lab=VDD}
 T {gate on PC like MZ: MQ4's drain sits at F's level} 1650 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=DP1 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=lDP1d lab=VDD}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=lDP1g lab=VDD}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=lDP1s lab=VDD}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=lDP1b lab=VDD}
+T {end finger of the n2 strip (M3 M4 MB1 MQ1 MC1), off, on its end column VDD} 50 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=DP2 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1630 0 1 {name=lDP2d lab=VDD}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=lDP2g lab=VDD}
+C {devices/lab_pin.sym} 420 1570 0 1 {name=lDP2s lab=VDD}
+C {devices/lab_pin.sym} 420 1600 0 1 {name=lDP2b lab=VDD}
+T {end finger at the other side} 450 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1600 0 0 {name=DN1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 1 {name=lDN1d lab=VSS}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=lDN1g lab=VSS}
+C {devices/lab_pin.sym} 820 1630 0 1 {name=lDN1s lab=VSS}
+C {devices/lab_pin.sym} 820 1600 0 1 {name=lDN1b lab=VSS}
+T {end finger of the nbi strip (MREF M2 MSD MB3 MC4), off, on its end column VSS} 850 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1600 0 0 {name=DN2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=lDN2d lab=VSS}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=lDN2g lab=VSS}
+C {devices/lab_pin.sym} 1220 1630 0 1 {name=lDN2s lab=VSS}
+C {devices/lab_pin.sym} 1220 1600 0 1 {name=lDN2b lab=VSS}
+T {end finger at the other side} 1250 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1600 0 0 {name=DN3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1570 0 1 {name=lDN3d lab=rs}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=lDN3g lab=VSS}
+C {devices/lab_pin.sym} 1620 1630 0 1 {name=lDN3s lab=VSS}
+C {devices/lab_pin.sym} 1620 1600 0 1 {name=lDN3b lab=VSS}
+T {joins the copies' VSS sources to M2's sources on rs in the nbi strip, off: leaks pA beside 10 uA} 1650 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=DN4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=lDN4d lab=rs}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=lDN4g lab=VSS}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=lDN4s lab=VSS}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=lDN4b lab=VSS}
+T {the same at M2's other side} 50 1780 0 0 0.2 0.2 {}

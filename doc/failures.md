@@ -357,3 +357,24 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
   Cause: at 300 uA MC cuts off (X falls to 0.14 V) and O sticks, while at 1 mA O sits at its
   upper limit through the burst. A plain largest open amplitude would have read 1 mA. Fix: the
   bench gives the largest amplitude up to which every listed one stays open (200 uA at ss_cold).
+
+## The bias block drawn (layout/lynqor_bias.tcl, signoff/lynqor_bias.toml)
+
+- **LVS: PB, PQ and PC shorted, and NQ with NC.** Cause: the filter strips stood side by side at
+  the band's left, so each line's run under the MIM field to its own column crossed the next
+  columns' edge straps (m3) and stub runs (m4). Fix: each filter strip under its own MIM column.
+- **LVS: pbu and rpc joined, and SQ2 and SQ3 on NC.** Cause: two m3 drops on one x, one from a
+  resistor head down to its track and one from a lower track down to a device (RFPB's head over
+  MC3's source; the NC drop to MB5's gate under RQ2's head). Fix: RFPB 2 um left, and RNC, RQ5,
+  RQ2, RQ3 right of the small NMOS, so that no head stands over a device drop.
+- **LVS: the diodes MB2, MB4, MC2 and MC3 open at the gate.** Cause: the vias stood on a column's
+  x past the end of the gate rail (or, at MB4, no m3 joined the strap to the rail). Fix: the rail
+  runs on past the last column and the tap sits beside the strip, the strap carried out to it.
+- **DRC: m1 area (met1.6) on the loose bottom gate pads of MC3 and MQ7 (L 0.35).** Fix: both
+  sides of their gates railed, as the core does for MZ.
+- **DRC: m3 spacing (m3.2) between RFPB's drop and MB4's, 0.47 um apart on one net.** Fix: one m3
+  bar joins them at their track.
+- **The NB unit reads 7.44 uA at ss_cold against 7.5 (nb_current; 7.36 uA on the schematic).**
+  Cause: RB (res_high_po, high at ss_cold) and the lvt threshold set the beta multiplier's current
+  low at 0 C; the drawn block adds 0.08 uA. Unmet: tt 9.59, ss_hot 8.88, ff_cold 11.25 uA
+  (`signoff run signoff/lynqor_bias.toml -j 2`).
