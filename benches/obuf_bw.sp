@@ -1,0 +1,32 @@
+lynqor O buffer alone: bandwidth from Z to OUT through both buffers, into 100 fF
+
+.include ../build/netlist/lynqor_bias.spice
+.include ../build/netlist/lynqor_zbuf.spice
+.include ../spice/lynqor_wells.spice
+
+* Z's level as the core holds it at tt (YR plus R_Z's drop), through R_Z's 2.45 kOhm
+.param vz=1.0
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.2
+xbias vdd 0 nb pb nq pq nc pc lynqor_bias
+vz zs 0 dc {vz} ac 1
+rz zs z 2.45k
+xzbuf vdd 0 z zb nb lynqor_zbuf
+xzbwell zb vdd lynqor_zbwell
+xdut vdd 0 zb out pb lynqor_obuf
+xobwell out 0 lynqor_obwell
+cout out 0 100f
+
+* bw_mhz: where |v(out)| falls 3 dB under its 1 MHz value
+.control
+save out
+ac dec 40 1e6 1e11
+let gout = abs(v(out))
+meas ac g1m find gout at=1e6
+let edge = g1m/sqrt(2)
+meas ac bw when gout=$&edge fall=1
+let bw_mhz = bw/1e6
+print bw_mhz
+.endc
+.end
