@@ -6,6 +6,13 @@ NB) in series: 2^k fingers a device, SERIES devices deep. One string carries 1/S
 about 1.4 uA at tt, 0.8 to 1 mV a step at X. The half-scale that balances bit 4 at code 10000 (MH0..MH3,
 the same finger, 9 wide and 4 deep) sinks HD, the Y side of the core's pair, through the core's cascode
 MHC; it sits here beside the units, so that units and half-scale form one array on one ground tap.
+
+The array (layout/lynqor_trim.tcl) is nine strips, one a series position j: strip j holds the
+fingers of MU0_j..MU4_j (31) and one finger of each of MH0..MH3 (4), in groups mirrored about the
+strip's centre (GROUPS), a separator finger between groups and an end finger at each end. The
+separators and end fingers are dummies (gate on VSS), typed out here with the nets that the strip
+gives them: a separator lies between two groups' edge columns, an end finger has both sides on its
+end column.
 """
 from pathlib import Path
 
@@ -30,4 +37,36 @@ for k in range(5):
         reason = (f"{n} of MNT's finger, {SERIES} in series: 1/{SERIES} of its current a string"
                   if j == 0 else "in series")
         lines.append(f"MU{k}_{j} nfet_01v8_lvt {top} NB {bottom} VSS L=0.5 W={4 * n} nf={n} ; {reason}")
+# one strip, left to right: (bit or half-scale side, fingers); bit 0 in the middle, every other
+# group mirrored, so each bit's and the half-scale's fingers are centred in every strip
+GROUPS = [(4, 8), (3, 4), (2, 2), (1, 1), ("HL", 2), (0, 1), ("HR", 2), (1, 1), (2, 2), (3, 4), (4, 8)]
+HALF = {"HL": ["HD", "H1", "H2"], "HR": ["H2", "H3", "VSS"]}
+
+
+def node(k, m):
+    return "VSS" if m == SERIES else f"T{k}_{m}"
+
+
+def columns(j):
+    """Column nets of strip j: the groups' columns, each group's columns alternating between
+    series nodes j and j+1 so that node j+1 sits on the same columns in strips j and j+1."""
+    cols = []
+    for k, n in GROUPS:
+        for r in range(n + 1):
+            cols.append(HALF[k][r] if k in HALF else node(k, j + (r + j) % 2))
+    return cols
+
+
+lines.append("# dummies of the array's strips (layout/lynqor_trim.tcl): off, gate on VSS")
+for j in range(SERIES):
+    cols = columns(j)
+    lines.append(f"DE{j}L nfet_01v8_lvt {cols[0]} VSS {cols[0]} VSS L=0.5 W=4 nf=1 ; "
+                 f"end finger of strip {j}, on its end column")
+    edge = 0
+    for i, (k, n) in enumerate(GROUPS[:-1]):
+        edge += n + 1
+        lines.append(f"DS{j}_{i} nfet_01v8_lvt {cols[edge - 1]} VSS {cols[edge]} VSS L=0.5 W=4 nf=1 ; "
+                     f"separator in strip {j} between two groups' edge columns")
+    lines.append(f"DE{j}R nfet_01v8_lvt {cols[-1]} VSS {cols[-1]} VSS L=0.5 W=4 nf=1 ; "
+                 f"end finger at the other end")
 Path(__file__).resolve().parent.parent.joinpath("xschem", "lynqor_trim.dev").write_text("\n".join(lines) + "\n")
