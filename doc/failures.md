@@ -357,3 +357,22 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
   Cause: at 300 uA MC cuts off (X falls to 0.14 V) and O sticks, while at 1 mA O sits at its
   upper limit through the burst. A plain largest open amplitude would have read 1 mA. Fix: the
   bench gives the largest amplitude up to which every listed one stays open (200 uA at ss_cold).
+
+## The drawn trim and buffers (layout/lynqor_trim.tcl, layout/lynqor_zbuf.tcl, layout/lynqor_obuf.tcl)
+
+- **The O buffer's LVS failed: "the device at (1.475, 0) reaches the rest of its net only through
+  the well or substrate" (`signoff run signoff/lynqor_obuf.toml`).** Cause: M1's guard ring, which
+  takes M1's drains, met the block's outer ring (the VSS pin) only through the substrate. Fix: metal
+  1 bars join the two rings below and on both sides of M1.
+- **The O buffer's bandwidth missed 1500 MHz: 1467.2 MHz at ss_cold and 1498.8 at ss_hot on the
+  schematic, 1196.8 at ss_cold on the first drawing.** Cause: the extraction put 97 fF from OUT to
+  VSS and 53 fF from OUT to VDD beside the 100 fF load, most of it between full-length source and
+  drain column metal of M1 and M2, and 0.12 fF/um2 of n-well area capacitance on M1's own well,
+  which spice/lynqor_wells.spice carries as lynqor_obwell's junction as well. Fix, in part: column
+  metal only where the straps land (68.5 and 25.6 fF) and M1's well as small as its ring allows
+  (330.18 um2): 1275.6 MHz at ss_cold, 1315.4 at ss_hot, 1622.2 at tt, 2006.4 at ff_cold. The row
+  stays unmet.
+- **The trim's DRC failed LU.2 at 175 places: N-diff farther than 15 um from a p tap.** Cause: the
+  strips are 37 um long with the ring as the only tap. Fix: a p tap row across each gap between
+  strips; its contacts first met the ring's (licon.2, ct.2, mcon.2), so they stop 0.6 um short of
+  the row's ends.
