@@ -3,7 +3,7 @@
 # tap ring on VSS around both.
 # sizes, as in xschem/lynqor_obuf.dev: mos {L W nf} (W total)
 array set size {
-  M1 {0.3 400 20}
+  M1 {0.2 266 14}
   M2 {0.5 460 46}
 }
 

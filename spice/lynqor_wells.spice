@@ -5,17 +5,17 @@
 * - MC's well at X: the kit's junction at the well's drawn area and perimeter
 *   (layout/lynqor_core.tcl prints them), since Magic's extraction of the core carries no well
 *   junction
-* - the Z buffer's well at ZB (M1 of lynqor_zbuf, body on ZB): area and perimeter estimated for
-*   M1's 30 um of fingers, as the buffer is not drawn yet
+* - the Z buffer's well at ZB (M1 of lynqor_zbuf, body on ZB): layout/lynqor_zbuf.tcl prints it
 * - the return's well at YR (M1 and MR of lynqor_vref, body on YR): estimated, as above
-* - the O buffer's n-well at OUT (M1 of lynqor_obuf, body on OUT) to the substrate: estimated
+* - the O buffer's n-well at OUT (M1 of lynqor_obuf, body on OUT) to the substrate:
+*   layout/lynqor_obuf.tcl prints it
 
 .subckt lynqor_mcwell X DNW
 xd X DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=96.35 perim=39.38
 .ends lynqor_mcwell
 
 .subckt lynqor_zbwell ZB DNW
-xd ZB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
+xd ZB DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=70.45 perim=33.68
 .ends lynqor_zbwell
 
 .subckt lynqor_yrwell YR DNW
@@ -23,5 +23,5 @@ xd YR DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
 .ends lynqor_yrwell
 
 .subckt lynqor_obwell OUT SUB
-xd SUB OUT sky130_fd_pr__model__parasitic__diode_pd2nw area=460 perim=86
+xd SUB OUT sky130_fd_pr__model__parasitic__diode_pd2nw area=209.85 perim=62.38
 .ends lynqor_obwell

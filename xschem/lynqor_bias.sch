@@ -37,11 +37,11 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=lM2g lab=nbi}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=lM2s lab=rs}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=lM2b lab=VSS}
 T {k = 4 beta ratio} 1250 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RB W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RB W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=lRBp lab=rs}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=lRBm lab=VSS}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=lRBb lab=VSS}
-T {7.9 kohm sets 10 ua} 1650 -20 0 0 0.2 0.2 {}
+T {7.7 kOhm sets an NB unit at 10.0 uA at tt (9.6 at L 34), 7.6 uA at ss_cold, 11.9 at ff_cold} 1650 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=lMSPd lab=x}
 C {devices/lab_pin.sym} -20 200 0 0 {name=lMSPg lab=VSS}

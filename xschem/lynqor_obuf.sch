@@ -16,9 +16,9 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lM2g lab=PB}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lM2s lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lM2b lab=VDD}
 T {46 PB units, 460 uA} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M1 L=0.3 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M1 L=0.2 W=266 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 1 {name=lM1d lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lM1g lab=ZB}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lM1s lab=OUT}
 C {devices/lab_pin.sym} 420 0 0 1 {name=lM1b lab=OUT}
-T {own well, body = source} 450 -20 0 0 0.2 0.2 {}
+T {own well, body = source; L 0.2 W 266 in place of L 0.3 W 400 at one W/L: two thirds of the gate, well and column metal, the OUT pole 1.5 GHz at the slow corners drawn} 450 -20 0 0 0.2 0.2 {}
