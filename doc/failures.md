@@ -377,7 +377,10 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
 - **The NB unit reads 7.44 uA at ss_cold against 7.5 (nb_current; 7.36 uA on the schematic).**
   Cause: RB (res_high_po, high at ss_cold) and the lvt threshold set the beta multiplier's current
   low at 0 C; the drawn block adds 0.08 uA. Unmet: tt 9.59, ss_hot 8.88, ff_cold 11.25 uA
-  (`signoff run signoff/lynqor_bias.toml -j 2`).
+  (`signoff run signoff/lynqor_bias.toml -j 2`). Fix: RB from L 34 to L 33 um (7.7 kOhm), which
+  sets an NB unit at 10.0 uA at tt as the plan has it (9.6 uA at L 34); every current of the front
+  end follows it up by about 4 %. Drawn: 7.72 uA at ss_cold, 11.69 uA at ff_cold
+  (`signoff run signoff/lynqor_bias.toml`); the front end's rows re-run on it.
 
 ## The drawn trim and buffers (layout/lynqor_trim.tcl, layout/lynqor_zbuf.tcl, layout/lynqor_obuf.tcl)
 
@@ -391,8 +394,11 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
   drain column metal of M1 and M2, and 0.12 fF/um2 of n-well area capacitance on M1's own well,
   which spice/lynqor_wells.spice carries as lynqor_obwell's junction as well. Fix, in part: column
   metal only where the straps land (68.5 and 25.6 fF) and M1's well as small as its ring allows
-  (330.18 um2): 1275.6 MHz at ss_cold, 1315.4 at ss_hot, 1622.2 at tt, 2006.4 at ff_cold. The row
-  stays unmet.
+  (330.18 um2): 1275.6 MHz at ss_cold, 1315.4 at ss_hot, 1622.2 at tt, 2006.4 at ff_cold, still
+  unmet. Then M1 at L 0.2 W 266 (14 fingers) in place of L 0.3 W 400 (20), at one W/L: its gate,
+  its well (209.85 um2) and its column metal shrink by a third while its gm at 460 uA holds, and
+  the follower's gain at 1 MHz stays 0.88 (L 0.15 W 200 gave 2219 MHz on the schematic but a gain
+  of 0.83). Met: 1694.3 MHz at ss_cold, drawn (`signoff run signoff/lynqor_obuf.toml`).
 - **The trim's DRC failed LU.2 at 175 places: N-diff farther than 15 um from a p tap.** Cause: the
   strips are 37 um long with the ring as the only tap. Fix: a p tap row across each gap between
   strips; its contacts first met the ring's (licon.2, ct.2, mcon.2), so they stop 0.6 um short of
