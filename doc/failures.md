@@ -357,3 +357,23 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
   Cause: at 300 uA MC cuts off (X falls to 0.14 V) and O sticks, while at 1 mA O sits at its
   upper limit through the burst. A plain largest open amplitude would have read 1 mA. Fix: the
   bench gives the largest amplitude up to which every listed one stays open (200 uA at ss_cold).
+
+## lynqor_vref drawn (layout/lynqor_vref.tcl, signoff/lynqor_vref.toml)
+
+- **RS cannot be drawn at L 0.5: Magic reports P+ poly.1a (xhrpoly width < 0.35 um) on every strip.**
+  Cause: the kit's res_high_po PCell draws the body 0.16 um shorter than l, so l 0.5 leaves a
+  0.34 um body. Drawn at l 0.51 (0.35 um body) DRC is clean, but LVS then reads W 57.3 L 0.51
+  against the table's L 0.5 (`signoff run signoff/lynqor_vref.toml -j 2`). Fix pending: RS at
+  L 0.51 in xschem/lynqor_vref.dev (mult 10, W 5.73), about 0.5 % more RS.
+- **With RS in the table the NB copies' strip could not take three one-finger devices.** Cause:
+  three drains in one strip need a source between each pair. Fix: MRC, MBR and MBD split into four
+  fingers each (W 5.4, L 2 as before) in ABCCBA pairs, with DB1 and DB2 as off end fingers.
+- **The first array joins put metal 3 0.9 um from the small arrays' capm (capm.11, 1.34 um).** Fix:
+  their bottom-plate strips at 1.7 um from the capm edge.
+- **The extracted block at ss_cold gave 1534 ohm at YR: the operating point had M2 off (B at
+  0.13 V) and YR at 0.61 to 0.72 V, with 170 uA missing from YR's node.** Cause: the well
+  junction's series resistance (1e-11 ohm, spice/lynqor_wells.spice) is below ngspice's resolution,
+  so YR's balance is solved only in steps of tens of uA; the schematic had landed on the right
+  point by chance. Fix: benches/vref_yr.sp gives the junction its own branch (a zero-volt source in
+  series); all four corners then settle with YR at 0.81 to 0.87 V and M2 on. The lasting fix is a
+  series resistance the solver can resolve in spice/lynqor_wells.spice.
