@@ -8,11 +8,8 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.2
 xbias vdd 0 nb pb nq pq nc pc lynqor_bias
 xdut vdd 0 y yr nb lynqor_vref
-* the well junction's own series resistance is 1e-11 ohm, below ngspice's resolution: its current
-* is resolved only in steps of tens of uA, and the operating point can settle with M2 off; a zero-volt
-* source in series gives the junction its own branch
-vwell yr yrw 0
-xyrwell yrw vdd lynqor_yrwell
+* YR's well junction (spice/lynqor_wells.spice)
+xyrwell yr vdd lynqor_yrwell
 
 * Y loaded as in use: the core's Y gates (MN1, MP1, MDC, MSC), 0.3 pF to ground stands for them
 cy y 0 0.3p

@@ -2,8 +2,8 @@ lynqor well junctions: each one's capacitance at zero bias and at its node's bia
 
 * Each junction of spice/lynqor_wells.spice alone on a source, its capacitance read from the AC
 * current at 1 MHz. The node biases are the front end's at ss_hot (1.71 V on VDD and the deep
-* n-wells), each where its junction is largest: X 0.805 V, ZB 0.426 V at 100 uA, YR 0.81 V and
-* OUT 1.07 V at 0 uA (an operating point of the whole front end at ss_hot, 0 and 100 uA). The
+* n-wells), each where its junction is largest: X 0.805 V, ZB 0.40 V at 100 uA, YR 0.81 V and
+* OUT 0.99 V at 0 uA (an operating point of the whole front end at ss_hot, 0 and 100 uA). The
 * capacitor stand-ins in benches/wells_cap.inc (long transients, at the node's bias) and
 * benches/wells_cap0.inc (start-up, at zero bias, the largest value) are read from this bench.
 .include ../spice/lynqor_wells.spice
@@ -11,9 +11,9 @@ lynqor well junctions: each one's capacitance at zero bias and at its node's bia
 
 vdnw dnw 0 {vdd}
 vx x dnw dc {-biased*(vdd-0.805)} ac 1
-vzb zb dnw dc {-biased*(vdd-0.426)} ac 1
+vzb zb dnw dc {-biased*(vdd-0.40)} ac 1
 vyr yr dnw dc {-biased*(vdd-0.81)} ac 1
-vout out 0 dc {biased*1.07} ac 1
+vout out 0 dc {biased*0.99} ac 1
 xmcwell x dnw lynqor_mcwell
 xzbwell zb dnw lynqor_zbwell
 xyrwell yr dnw lynqor_yrwell

@@ -166,11 +166,11 @@ C {devices/lab_pin.sym} 1580 1000 0 0 {name=lM2g lab=B}
 C {devices/lab_pin.sym} 1620 1030 0 1 {name=lM2s lab=VSS}
 C {devices/lab_pin.sym} 1620 1000 0 1 {name=lM2b lab=VSS}
 T {sinks I1 + i_pd; short: small C at B} 1650 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RS W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=10}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RS W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=10}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=lRSp lab=YR}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=lRSm lab=YC}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=lRSb lab=VSS}
-T {10 ohm in series with C2: damps the loop's inductance against C2} 50 1180 0 0 0.2 0.2 {}
+T {10 ohm in series with C2: damps the loop's inductance against C2; L 0.51, the kit's shortest body that its DRC takes (0.35 um)} 50 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=50 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1170 0 1 {name=lC2c0 lab=YC}
 C {devices/lab_pin.sym} 400 1230 0 1 {name=lC2c1 lab=VSS}
