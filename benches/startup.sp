@@ -1,7 +1,7 @@
 lynqor start-up from a supply ramp
 
 .include ../spice/lynqor.spice
-.include wells_cap0.inc
+.include ../spice/lynqor_wells.spice
 .include photodiode.inc
 
 * 1 us supply ramp from 0 V; lines settle in about 30 us and Z after them: 10 uA step at 120 us
@@ -20,10 +20,22 @@ rtrim0 trim0 0 10k
 xdut vdd 0 in out trim4 trim3 trim2 trim1 trim0 lynqor
 cout out 0 100f
 
+* The start-up device's current, read by its node voltages, since an extraction renumbers the
+* devices: MSU feeds n2 into nbi beside M4, and MREF sinks both, so I_MSU = I_MREF - I_M4. Copies
+* of MREF and M4 (as in xschem/lynqor_bias.dev) sit on buffered copies of nbi, n2 and VDD, and
+* their currents are read through their sources; they load no node of the front end.
+enbi cnbi 0 xdut.xbias.nbi 0 1
+en2 cn2 0 xdut.xbias.n2 0 1
+evdd cvdd 0 vdd 0 1
+vmref cnbi dref 0
+xref dref dref 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=4
+vm4 cvdd s4 0
+xm4 cnbi cn2 s4 s4 sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=4
+
 .options method=gear
 
 .control
-save xdut.z @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id]
+save xdut.z vmref#branch vm4#branch
 * bounded by count, about 2500 points when healthy (doc/failures.md)
 stop after 10000
 tran 50n 122u 0 50n uic
@@ -31,8 +43,9 @@ let tend = time[length(time)-1]
 meas tran zearly avg v(xdut.z) from=109.4u to=109.9u
 meas tran zbefore avg v(xdut.z) from=119.4u to=119.9u
 meas tran zafter avg v(xdut.z) from=121.6u to=121.9u
-meas tran istart avg @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] from=119.4u to=119.9u
-meas tran iref avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt[id] from=119.4u to=119.9u
+let imsu = vmref#branch - vm4#branch
+meas tran istart avg imsu from=119.4u to=119.9u
+meas tran iref avg vmref#branch from=119.4u to=119.9u
 * figures only from a whole run with Z settled before the step
 if tend < 121.99u
   echo startup: transient stopped at $&tend s

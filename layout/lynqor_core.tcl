@@ -151,21 +151,10 @@ mos MC nfet_01v8_lvt $L(MC) $w(MC) $NF(MC) $bx $by
 set cols {}; for {set j 0} {$j <= $NF(MC)} {incr j} {lappend cols [expr {$j % 2 ? "F" : "X"}]}
 sd MC $cols [dict create X [expr {$by-1.2}] F [expr {$by+1.2}]]
 # body ring tied to X
-ring p [expr {$bx-$hx}] [expr {$by-$hy}] [expr {$bx+$hx}] [expr {$by+$hy}]
 hw m2 [expr {$by-1.2}] [expr {$bx-$hx}] [colx MC 0] 0.8
 v1 [expr {$bx-$hx}] [expr {$by-1.2}]
 # deep n-well, n-well frame with its tap tied to VDD, isolated p-well inside
-rect dnwell [expr {$bx-$dx}] [expr {$by-$dy}] [expr {$bx+$dx}] [expr {$by+$dy}]
-set ix [expr {$dx-1.03}]; set iy [expr {$dy-1.03}]
-set ox [expr {$dx+0.4}]; set oy [expr {$dy+0.4}]
-rect nwell [expr {$bx-$ox}] [expr {$by-$oy}] [expr {$bx+$ox}] [expr {$by-$iy}]
-rect nwell [expr {$bx-$ox}] [expr {$by+$iy}] [expr {$bx+$ox}] [expr {$by+$oy}]
-rect nwell [expr {$bx-$ox}] [expr {$by-$iy}] [expr {$bx-$ix}] [expr {$by+$iy}]
-rect nwell [expr {$bx+$ix}] [expr {$by-$iy}] [expr {$bx+$ox}] [expr {$by+$iy}]
-rect pwell [expr {$bx-$ix}] [expr {$by-$iy}] [expr {$bx+$ix}] [expr {$by+$iy}]
-set tr [expr {$dx-0.31}]; set tt [expr {$dy-0.31}]
-ring n [expr {$bx-$tr}] [expr {$by-$tt}] [expr {$bx+$tr}] [expr {$by+$tt}]
-well mc_well [expr {4*$ix*$iy}] [expr {4*($ix+$iy)}]
+lassign [isowell mc_well $bx $by $hx $hy] dx dy ox oy tr tt
 # gate GC: contacts alternate, joined on the right, out over the rings on m2
 set xgc [expr {[colx MC $NF(MC)] + 0.6}]
 grail MC t "" $xgc; grail MC b "" $xgc

@@ -182,6 +182,27 @@ proc res {name w L n x y e} {
 proc t1 {n} {lindex $::dev($n) 0}
 proc t2 {n} {lindex $::dev($n) 1}
 
+# an isolated p-well on deep n-well centred at (x, y), its body ring (p taps) at half sizes hx hy:
+# the deep n-well, the n-well frame and its n tap ring (the caller ties it to VDD), the p-well
+# inside; the p-well's junction printed as NAME (`well`). Returns the deep n-well's, the frame's
+# and the n ring's half sizes: dx dy ox oy tr tt
+proc isowell {name x y hx hy} {
+  ring p [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+  set dx [expr {$hx + 0.205 + 0.6 + 1.03}]; set dy [expr {$hy + 0.205 + 0.6 + 1.03}]
+  rect dnwell [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
+  set ix [expr {$dx-1.03}]; set iy [expr {$dy-1.03}]
+  set ox [expr {$dx+0.4}]; set oy [expr {$dy+0.4}]
+  rect nwell [expr {$x-$ox}] [expr {$y-$oy}] [expr {$x+$ox}] [expr {$y-$iy}]
+  rect nwell [expr {$x-$ox}] [expr {$y+$iy}] [expr {$x+$ox}] [expr {$y+$oy}]
+  rect nwell [expr {$x-$ox}] [expr {$y-$iy}] [expr {$x-$ix}] [expr {$y+$iy}]
+  rect nwell [expr {$x+$ix}] [expr {$y-$iy}] [expr {$x+$ox}] [expr {$y+$iy}]
+  rect pwell [expr {$x-$ix}] [expr {$y-$iy}] [expr {$x+$ix}] [expr {$y+$iy}]
+  set tr [expr {$dx-0.31}]; set tt [expr {$dy-0.31}]
+  ring n [expr {$x-$tr}] [expr {$y-$tt}] [expr {$x+$tr}] [expr {$y+$tt}]
+  well $name [expr {4*$ix*$iy}] [expr {4*($ix+$iy)}]
+  return [list $dx $dy $ox $oy $tr $tt]
+}
+
 # cap_mim_m3_1 array of nx by ny units of w x l um (at most 30), centred at (x, y): plates joined in
 # the array by the PCell, bottom plate on metal 3, top plate on metal 4
 proc mim {name w l nx ny x y} {

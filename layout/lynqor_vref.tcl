@@ -128,17 +128,7 @@ grail M1 t
 sd MR {P VGR P} [dict create P $yA1 VGR $yYR]
 grail MR b
 vw m1 [colx MR 1] [pady MR b] [expr {$by-2.0}] 0.26
-ring p [expr {$bx-$hx}] [expr {$by-$hy}] [expr {$bx+$hx}] [expr {$by+$hy}]
-rect dnwell [expr {$bx-$dx}] [expr {$by-$dy}] [expr {$bx+$dx}] [expr {$by+$dy}]
-set ix [expr {$dx-1.03}]; set iy [expr {$dy-1.03}]
-rect nwell [expr {$bx-$ox}] [expr {$by-$oy}] [expr {$bx+$ox}] [expr {$by-$iy}]
-rect nwell [expr {$bx-$ox}] [expr {$by+$iy}] [expr {$bx+$ox}] [expr {$by+$oy}]
-rect nwell [expr {$bx-$ox}] [expr {$by-$iy}] [expr {$bx-$ix}] [expr {$by+$iy}]
-rect nwell [expr {$bx+$ix}] [expr {$by-$iy}] [expr {$bx+$ox}] [expr {$by+$iy}]
-rect pwell [expr {$bx-$ix}] [expr {$by-$iy}] [expr {$bx+$ix}] [expr {$by+$iy}]
-set tr [expr {$dx-0.31}]; set tt [expr {$dy-0.31}]
-ring n [expr {$bx-$tr}] [expr {$by-$tt}] [expr {$bx+$tr}] [expr {$by+$tt}]
-well yr_well [expr {4*$ix*$iy}] [expr {4*($ix+$iy)}]
+lassign [isowell yr_well $bx $by $hx $hy] dx dy ox oy tr tt
 
 # the return: M2, MSF and MSB right of the well, then RS under C2
 set xRt [expr {$bx + $ox + 1.2}]

@@ -25,20 +25,9 @@ mos M1 nfet_01v8_lvt $L(M1) $w(M1) $NF(M1) $bx $by
 set cols {}; for {set j 0} {$j <= $NF(M1)} {incr j} {lappend cols [expr {$j % 2 ? "VDD" : "ZB"}]}
 sd M1 $cols [dict create ZB [expr {$by-1.2}] VDD [expr {$by+1.2}]]
 # body ring tied to ZB on the left
-ring p [expr {$bx-$hx}] [expr {$by-$hy}] [expr {$bx+$hx}] [expr {$by+$hy}]
 hw m2 [expr {$by-1.2}] [expr {$bx-$hx}] [colx M1 0] 0.8
 v1 [expr {$bx-$hx}] [expr {$by-1.2}]
-rect dnwell [expr {$bx-$dx}] [expr {$by-$dy}] [expr {$bx+$dx}] [expr {$by+$dy}]
-set ix [expr {$dx-1.03}]; set iy [expr {$dy-1.03}]
-set ox [expr {$dx+0.4}]; set oy [expr {$dy+0.4}]
-rect nwell [expr {$bx-$ox}] [expr {$by-$oy}] [expr {$bx+$ox}] [expr {$by-$iy}]
-rect nwell [expr {$bx-$ox}] [expr {$by+$iy}] [expr {$bx+$ox}] [expr {$by+$oy}]
-rect nwell [expr {$bx-$ox}] [expr {$by-$iy}] [expr {$bx-$ix}] [expr {$by+$iy}]
-rect nwell [expr {$bx+$ix}] [expr {$by-$iy}] [expr {$bx+$ox}] [expr {$by+$iy}]
-rect pwell [expr {$bx-$ix}] [expr {$by-$iy}] [expr {$bx+$ix}] [expr {$by+$iy}]
-set tr [expr {$dx-0.31}]; set tt [expr {$dy-0.31}]
-ring n [expr {$bx-$tr}] [expr {$by-$tt}] [expr {$bx+$tr}] [expr {$by+$tt}]
-well zb_well [expr {4*$ix*$iy}] [expr {4*($ix+$iy)}]
+lassign [isowell zb_well $bx $by $hx $hy] dx dy ox oy tr tt
 # drains up to the n tap ring on the right (VDD)
 hw m2 [expr {$by+1.2}] [colx M1 1] [expr {$bx+$tr}] 0.8
 v1 [expr {$bx+$tr}] [expr {$by+1.2}]

@@ -9,27 +9,29 @@
 * - the return's well at YR (M1 and MR of lynqor_vref, body on YR): layout/lynqor_vref.tcl prints it
 * - the O buffer's n-well at OUT (M1 of lynqor_obuf, body on OUT) to the substrate:
 *   layout/lynqor_obuf.tcl prints it
-* Each junction reaches its node through 10 ohm, far below its well's own spreading resistance:
-* the kit's series resistance (900e-12 ohm over the area in um2) is below what ngspice resolves,
-* its current then known only in steps of tens of uA, and an operating point could settle with
-* the return's shunt M2 off (doc/failures.md). 10 ohm against 50 to 190 fF is a pole above 80 GHz.
+* Each junction is the kit's noresistor model (libs.tech/ngspice/parasitics, which every
+* configuration includes), its capacitance tied below to the corner's own parameters of the
+* combined model set: the combined set's junction carries a series resistance of 900e-12 ohm over
+* the area in um2, so small that ngspice resolves the junction's current only in steps of about
+* 16 uA, and operating points took up to 20 uA through a reverse-biased junction
+* (doc/failures.md).
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = {sw_pw_dnw_cj/3.8945e-4}
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = {sw_func_pw_dnw_cj}
+.param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = {sw_nw_pw_cj/9.155e-5}
+.param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = {sw_func_nw_pw_cj}
 
 .subckt lynqor_mcwell X DNW
-rw X w 10
-xd w DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=96.35 perim=39.38
+d1 X DNW sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=96.35 pj=39.38
 .ends lynqor_mcwell
 
 .subckt lynqor_zbwell ZB DNW
-rw ZB w 10
-xd w DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=70.45 perim=33.68
+d1 ZB DNW sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=70.45 pj=33.68
 .ends lynqor_zbwell
 
 .subckt lynqor_yrwell YR DNW
-rw YR w 10
-xd w DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=322.58 perim=84.12
+d1 YR DNW sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=322.58 pj=84.12
 .ends lynqor_yrwell
 
 .subckt lynqor_obwell OUT SUB
-rw OUT w 10
-xd SUB w sky130_fd_pr__model__parasitic__diode_pd2nw area=209.85 perim=62.38
+d1 SUB OUT sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=209.85 pj=62.38
 .ends lynqor_obwell
