@@ -1,7 +1,7 @@
 lynqor start-up from a supply ramp
 
 .include ../spice/lynqor.spice
-.include ../spice/lynqor_wells.spice
+.include wells_cap0.inc
 .include photodiode.inc
 
 * 1 us supply ramp from 0 V; lines settle in about 30 us and Z after them: 10 uA step at 120 us

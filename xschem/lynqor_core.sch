@@ -219,12 +219,12 @@ C {devices/lab_pin.sym} 1620 1170 0 1 {name=lM0d lab=Z}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=lM0g lab=NQ}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=lM0s lab=S0}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=lM0b lab=VSS}
-T {I_0: 6.5 NQ units, fingers as MX's, MZ's floor on falling edges, takes I_F - I_X} 1650 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=R0 W=1.41 L=34.15 model=res_high_po spiceprefix=X mult=1}
+T {I_0: 6.5 NQ units wide, about 22 % above their current (R0), fingers as MX's, MZ's floor on falling edges, takes I_F - I_X} 1650 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=R0 W=1.41 L=26.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1370 0 1 {name=lR0p lab=S0}
 C {devices/lab_pin.sym} 0 1430 0 1 {name=lR0m lab=VSS}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=lR0b lab=VSS}
-T {0.5 V of degeneration at tt} 50 1380 0 0 0.2 0.2 {}
+T {0.5 V of degeneration at tt; L 26.8 (34.15 for 6.5 units) sets I_0 about 22 % higher: Z 36 mV lower at ss_hot, so that F - Z keeps MZ its 0.15 V at 100 uA while ZB keeps 0.12 V at 0 uA} 50 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1400 0 0 {name=RZ W=1.41 L=10.42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1370 0 1 {name=lRZp lab=YR}
 C {devices/lab_pin.sym} 400 1430 0 1 {name=lRZm lab=Z}

@@ -27,23 +27,32 @@ is doc/datasheet.md.
    lynqor_bias (beta multiplier + start-up) --NB, PB (low VDsat), NQ, PQ (degenerated replicas), NC, PC--> core, vref, buffers
 ```
 
-| cell | source | what it is |
-|---|---|---|
-| lynqor | spice/lynqor.spice (hand-written SPICE) | the top: six blocks, the two isolated p-wells' junctions and estimated wire loads between them |
-| lynqor_bias | xschem/lynqor_bias.sch | constant-gm beta multiplier, start-up, lines NB PB NQ PQ NC PC filtered at 25 kHz or lower |
-| lynqor_vref | xschem/lynqor_vref.sch | Y divider (no signal current) and YR, R_Z's active return: a regulated common gate M1 senses YR, the follower MSF and the shunt M2 sink R_Z's current, on 91 pF of MIM with 10 ohm in series; its level from a 1/27 copy of the first divider |
-| lynqor_core | xschem/lynqor_core.sch, layout/lynqor_core.tcl | error amplifier, MC, MZ, I_X, I_F, I_0, R_Z, compensation |
-| lynqor_trim | xschem/lynqor_trim.sch | 5-bit offset-binary trim into TN, code 10000 is zero; units and the core's half-scale from MNT's finger |
-| lynqor_zbuf | xschem/lynqor_zbuf.sch | nfet_01v8_lvt source follower in its own p-well |
-| lynqor_obuf | xschem/lynqor_obuf.sch | pfet_01v8 source follower in its own n-well, drives 100 fF |
+| cell | source | what it is | area (its layout's bounding box) |
+|---|---|---|---|
+| lynqor | spice/lynqor.spice (hand-written SPICE) | the top: six blocks, the four well junctions and estimated wire loads between the blocks | not drawn yet |
+| lynqor_bias | xschem/lynqor_bias.sch, layout/lynqor_bias.tcl | constant-gm beta multiplier, start-up, lines NB PB NQ PQ NC PC filtered at 25 kHz or lower on 36 MIM units | 88,618 um2 (289.3 x 305.8 um) |
+| lynqor_vref | xschem/lynqor_vref.sch, layout/lynqor_vref.tcl | Y divider (no signal current) and YR, R_Z's active return: a regulated common gate M1 senses YR, the follower MSF and the shunt M2 sink R_Z's current, on 91 pF of MIM (50 units) with 10 ohm in series; its level from a 1/27 copy of the first divider | 92,223 um2 (431.0 x 213.6 um) |
+| lynqor_core | xschem/lynqor_core.sch, layout/lynqor_core.tcl | error amplifier, MC, MZ, I_X, I_F, I_0, R_Z, compensation, the half-scale's cascode MHC | 7,606.8 um2 (84.7 x 89.8 um) |
+| lynqor_trim | xschem/lynqor_trim.sch, layout/lynqor_trim.tcl | 5-bit offset-binary trim into TN, code 10000 is zero; units and half-scale (on HD) from MNT's finger, one common-centroid array on one ground tap | 4,240.3 um2 (49.6 x 84.8 um) |
+| lynqor_zbuf | xschem/lynqor_zbuf.sch, layout/lynqor_zbuf.tcl | nfet_01v8_lvt source follower in its own p-well on deep n-well | 418.95 um2 (19.8 x 20.6 um) |
+| lynqor_obuf | xschem/lynqor_obuf.sch, layout/lynqor_obuf.tcl | pfet_01v8 source follower in its own n-well, drives 100 fF | 1,687.9 um2 (42.5 x 39.7 um) |
 
-The isolated p-wells' junctions to their deep n-wells, MC's at X (the drawn area and perimeter,
-since Magic extracts only the wells' overlap) and the Z buffer's at ZB, stand in
-spice/lynqor_wells.spice and are instantiated once in the top (and in benches/blocks.inc for the
-benches that place the core alone). The long transients (eye, overload, mz_floor) include
-benches/wells_cap.inc in its place, a capacitor of each junction's largest value at its node's
-bias (47.8 and 30.2 fF at ss_hot), since the kit's junction stalls their time step
-(doc/failures.md).
+Each drawn block is signed off alone by its own configuration, signoff/lynqor_CELL.toml (kind
+analog: DRC in KLayout and Magic, LVS in Netgen, one row on the block with its extracted
+capacitance at the four corners); every one ends in SIGNOFF PASS (below). Areas are the
+`CELL.area_um2` figures of those runs; the pictures are doc/CELL_layout.png (`make layout-png`).
+
+Magic extracts no well junction, so every isolated well's junction stays out of the drawn cells
+and the schematics: MC's p-well at X, the Z buffer's at ZB, the return's (M1 and MR) at YR, each
+to its deep n-well on VDD, and the O buffer's n-well at OUT to the substrate stand in
+spice/lynqor_wells.spice at the area and perimeter that each block's script prints
+(build/layout/*_well.txt; tests/test_wells.py holds them equal), once in the top and in
+benches/blocks.inc. They are the kit's noresistor junction models, tied to the corner's own
+junction parameters: the combined set's junction, whose series resistance is about 1e-11 ohm, let
+a reverse-biased junction carry up to 20 uA in an operating point (doc/failures.md). The long
+transients (eye, overload, mz_floor) include benches/wells_cap.inc in its place, a capacitor of
+each junction's largest value at its node's bias (47.8, 34.2, 142.8 and 45.4 fF at ss_hot, bench
+well_caps), since the junction model slows their time step.
 
 Each leaf cell is kept as a device table, xschem/CELL.dev (one device a line, its nets, sizes and
 the reason for its size), which scripts/schgen.py types out as the xschem schematic

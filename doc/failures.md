@@ -409,8 +409,8 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
 - **RS cannot be drawn at L 0.5: Magic reports P+ poly.1a (xhrpoly width < 0.35 um) on every strip.**
   Cause: the kit's res_high_po PCell draws the body 0.16 um shorter than l, so l 0.5 leaves a
   0.34 um body. Drawn at l 0.51 (0.35 um body) DRC is clean, but LVS then reads W 57.3 L 0.51
-  against the table's L 0.5 (`signoff run signoff/lynqor_vref.toml -j 2`). Fix pending: RS at
-  L 0.51 in xschem/lynqor_vref.dev (mult 10, W 5.73), about 0.5 % more RS.
+  against the table's L 0.5 (`signoff run signoff/lynqor_vref.toml -j 2`). Fix: RS at L 0.51 in
+  xschem/lynqor_vref.dev (mult 10, W 5.73), about 0.5 % more RS.
 - **With RS in the table the NB copies' strip could not take three one-finger devices.** Cause:
   three drains in one strip need a source between each pair. Fix: MRC, MBR and MBD split into four
   fingers each (W 5.4, L 2 as before) in ABCCBA pairs, with DB1 and DB2 as off end fingers.
@@ -421,5 +421,41 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
   junction's series resistance (1e-11 ohm, spice/lynqor_wells.spice) is below ngspice's resolution,
   so YR's balance is solved only in steps of tens of uA; the schematic had landed on the right
   point by chance. Fix: benches/vref_yr.sp gives the junction its own branch (a zero-volt source in
-  series); all four corners then settle with YR at 0.81 to 0.87 V and M2 on. The lasting fix is a
-  series resistance the solver can resolve in spice/lynqor_wells.spice.
+  series); all four corners then settle with YR at 0.81 to 0.87 V and M2 on. The lasting fix came
+  after: every junction on the kit's noresistor model (below), and the zero-volt source went.
+
+## Every block extracted: the well junctions and the start-up rows
+
+- **A reverse-biased well junction carried up to 20 uA in the operating points.** With every block
+  extracted, the first whole sign-off run read 274 MHz at ss_hot (330 MHz on the tree before) and
+  the ss_hot ZB at 0.136 V at 0 uA. Cause: the combined model set's pw2dn and pd2nw carry a series
+  resistance of 900e-12 ohm over the area in um2 (about 1e-11 ohm), and at X's 0.8 V a double's
+  last digit across it is about 16 uA, so ngspice resolved the junction's current only in such
+  steps: an operating point at ss_hot put 17 uA through MC's junction and -20 uA through YR's
+  (read through 10 ohm in series, which did not cure it), and the vref bench had settled once with
+  M2 off. Fix: spice/lynqor_wells.spice instantiates the kit's noresistor junctions
+  (libs.tech/ngspice/parasitics, included by each configuration), their capacitance tied to the
+  corner's own parameters of the combined set (47.8 fF at X at ss_hot, as the combined set's
+  junction gives). The junction currents read 3 to 6 pA, ZB at ss_hot rose to 0.179 V at 0 uA, and
+  the bandwidth at ss_hot read 345 MHz (`signoff sim signoff/lynqor.toml tz --corner ss_hot`).
+- **The start-up rows gave no figure on the extracted bias: "argument out of range for divide".**
+  Cause: the bench read MSU's and MREF's currents as device parameters (@m...[id]), and an
+  extraction renumbers the devices. Fix: the bench reads the start-up device's current by KCL at
+  nbi, I_MSU = I_MREF - I_M4, on copies of MREF and M4 that sit on buffered copies of nbi, n2 and
+  VDD. Copies at the schematic's geometry (one device of four fingers) read a release of 0.29 % at
+  ss_cold, their drain current 22 nA off the drawn devices'; copies of the extraction's fingers
+  (four devices of one finger, its diffusion areas) read 2.3e-6 %.
+- **The start-up ramp first ran on capacitor stand-ins, then on the junctions themselves.** The
+  ramp on the combined set's junctions had stalled at every corner (the 'tool:' rows). With each
+  junction a capacitor of its zero-bias value at ss_hot the ramp ran at every corner (67.78,
+  69.05, 68.65 and 66.41 dBOhm at tt, ss_hot, ss_cold and ff_cold, the bias as schematic); with the
+  noresistor junctions above it runs too (38 s at ss_cold), so the start-up bench carries the
+  junctions themselves and the capacitor file for it went. The long transients keep their
+  stand-ins (benches/wells_cap.inc): the eye at ss_cold on the junctions themselves ran more than
+  7 minutes and was stopped, against about 3 minutes on the capacitors.
+- **OUT's n-well is counted twice.** Magic's extraction gives every n-well 120 aF/um2 to the
+  substrate (about 25 fF on the O buffer's 209.85 um2 well) and spice/lynqor_wells.spice adds the
+  kit's junction of the same well (45.4 fF at ss_hot); MC's, ZB's and YR's p-wells get Magic's
+  120 aF/um2 overlap to their deep n-wells beside the kit's junction in the same way. Left as is:
+  the sum errs on the side of more capacitance at OUT, X, ZB and YR; a capacitance-only
+  extraction can't drop one well's share.
