@@ -7,7 +7,7 @@ array set size {
   MB  {2 5.4 4}
   MDY {0.5 30 4}
   MPR {4 160 8}
-  MA  {1 128 16}
+  MA  {1 144 18}
   M1  {0.5 180 30}
   MR  {0.5 12 2}
   MSF {0.15 10 2}
@@ -192,7 +192,7 @@ set pA [pitch $L(MA)]
 set nA $NF(MA)
 set xA [expr {$xMPe + 2.0 + ($nA*$pA + 0.29)/2}]
 mos MA pfet_01v8_lvt $L(MA) $w(MA) $nA $xA $yP
-# finger 0 is MPD (drain pdr, gate pdr), fingers 1..15 are MPA (drain A, gate PD)
+# finger 0 is MPD (drain pdr, gate pdr), fingers 1..17 are MPA (drain A, gate PD)
 set cA {pdr}
 for {set j 1} {$j <= $nA} {incr j} {lappend cA [expr {$j % 2 ? "VDD" : "A"}]}
 set lvA [dict create pdr [expr {$yP-2.0}] VDD [expr {$yP-2.0}] A [expr {$yP+2.0}]]

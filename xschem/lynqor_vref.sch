@@ -136,12 +136,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=CPF model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 1600 770 0 1 {name=lCPFc0 lab=VDD}
 C {devices/lab_pin.sym} 1600 830 0 1 {name=lCPFc1 lab=PD}
 T {3.6 pF: 70 kHz, the diode's noise kept off A} 1650 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPA L=1 W=120 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPA L=1 W=136 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=lMPAd lab=A}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=lMPAg lab=PD}
 C {devices/lab_pin.sym} 20 970 0 1 {name=lMPAs lab=VDD}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=lMPAb lab=VDD}
-T {15 units, 150 uA: I1} 50 980 0 0 0.2 0.2 {}
+T {17 units, 170 uA: I1; M2 keeps about 155 uA at 0 uA, where R_Z takes some back out of YR, and YR its 25 ohm at ss_hot} 50 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=M1 L=0.5 W=180 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 970 0 1 {name=lM1d lab=A}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=lM1g lab=VG}
