@@ -16,8 +16,8 @@ At signoff's corner, in $SIGNOFF_DIR:
             flat band. It is read at YR: Z's own impedance hides it, Z's resistance moving by as
             much between 100 kHz and 100 MHz (R_Z's spread capacitance)
      r_z, c_z  1 / Re Y_Z at 100 MHz less Re Z(YR) there, and Im Y_Z / w (c_z as benches/zcap.sp)
-     a_b, f_b, q_b  v(O)/v(Z) of the Z run: its magnitude at 10 MHz; its peak over that gives q_b
-            (0.707 with no peak), its -3 dB frequency and q_b give f_b
+     a_b, f_b, q_b  v(O)/v(Z) of the Z run: its magnitude at 10 MHz; its -3 dB frequency f3 and
+            its magnitude at f3/2 give f_b and q_b, peaked or not
      in_density  the input noise current from 1 to 300 MHz over the root of the band
      vz_op, vo_op  the operating point; ipd_op the photocurrent
    None is read off the transistors' response from the photodiode to O.
@@ -146,18 +146,22 @@ def z_parameters(freq, v_z, z_yr, r_yr):
 
 
 def buffer_parameters(freq, h):
-    """a_b, f_b, q_b of a_b / (1 + s/(w_b q_b) + (s/w_b)^2) from v(O)/v(Z): the peak P of |h|
-    over |h(10 MHz)| below the -3 dB point gives q_b (q^2 = (P^2 + sqrt(P^4 - P^2)) / 2, 0.707
-    with no peak) and the -3 dB point f3 then gives f_b = f3 / sqrt(u), u the root of
-    u^2 - (2 - 1/q^2) u - 1 = 0."""
+    """a_b, f_b, q_b of a_b / (1 + s/(w_b q_b) + (s/w_b)^2) from v(O)/v(Z): a_b is |h| at 10 MHz;
+    the -3 dB point f3 and m = |h(f3/2)| / a_b fix the pair whatever its q, peaked or not. With
+    u = (f3 / f_b)^2 the two points give (1 - u)^2 + u/q^2 = 2 and (1 - u/4)^2 + u/(4 q^2) = 1/m^2,
+    so u^2 = (16/3)(5/4 - 1/m^2), 1/q^2 = (2 - (1 - u)^2) / u and f_b = f3 / sqrt(u). A single pole
+    gives m^2 = 0.8, the least that a pair can: a response below it has no such form."""
     a_b = abs(at(F_REF, freq, h))
     f3 = bandwidth(freq, h)
-    band = (freq >= F_REF) & (freq <= f3)
-    peak = max(1.0, float(numpy.abs(h[band]).max()) / a_b) if numpy.any(band) else 1.0
-    q_b = math.sqrt((peak ** 2 + math.sqrt(peak ** 4 - peak ** 2)) / 2.0)
-    b = 2.0 - 1.0 / q_b ** 2
-    u = (b + math.sqrt(b * b + 4.0)) / 2.0
-    return a_b, f3 / math.sqrt(u), q_b
+    m2 = (abs(at(f3 / 2.0, freq, h)) / a_b) ** 2
+    u2 = 16.0 / 3.0 * (1.25 - 1.0 / m2)
+    if not u2 > 0.0:
+        raise BenchError(f"v(O)/v(Z) falls faster than a pole pair: |h(f3/2)|^2 {m2:.4f} of its 10 MHz value")
+    u = math.sqrt(u2)
+    inv_q2 = (2.0 - (1.0 - u) ** 2) / u
+    if not inv_q2 > 0.0:
+        raise BenchError(f"v(O)/v(Z) has no pole pair's form: 1/q^2 {inv_q2:g}")
+    return a_b, f3 / math.sqrt(u), 1.0 / math.sqrt(inv_q2)
 
 
 def noise_density(freq, density, f_lo=1e6, f_hi=300e6):

@@ -3,11 +3,12 @@ Design review
 
 The plan of Lynqor was reviewed before any design work (R1 to R10), a second reading of the plan
 and the specification added T1 and T2, the first cut was reviewed on its netlists and runs (R11 to
-R16), the revised plan once more (R17 to R21), and the drawn core (R22 to R28). Each finding is
-kept with the change it made and the row or recorded run that covers it. Figures come from the
-whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the drawn core extracted
-(capacitance only) and the other blocks as schematic, unless a line names ``make records``
-(runs/records.toml, outside CI) or the start-up stand-in ``make startup-standin``.
+R16), the revised plan once more (R17 to R21), the drawn core (R22 to R28), and the plan for the
+drawn blocks and the macro (R29 to R33; R31 and R32 belong to the modes, not built yet). Each
+finding is kept with the change it made and the row or recorded run that covers it. Figures come
+from the whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with every block
+extracted (capacitance only) and the well junctions at their drawn sizes, unless a line names
+``make records`` (runs/records.toml, outside CI) or a block's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
      - blocks input_impedance
      - Two nodes in lynqor_vref: Y carries no signal current; YR takes R_Z's return (first a
        divider, R_th 0.4 kOhm on 91 pF; an active return since R22).
-     - Bench zin from 1 kHz to 100 MHz at 0, 50 and 100 uA, row input_impedance: worst 86.8 ohm
+     - Bench zin from 1 kHz to 100 MHz at 0, 50 and 100 uA, row input_impedance: worst 82.9 ohm
        at ss_hot, 0 uA (limit 100).
    * - R2
      - Zin = 1 / (gm_MC (1 + T)) too high with MC at 100 uA and gm/ID 10 to 15.
@@ -36,7 +37,7 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
        a bench at 50 uA alone would not see the loss of margin.
      - likely fails loop_phase_margin
      - Currents sized for ss_cold; loops prints pm_deg at 0, 50 and 100 uA.
-     - Row loop_phase_margin: least 50.2 degrees at ff_cold, 100 uA; I_MC at 100 uA 183 uA at
+     - Row loop_phase_margin: least 51.8 degrees at ff_cold, 100 uA; I_MC at 100 uA 183 uA at
        ss_cold (``make records``, ea).
    * - R4
      - G sits a body-affected threshold above X: G's load loses its headroom at 1.71 V, 0 C.
@@ -49,17 +50,17 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
      - One NB and one PB line cannot serve both quiet sources and headroom-limited ones.
      - blocks input_noise or headroom
      - NB, PB for tails, loads and buffer currents; NQ, PQ for the degenerated I_X, I_F, I_0.
-     - Row input_noise: 142.2 nA at tt (limit 150).
+     - Row input_noise: 142.3 nA at tt (limit 150).
    * - R6
      - A pfet_01v8_lvt pair sized for 1.5 mV sigma loads X with 350 fF and adds 100 nA of noise.
      - blocks input_noise
      - The N pair (28 um2 a side) carries most of Gm; the P pair stays 4 um2.
-     - Row offset_sigma: 2.06 mV at tt (limit 3); the pairs alone 1.50 mV (``make records``).
+     - Row offset_sigma: 1.37 mV at tt (limit 3); the pairs alone 1.50 mV (``make records``).
    * - R7
      - C_Z aimed at 160 fF at tt grows past the limit at ss with cap high.
      - likely fails z_capacitance
      - No MIM at Z; MZ at W 192, M0 and the Z buffer's gate small.
-     - Row z_capacitance: worst 122.3 fF at ss_hot (limit 160).
+     - Row z_capacitance: worst 125.9 fF at ss_hot (limit 160).
    * - R8
      - R_Z 2.5 kOhm leaves the gain 0.2 dB from the ceiling at ss_hot.
      - margin
@@ -71,16 +72,16 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
      - With uic the photodiode charges an unbiased X; a start-up left on still reads 68 dBOhm.
      - likely fails or misses startup
      - Photocurrent held at 0 until the supply and lines are up; row startup_release.
-     - Rows startup and startup_release give no figure (tool row in signoff/pending); the
-       stand-in meets both at every corner (67.80 dBOhm and 2.18e-15 % at tt). The planted
-       start-up fault (tests/faults/startup_gate.patch, MSU's gate on VDD) is caught by the
-       stand-in in ``signoff run signoff/lynqor.toml``'s faults: release_pct 17.4 to 23.4 %.
+     - Rows startup and startup_release at every corner (66.44 dBOhm at least, ff_cold; release
+       4.8e-6 % at most). The planted start-up fault (tests/faults/startup_gate.patch, MSU's
+       gate on VDD in the bias's table, schematic and layout) is caught by startup_release in
+       ``signoff run signoff/lynqor.toml``'s faults: 17.0 to 23.1 %.
    * - R10
      - I_F - I_X falls below its floor at 3 sigma and on 1-to-0 edges, and MZ nearly turns off.
      - likely fails eye
      - Standing I_F - I_X taken off Z by I_0 (6.5 NQ units, about 55 uA at tt).
      - MZ's least current on the PRBS7's falling edges (``make records``, mz_floor): 56.3 uA at
-       tt, 50.6 at ss_hot, 40.8 at ss_cold, 67.7 at ff_cold; row eye_opening, least 99.31 %.
+       tt, 50.6 at ss_hot, 40.8 at ss_cold, 67.7 at ff_cold; row eye_opening, least 97.88 %.
    * - T1
      - Trim could not be bipolar: a half-scale sink on the side that does not reach G cancels
        nothing.
@@ -94,7 +95,7 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
      - likely fails eye under mismatch
      - R_th 0.4 kOhm, YR on a weak-inversion diode, Z buffer in its own p-well, standing current
        from matched degenerated replicas (sigma about 2 uA).
-     - Own rows headroom_zb 0.146 V, headroom_out 0.245 V and headroom_f 0.322 V, lowest of 30
+     - Own rows headroom_zb 0.130 V, headroom_out 0.318 V and headroom_f 0.349 V, lowest of 30
        samples at ss_cold and at ss_hot (limits 0.12, 0.12 and 0.31 V).
    * - R11
      - The offset came from the bias lines: G balanced PB-line currents against NB-line
@@ -102,7 +103,7 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
      - blocks offset_sigma
      - Every PMOS current at TN and G comes from the local diode MDL, fed by the Y half of the
        N pair; the trim units and tail come from NB, whose error then scales both sides.
-     - Row offset_sigma 2.06 mV; bias lines alone 0.04 mV (``make records``, offset groups).
+     - Row offset_sigma 1.37 mV; bias lines alone 0.04 mV (``make records``, offset groups).
    * - R12
      - Gm 0.31 to 0.37 mS against about 90 uS at G: loop gain about 3, X followed VDD, Zin
        101 ohm at 1 kHz at ss_hot.
@@ -115,25 +116,28 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
      - I_F left saturation at ss_cold with 100 uA: F at 1.514 V, about 20 uA lost from R_Z.
      - likely fails transimpedance and eye
      - PC from a diode at MZ's density, so F sits near VDD - 0.37 V at 100 uA; MZ W 192.
-     - Own row headroom_f: VDD - F at 100 uA at least 0.322 V of 30 samples at ss_cold.
+     - Own row headroom_f: VDD - F at 100 uA at least 0.349 V of 30 samples at ss_cold.
    * - R14
      - The noise budget left out the bias block and G's sources; 265 kHz line filters.
      - blocks input_noise
      - Lines filtered at 25 kHz; I_X and I_0 degenerated by 0.5 V, I_F by 0.2 V at tt.
-     - Row input_noise 142.2 nA; the largest contributors recorded (``make records``,
+     - Row input_noise 142.3 nA; the largest contributors recorded (``make records``,
        noise_parts; datasheet, section 7.6).
    * - R15
      - zin and tz ran at 50 uA alone while MC's current moves with the photocurrent.
      - likely fails input_impedance, hides a bandwidth loss
      - zin and tz print at 0, 50 and 100 uA, each judged.
-     - Rows input_impedance and bandwidth: worst bandwidth 330 MHz at ss_hot, 0 uA.
+     - Rows input_impedance and bandwidth: worst bandwidth 334.7 MHz at ss_hot, 0 uA.
    * - R16
      - The start-up ramp stalled at three corners on the well junction's series resistance.
      - blocks startup and startup_release
-     - The loop does not oscillate (runs on the kit's noresistor junction); no simulator option
-       holds at every corner; the bench is bounded to 10000 points.
-     - Tool rows in signoff/pending; ``make startup-standin`` (run by ``make test``) meets both
-       rows at every corner.
+     - The loop does not oscillate (runs on the kit's noresistor junction); the cause was the
+       combined set's junction, whose series resistance (about 1e-11 ohm) ngspice can't resolve.
+       Every junction now stands outside the cells on the kit's noresistor model (R29), and the
+       ramp carries them as capacitors of their zero-bias value; the bench stays bounded to
+       10000 points.
+     - Rows startup and startup_release at every corner in ``signoff run signoff/lynqor.toml``;
+       the 'tool:' rows and the noresistor stand-in script are gone.
    * - R17
      - At ss_cold, 100 uA, I_X sized at tt left MC 61 to 84 uA and Zin 111 to 212 ohm.
      - input_impedance, loop_phase_margin
@@ -145,7 +149,7 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
      - Cascode MNC and a source MS below it, so G's load carries 48 uA. MS is a plain copy on
        PL: a resistor in its source would break its ratio to MDL.
      - Loop gain X to G at least 44.0 at the sign-off corners; 26.7 at ss, 85 C, res low
-       (crossing, listed). Own row trim_zero met at every corner since R25 (-0.58 to +0.60 mV).
+       (crossing, listed). Own row trim_zero met at every corner since R25 (-0.45 to +0.30 mV).
    * - R19
      - Z spanned 0.53 V against a window of 0.37 to 0.48 V at ss_cold; ZB fell to 0.034 V.
      - headroom_zb, headroom_out, zin and tz at 0 and 100 uA
@@ -173,10 +177,10 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
        1 kHz to 10 MHz; YR an active return in lynqor_vref (regulated common gate M1, follower
        MSF, shunt M2, on 91 pF with RS 10 ohm), its own bench yr; the 0.5 mA of dividers gone;
        R_Z recentred at L 10.42.
-     - Rows transimpedance (66.32 to 69.21 dBOhm), bandwidth (330 MHz at ss_hot), own rows
-       flatness (0.057 dB at most), yr_impedance (20.5 ohm at ss_hot, limit 25) and yr_noise
-       (52.1 uV, limit 61) at every corner and photocurrent; supply_current 1.64 mA; the start-up
-       stand-in re-run with YR's junction (4 junctions swapped, met at every corner).
+     - Rows transimpedance (66.41 to 69.26 dBOhm), bandwidth (334.7 MHz at ss_hot), own rows
+       flatness (0.050 dB at most), yr_impedance (22.4 ohm at ss_hot, limit 25; I1 raised to
+       170 uA once I_0 rose) and yr_noise (47.0 uV, limit 61) at every corner and photocurrent;
+       supply_current 1.72 mA; startup rows met.
    * - R23
      - MC's isolated p-well junction at X (the kit's pw2dn, 38 fF at tt) was missing from the
        extraction, which carries only the well's 11.6 fF overlap.
@@ -193,15 +197,16 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
      - likely fails transimpedance and eye at ss_hot under mismatch
      - Headroom bench prints F - Z beside ZB, VDD - F and VDD - OUT; own rows at ss_cold and
        ss_hot; with R_th gone Z no longer moves by R_th's drop.
-     - Own rows headroom_zb 0.146 V, headroom_f 0.322 V, headroom_mz 0.179 V (limit 0.15) and
-       headroom_out 0.245 V, lowest of 30 samples at ss_cold and ss_hot.
+     - Own rows headroom_zb 0.130 V, headroom_f 0.349 V, headroom_mz 0.169 V (limit 0.15) and
+       headroom_out 0.318 V, lowest of 30 samples at ss_cold and ss_hot; with the junctions'
+       true operating point (R29) I_0 rose by about 22 % (R0 at L 26.8) to keep F - Z.
    * - R25
      - The zero trim code moved -5.45 to +3.22 mV: G's load ML against its diode MDL at another
        drain voltage, and a half-scale of another unit device than the tail it is compared with.
      - own row trim_zero
      - MDL and MS cascoded on Y (MDC, MSC), MN1's drain held at TN's level by MHC, the half-scale
        (MH0 to MH3) and the trim units from MNT's finger.
-     - Own row trim_zero: -0.58 to +0.60 mV at the four corners; trim reach and step met.
+     - Own row trim_zero: -0.45 to +0.30 mV at the four corners; trim reach and step met.
    * - R26
      - A 1 mA burst of 50 bits closed the eye and took 34 bits to recover at tt.
      - no row; a receiver front end states its overload
@@ -219,8 +224,45 @@ whole sign-off run ``signoff run signoff/lynqor.toml`` of 2026-12-25 with the dr
      - PC, MZ's gate line, had 1 pF only; the noise breakdown was not in the datasheet.
      - margin of input_noise
      - Every bias line filtered at 25 kHz or lower, PC included (RFPC 1 MOhm with 6 MIM units).
-     - Row input_noise 142.2 nA at tt; noise_parts in the datasheet, section 7.6 (``make
+     - Row input_noise 142.3 nA at tt; noise_parts in the datasheet, section 7.6 (``make
        records``).
+
+   * - R29
+     - The plan let DW and D1 leave the schematics since the layout would carry them, but Magic
+       extracts no well junction: on extracted blocks the junctions at X, ZB, YR and OUT would
+       vanish (X's alone moved the ss_hot bandwidth from 351 to 319 MHz, R23).
+     - blocks the headline row on the macro; the long transients lose their stand-ins
+     - Every isolated well's junction stays out of the drawn cells and the schematics, in
+       spice/lynqor_wells.spice at the area and perimeter that its block's script prints (MC
+       96.35 um2, ZB 70.45, YR 322.58, OUT's n-well 209.85), once in the top and in
+       benches/blocks.inc, on the kit's noresistor models tied to the corner's junction
+       parameters; the long transients carry capacitor stand-ins (benches/wells_cap.inc), the
+       start-up ramp its own at zero bias (benches/wells_cap0.inc).
+     - tests/test_wells.py (each junction's area and perimeter against what the scripts print,
+       one instance each, none in a schematic, one set in every deck with the top); every row
+       of ``signoff run signoff/lynqor.toml`` with every block extracted. The macro's rows come
+       with the macro (lynqor_top_layout on signoff/pending).
+   * - R30
+     - The quiet sources' references sit in the bias block and MX, MF in the core; the
+       half-scale (core) and the trim units (trim cell) could share no centroid or ground tap;
+       YR's wire from R_Z to the return lies outside its loop.
+     - headroom_zb, trim_zero and yr_impedance on the drawn macro
+     - The half-scale MH0 to MH3 moved into lynqor_trim (HD a port of the core and the trim):
+       the units and the half-scale are one array of nine strips, each bit's and the
+       half-scale's fingers mirrored about the array's centre, on one VSS strap and one tap. The
+       supply straps between blocks and YR's wire come with the macro.
+     - trim_zero at every corner (``signoff run signoff/lynqor.toml``) and trim_block_step
+       (``signoff run signoff/lynqor_trim.toml``); the straps' resistances and YR's wire with
+       the macro (lynqor_top_layout on signoff/pending).
+   * - R33
+     - The core routes on metal 3 and 4, the MIM's layers; the bias's four 10 pF filters were
+       50 um squares, beyond the kit's 30 um.
+     - the macro can't be drawn as planned
+     - CFNB, CFPB, CFNQ and CFPQ re-entered as six 30 um units each (10.8 pF, 23 kHz with 640
+       kOhm); in the bias and vref blocks every MIM array keeps metal 3 and 4 to itself, joined
+       only at its edges. The capacitor field of the top comes with the macro.
+     - DRC and LVS of ``signoff run signoff/lynqor_bias.toml`` and
+       ``signoff run signoff/lynqor_vref.toml`` (SIGNOFF PASS); the top's field with the macro.
 
 The two points taken into the plan without a fault number:
 

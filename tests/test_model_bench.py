@@ -99,18 +99,31 @@ def test_z_without_its_form_fails():
         bench.z_parameters(F, 2500.0 + S * 1e-6, z_yr, 7.16)
 
 
-@pytest.mark.parametrize("q", [0.6, 0.77, 1.2])
+@pytest.mark.parametrize("q", [0.5, 0.6, 0.77, 1.2])
 def test_buffer_parameters(q):
     w = 2 * math.pi * 1.4e9
     h = 0.88 / (1 + S / (w * q) + (S / w) ** 2)
     a_b, f_b, q_b = bench.buffer_parameters(F, h)
     assert a_b == pytest.approx(0.88, rel=0.005)
-    if q >= 1 / math.sqrt(2):
-        assert q_b == pytest.approx(q, rel=0.02)
-        assert f_b == pytest.approx(1.4e9, rel=0.02)
-    else:
-        # no peak: read as 0.707, the -3 dB point kept
-        assert q_b == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert q_b == pytest.approx(q, rel=0.02)
+    assert f_b == pytest.approx(1.4e9, rel=0.02)
+
+
+def test_buffer_parameters_of_two_real_poles():
+    """Two real poles at 1.3 and 2.6 GHz: a pair of q = sqrt(2)/3, f_b = 1.84 GHz."""
+    h = 0.9 / ((1 + S / (2 * math.pi * 1.3e9)) * (1 + S / (2 * math.pi * 2.6e9)))
+    a_b, f_b, q_b = bench.buffer_parameters(F, h)
+    assert q_b == pytest.approx(math.sqrt(2) / 3, rel=0.02)
+    assert f_b == pytest.approx(math.sqrt(1.3e9 * 2.6e9), rel=0.02)
+
+
+def test_buffer_parameters_of_a_shelf_fail():
+    """A pole at 100 MHz with a zero at 400 MHz droops below f3 more than a single pole does:
+    no pair's form, and the reading fails rather than give a pair."""
+    h = 0.9 * (1 + S / (2 * math.pi * 400e6)) / (1 + S / (2 * math.pi * 100e6))
+    h = h / (1 + S / (2 * math.pi * 5e9))
+    with pytest.raises(bench.BenchError):
+        bench.buffer_parameters(F, h)
 
 
 def test_conveyed_parameters():

@@ -7,7 +7,8 @@ enters the low-impedance X node and reaches the high-impedance Z node through se
 the follower's own branch (MC, then MZ), never through a current mirror. The error amplifier that
 holds X at Y is a cascoded N pair with a small folded P pair, summed at G; its PMOS sources take
 their gate from a local diode that the Y half of the N pair feeds, so that a bias-line error moves
-both sides of G together. The core is drawn in Magic and signed off from its extraction. A
+both sides of G together. Every block is drawn in Magic, signed off alone, and simulated from its
+extraction in the front end's sign-off; the top that joins them as one macro is the next part. A
 real-number model (model/lynqor.sv) carries the front end into system simulations; the datasheet
 is doc/datasheet.md.
 
@@ -30,11 +31,11 @@ is doc/datasheet.md.
 | cell | source | what it is | area (its layout's bounding box) |
 |---|---|---|---|
 | lynqor | spice/lynqor.spice (hand-written SPICE) | the top: six blocks, the four well junctions and estimated wire loads between the blocks | not drawn yet |
-| lynqor_bias | xschem/lynqor_bias.sch, layout/lynqor_bias.tcl | constant-gm beta multiplier, start-up, lines NB PB NQ PQ NC PC filtered at 25 kHz or lower on 36 MIM units | 88,618 um2 (289.3 x 305.8 um) |
-| lynqor_vref | xschem/lynqor_vref.sch, layout/lynqor_vref.tcl | Y divider (no signal current) and YR, R_Z's active return: a regulated common gate M1 senses YR, the follower MSF and the shunt M2 sink R_Z's current, on 91 pF of MIM (50 units) with 10 ohm in series; its level from a 1/27 copy of the first divider | 92,223 um2 (431.0 x 213.6 um) |
+| lynqor_bias | xschem/lynqor_bias.sch, layout/lynqor_bias.tcl | constant-gm beta multiplier, start-up, lines NB PB NQ PQ NC PC filtered at 25 kHz or lower on 36 MIM units | 88,618 um2 (289.6 x 306.1 um) |
+| lynqor_vref | xschem/lynqor_vref.sch, layout/lynqor_vref.tcl | Y divider (no signal current) and YR, R_Z's active return: a regulated common gate M1 senses YR, the follower MSF and the shunt M2 sink R_Z's current, on 91 pF of MIM (50 units) with 10 ohm in series; its level from a 1/27 copy of the first divider | 92,775 um2 (433.8 x 213.9 um) |
 | lynqor_core | xschem/lynqor_core.sch, layout/lynqor_core.tcl | error amplifier, MC, MZ, I_X, I_F, I_0, R_Z, compensation, the half-scale's cascode MHC | 7,606.8 um2 (84.7 x 89.8 um) |
-| lynqor_trim | xschem/lynqor_trim.sch, layout/lynqor_trim.tcl | 5-bit offset-binary trim into TN, code 10000 is zero; units and half-scale (on HD) from MNT's finger, one common-centroid array on one ground tap | 4,240.3 um2 (49.6 x 84.8 um) |
-| lynqor_zbuf | xschem/lynqor_zbuf.sch, layout/lynqor_zbuf.tcl | nfet_01v8_lvt source follower in its own p-well on deep n-well | 418.95 um2 (19.8 x 20.6 um) |
+| lynqor_trim | xschem/lynqor_trim.sch, layout/lynqor_trim.tcl | 5-bit offset-binary trim into TN, code 10000 is zero; units and half-scale (on HD) from MNT's finger, one common-centroid array on one ground tap | 4,240.3 um2 (49.8 x 85.1 um) |
+| lynqor_zbuf | xschem/lynqor_zbuf.sch, layout/lynqor_zbuf.tcl | nfet_01v8_lvt source follower in its own p-well on deep n-well | 418.95 um2 (20.1 x 20.9 um) |
 | lynqor_obuf | xschem/lynqor_obuf.sch, layout/lynqor_obuf.tcl | pfet_01v8 source follower in its own n-well, drives 100 fF | 1,687.9 um2 (42.5 x 39.7 um) |
 
 Each drawn block is signed off alone by its own configuration, signoff/lynqor_CELL.toml (kind
@@ -70,53 +71,60 @@ scripts/trimgen.py, and each says so in its first line.
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run signoff/lynqor.toml` (the run
-that `make test` makes; this one of 2026-12-25), with the core simulated from its drawn layout
-(Magic extraction, capacitance only) and the other blocks as schematic with estimated wire loads.
-Rows judged at 0, 50 and 100 uA give the worst of the three at each corner. The gain is read at
-100 kHz and the bandwidth against it, as the locked limits define them. The headline row comes
-first.
+that `make test` makes; this one of 2026-12-25, SIGNOFF PASS), with every block simulated from its
+drawn layout (Magic extraction, capacitance only), the four well junctions at their drawn sizes
+and the estimated wire loads between the blocks in the top. Rows judged at 0, 50 and 100 uA give
+the worst of the three at each corner. The gain is read at 100 kHz and the bandwidth against it,
+as the locked limits define them. The headline row comes first.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst |
 |---|---|---|---|---|---|---|
-| bandwidth (headline: slow corner, extracted) | >= 250 MHz | 453 | **330** | 363 | 602 | 330 MHz, ss_hot, 0 uA |
-| bandwidth_slow_stretch | >= 300 MHz (stretch) | | 330 | 363 | | 330 MHz, ss_hot, met |
-| transimpedance_tt | 67 to 69 dBOhm | 67.68 to 67.89 | | | | met |
-| transimpedance | 66 to 69.5 dBOhm | 67.89 | 69.21 | 68.80 | 66.32 | 69.21 at ss_hot, 66.32 at ff_cold, met |
-| flatness (own) | <= 0.3 dB, 1 kHz to 10 MHz | 0.054 | 0.055 | 0.045 | 0.057 | 0.057 dB at ff_cold, met |
-| input_impedance | <= 100 ohm | 58.8 | 86.8 | 82.0 | 40.2 | 86.8 ohm at ss_hot, 0 uA, met |
-| z_capacitance | <= 160 fF | 109.2 | 122.3 | 112.2 | 101.5 | 122.3 fF at ss_hot, met |
-| input_noise | <= 150 nA rms | 142.2 | | | | met |
-| offset_sigma | <= 3 mV, 50 samples | 2.06 | | | | met |
-| eye_opening | >= 70 % | 99.98 | 99.31 | 99.99 | 99.96 | 99.31 % at ss_hot, met |
-| supply_current | <= 2.5 mA | 1.64 | | | | met |
-| loop_phase_margin | >= 45 degrees | 51.9 | 54.0 | 54.0 | 50.2 | 50.2 at ff_cold, 100 uA, met |
-| startup | >= 66 dBOhm | no figure | no figure | no figure | no figure | tool row, see below |
-| startup_release | <= 1 % | no figure | no figure | no figure | no figure | tool row, see below |
-| model_bandwidth_agreement | <= 10 %, 0 / 50 / 100 uA | 4.16 | 4.53 | 2.96 | 2.65 | 4.53 % at ss_hot, 0 uA, met |
-| yr_impedance (own) | <= 25 ohm, 1 kHz to 300 MHz | 15.5 | 20.5 | 17.2 | 13.5 | 20.5 ohm at ss_hot, 0 uA, met |
-| yr_noise (own) | <= 61 uV rms, 1 to 300 MHz | 52.1 | | | | met |
-| trim_zero (own) | -1 to 1 mV | +0.04 | -0.58 | +0.09 | +0.60 | +0.60 mV at ff_cold, met |
-| trim_reach_high (own) | >= 10 mV | 12.74 | 14.34 | 11.96 | 12.15 | met |
-| trim_reach_low (own) | >= 10 mV | 13.66 | 15.37 | 12.90 | 12.99 | met |
-| trim_step (own) | 0 to 1 mV | 0.852 | 0.958 | 0.802 | 0.811 | met |
-| headroom_zb (own) | >= 0.12 V, 30 samples | | 0.146 | 0.149 | | met |
-| headroom_f (own) | >= 0.31 V, 30 samples | | 0.419 | 0.322 | | met |
-| headroom_mz (own) | >= 0.15 V, 30 samples | | 0.179 | 0.251 | | met |
-| headroom_out (own) | >= 0.12 V, 30 samples | | 0.373 | 0.245 | | met |
+| bandwidth (headline: slow corner, extracted) | >= 250 MHz | 470 | **335** | 392 | 618 | 334.7 MHz, ss_hot, 0 uA |
+| bandwidth_slow_stretch | >= 300 MHz (stretch) | | 335 | 392 | | 334.7 MHz, ss_hot, met |
+| transimpedance_tt | 67 to 69 dBOhm | 67.76 to 67.96 | | | | met |
+| transimpedance | 66 to 69.5 dBOhm | 67.96 | 69.26 | 68.88 | 66.41 | 69.26 at ss_hot, 66.41 at ff_cold, met |
+| flatness (own) | <= 0.3 dB, 1 kHz to 10 MHz | 0.041 | 0.050 | 0.032 | 0.044 | 0.050 dB at ss_hot, met |
+| input_impedance | <= 100 ohm | 55.4 | 82.9 | 78.8 | 38.3 | 82.9 ohm at ss_hot, met |
+| z_capacitance | <= 160 fF | 111.7 | 125.9 | 114.6 | 103.6 | 125.9 fF at ss_hot, met |
+| input_noise | <= 150 nA rms | 142.3 | | | | met |
+| offset_sigma | <= 3 mV, 50 samples | 1.37 | | | | met |
+| eye_opening | >= 70 % | 99.97 | 97.88 | 99.98 | 99.98 | 97.88 % at ss_hot, met |
+| supply_current | <= 2.5 mA | 1.72 | | | | met |
+| loop_phase_margin | >= 45 degrees | 53.5 | 54.7 | 55.5 | 51.8 | 51.8 at ff_cold, met |
+| startup | >= 66 dBOhm | 67.80 | 68.88 | 68.70 | 66.44 | 66.44 at ff_cold, met |
+| startup_release | <= 1 % | 4.7e-6 | 3.2e-6 | 2.3e-6 | 4.8e-6 | met |
+| model_bandwidth_agreement | <= 10 %, 0 / 50 / 100 uA | 6.53 | 8.80 | 6.25 | 4.17 | 8.80 % at ss_hot, 100 uA, met |
+| yr_impedance (own) | <= 25 ohm, 1 kHz to 300 MHz | 19.3 | 22.4 | 21.5 | 16.6 | 22.4 ohm at ss_hot, 0 uA, met |
+| yr_noise (own) | <= 61 uV rms, 1 to 300 MHz | 47.0 | | | | met |
+| trim_zero (own) | -1 to 1 mV | -0.04 | -0.45 | +0.30 | +0.27 | -0.45 mV at ss_hot, met |
+| trim_reach_high (own) | >= 10 mV | 12.88 | 14.33 | 11.92 | 12.42 | met |
+| trim_reach_low (own) | >= 10 mV | 13.80 | 15.31 | 12.81 | 13.32 | met |
+| trim_step (own) | 0 to 1 mV | 0.861 | 0.956 | 0.798 | 0.830 | met |
+| headroom_zb (own) | >= 0.12 V, 30 samples | | 0.130 | 0.136 | | met |
+| headroom_f (own) | >= 0.31 V, 30 samples | | 0.452 | 0.349 | | met |
+| headroom_mz (own) | >= 0.15 V, 30 samples | | 0.169 | 0.240 | | met |
+| headroom_out (own) | >= 0.12 V, 30 samples | | 0.454 | 0.318 | | met |
 
 doc/electrical.md, generated from the same run (`python3 doc/electrical.py`), gives every row's
 minimum, typical and maximum.
 
-The start-up rows stay open with a reason that starts with 'tool:': the combined model set's
-well junctions (pw2dn and pd2nw, series resistance 900e-12 ohm over the area) are below what
-ngspice resolves, so the supply ramp crawls at steps near 1e-14 s and the bench stops at its bound
-of 10000 points with no figure (at 0.35 to 0.93 us of the 1 us ramp). The same bench on the kit's
-noresistor junctions (`make startup-standin`, run by `make test`; 4 junctions swapped, the core as
-schematic) gives 67.80, 69.07, 68.67 and 66.42 dBOhm and a release of 2.18e-15, 1.55e-12,
-2.24e-17 and 5.14e-17 % at tt, ss_hot, ss_cold and ff_cold. The drawn core alone is signed off by
-`signoff run signoff/lynqor_core.toml`: SIGNOFF PASS, DRC clean, LVS matched (47 devices), 7606.8
-um2 (84.7 x 89.8 um, the GDS's bounding box), its own row core_transimpedance_tt met and the
-planted layout fault (tests/faults/pair_crosswired.patch) caught by LVS.
+The start-up rows are judged by signoff's own run: the supply ramp carries each well junction as
+a capacitor of its zero-bias value at ss_hot (benches/wells_cap0.inc, its largest as the ramp
+sweeps it up from zero), and the start-up device's current is read by its node voltages, since an
+extraction renumbers the devices: at nbi, I_MSU = I_MREF - I_M4, on copies of MREF and M4 at the
+drawn fingers' geometry that sit on buffered copies of nbi, n2 and VDD.
+
+Each drawn block alone, `signoff run signoff/lynqor_CELL.toml` (2026-12-25), every one SIGNOFF
+PASS with DRC clean and LVS matched:
+
+| block | its row | limit | tt | ss_hot | ss_cold | ff_cold | area |
+|---|---|---|---|---|---|---|---|
+| lynqor_bias | nb_current: one NB unit's current | 7.5 to 12.5 uA | | | 7.72 (worst) | 11.69 (highest) | 88,618 um2 |
+| lynqor_vref | yr_block_impedance: \|Z(YR)\| of the return alone, 0/50/100 uA | <= 25 ohm | | 21.27 (worst) | | 13.85 (least) | 92,775 um2 |
+| lynqor_core | core_transimpedance_tt (other blocks as schematic) | 67 to 69 dBOhm | 67.92 | | | | 7,606.8 um2 |
+| lynqor_trim | trim_block_step: current step into TN | 1 to 2 uA | | | 1.043 (worst) | 1.548 (highest) | 4,240.3 um2 |
+| lynqor_zbuf | zbuf_bandwidth: Z to ZB into the O buffer | >= 1500 MHz | | 2149 (worst) | | 3042 (highest) | 418.95 um2 |
+| lynqor_obuf | obuf_bandwidth: Z to OUT through both buffers | >= 1500 MHz | | | 1757 (worst) | 2714 (highest) | 1,687.9 um2 |
 
 ## The real-number model
 
@@ -128,14 +136,19 @@ input noise current. Its parameters come from one file a corner, model/params/CO
 the model bench (benches/model.py, bench model in signoff/lynqor.toml) writes from block runs of
 the transistors at that corner; `make model-params` copies them from the sign-off run. The model
 bench compares the model's own bandwidth (model/lynqor_ac.sv, in Icarus) with the transistors'
-at 0, 50 and 100 uA, both read against their response at 100 kHz (sign-off run, core extracted):
+at 0, 50 and 100 uA, both read against their response at 100 kHz (sign-off run, every block
+extracted):
 
 | corner | transistors, MHz (0 / 50 / 100 uA) | model, MHz | bw_error_pct | gain to Z at 50 uA, transistors / model |
 |---|---|---|---|---|
-| tt | 453.3 / 610.7 / 656.0 | 472.1 / 622.1 / 666.4 | 4.16 / 1.86 / 1.58 | 67.88 / 67.87 dBOhm |
-| ss_hot | 330.0 / 477.7 / 475.6 | 344.9 / 485.8 / 496.0 | 4.53 / 1.70 / 4.29 | 69.21 / 69.18 dBOhm |
-| ss_cold | 362.9 / 535.5 / 569.0 | 373.6 / 539.1 / 574.1 | 2.96 / 0.68 / 0.89 | 68.80 / 68.78 dBOhm |
-| ff_cold | 601.7 / 765.8 / 822.8 | 617.6 / 773.0 / 830.5 | 2.65 / 0.94 / 0.95 | 66.48 / 66.47 dBOhm |
+| tt | 469.7 / 591.6 / 626.0 | 494.2 / 625.1 / 666.9 | 5.23 / 5.66 / 6.53 | 67.95 / 67.94 dBOhm |
+| ss_hot | 334.7 / 463.9 / 448.9 | 359.0 / 486.5 / 488.4 | 7.26 / 4.87 / 8.80 | 69.26 / 69.24 dBOhm |
+| ss_cold | 391.7 / 522.6 / 551.5 | 413.4 / 552.1 / 585.9 | 5.54 / 5.64 / 6.25 | 68.88 / 68.87 dBOhm |
+| ff_cold | 617.7 / 741.3 / 786.7 | 635.6 / 766.7 / 819.5 | 2.89 / 3.42 / 4.17 | 66.55 / 66.55 dBOhm |
+
+The model reads high at every corner and photocurrent, by 2.9 to 8.8 %; on the tree before every
+block was drawn, with the combined set's well junctions, it read 0.7 to 4.5 %. The cause is not
+separated yet (doc/failures.md); the row holds.
 
 The long eye, `make -j4 model-eye` (model/lynqor_eye.sv, 10,160 PRBS7 bits at
 500 Mb/s, 0 to 100 uA, seed 1; scripts/model_eye.py judges 10,033 bits; plot doc/model_eye_ff_cold.png):
@@ -160,11 +173,12 @@ both sign-off runs):
 - tests/faults/pair_crosswired.patch (signoff/lynqor_core.toml): the two halves of a
   common-centroid pair cross-wired in the layout; LVS fails.
 - tests/faults/rz_half.patch (signoff/lynqor.toml): R_Z entered at half its length (L 5.21 um in
-  place of 10.42 um) in the device table, schematic and layout; transimpedance_tt fails, 62.62 to
-  62.90 dBOhm at tt in the sign-off run.
-- tests/faults/startup_gate.patch (signoff/lynqor.toml): the start-up device's gate on VDD. The
-  start-up rows stand on a 'tool:' row, so the stand-in catches it: `make startup-standin` on the
-  patched copy prints `release_pct over 1` (17.4 to 23.4 % at the four corners) and fails.
+  place of 10.42 um) in the device table, schematic and layout; transimpedance_tt fails, 62.74 to
+  62.96 dBOhm at tt in the sign-off run.
+- tests/faults/startup_gate.patch (signoff/lynqor.toml): the start-up device MSU's gate on VDD, in
+  the bias's device table, schematic and layout script (so that the drawn bias still matches its
+  planted schematic); startup_release fails at every corner, 17.0 to 23.1 % (16.97, 17.91, 20.50
+  and 23.07 % at ss_hot, ss_cold, tt and ff_cold in the sign-off run).
 
 ## Records
 
@@ -215,15 +229,11 @@ not a row, so it is listed here as a miss.
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason:
-
-- lynqor:spec:startup and lynqor:spec:startup_release, 'tool:' rows: signoff's start-up runs stall
-  on the combined set's well junctions and give no figure; the stand-in (`make startup-standin`)
-  meets both rows at every corner, as above.
-- Not built yet, from the plan (architecture, Layout and Modes), each a row of its own with no
-  colon in its key: the other five blocks' layouts, the top's with its LEF, and the low-gain mode,
-  whose overload rows wait for it; the overload and supply-rejection figures are records until
-  then (below).
+signoff/pending lists what is not built yet, from the plan (architecture, Layout and Modes), each
+a row of its own with no colon in its key: the top's layout (the macro, with its straps, YR's wire
+and its LEF) and the low-gain mode, whose overload rows wait for it; the overload and
+supply-rejection figures are records until then (below). Every row of signoff/lynqor.toml and of
+each block's configuration is met.
 
 `signoff run --release` was not run on this tree.
 
@@ -238,44 +248,44 @@ later with numpy, matplotlib and pytest.
 ## Commands for a fresh machine
 
 The main job: the whole front end with the 0 to 100 uA PRBS7 photocurrent at 500 Mb/s at
-typical, the core drawn; prints the eye figures and writes the eye plot build/eye_tt.png (about
-3 minutes):
+typical, every block drawn; prints the eye figures and writes the eye plot build/eye_tt.png (about
+3 minutes; the Makefile puts numpy and matplotlib into build/venv first):
 
-    python3 -m pip install numpy matplotlib pytest && make eye
+    make eye
 
-The tests that CI runs (`.ci/run` installs the packages, then calls this): builds the netlists
-and the drawn core from source, runs the project's own tests and the start-up stand-in, runs
-`signoff run` whole on signoff/lynqor_core.toml and signoff/lynqor.toml, and prints
-signoff/pending:
+The tests that CI runs (`.ci/run` installs make and python3-venv, then calls this): puts pytest,
+numpy and matplotlib into a virtual environment under build/venv (a system Python may refuse a
+plain pip install), builds the netlists and every drawn block from source, runs the project's own
+tests, runs `signoff run` whole on each block's configuration (signoff/lynqor_bias.toml, _core,
+_obuf, _trim, _vref, _zbuf) and then on signoff/lynqor.toml, and prints signoff/pending:
 
     make test
 
-The whole test run took 11.9 minutes on 8 cores from a clean clone (`bash .ci/run` with an empty
-HOME at commit eb63fd8, `make test` 709 s; its specification rows 554 s). It ended in SIGNOFF PASS
-for lynqor_core and SIGNOFF OPEN for lynqor, with everything that failed on signoff/pending. The
-whole sign-off run of signoff/lynqor.toml alone took its specification rows 645 s on 6 cores
-(`signoff run signoff/lynqor.toml -j 6`, 2026-12-25). The longest benches are the model bench
-(about 3 minutes a corner, one AC sweep more per photocurrent for YR), the eye (2.5 to 3.5
-minutes a corner, 420 ns of transient) and the start-up bench, which stops at its point bound.
+CI_TIME_TEXT The longest benches are the model bench (about 3 minutes a corner), the eye (2.5 to
+3.5 minutes a corner, 420 ns of transient) and the headroom rows' 30 samples at two corners; each
+block's own configuration takes under a minute.
 
 ## Files
 
 - xschem/: a device table (.dev) and its typed-out schematic (.sch) for each leaf cell;
   scripts/schgen.py types them out (scripts/trimgen.py types the trim's table). spice/lynqor.spice
-  is the top; spice/lynqor_wells.spice holds the isolated p-wells' junctions.
-- layout/lynqor_core.tcl draws the core (`make layout` writes build/layout/, with mc_well.txt, the
-  area and perimeter of MC's well); doc/lynqor_core_layout.png is a picture of it (`make
-  layout-png`).
+  is the top; spice/lynqor_wells.spice holds the four well junctions.
+- layout/: one Magic script a block (lynqor_bias.tcl, lynqor_vref.tcl, lynqor_core.tcl,
+  lynqor_trim.tcl, lynqor_zbuf.tcl, lynqor_obuf.tcl) over one helper file, lynqor_lib.tcl; `make
+  layout` writes build/layout/ (cells, GDS, and each isolated well's area and perimeter,
+  *_well.txt); doc/CELL_layout.png are pictures of them (`make layout-png`).
 - benches/: one ngspice deck a row (tz, zin, zcap, noise, offset, eye, supply, loops, startup),
-  the project's own (trim, headroom, yr, core_tz) and the record decks (ea, noise_parts,
-  mz_floor, psrr, overload); fixture.inc, blocks.inc, photodiode.inc and wells_cap.inc are the
-  shared bench parts; eye.py, overload.py and noise_parts.py are measurement scripts (product
-  code, tested in tests/), and model.py with model_blocks.sp is the model bench.
+  the project's own (trim, headroom, yr, core_tz, and one a block: bias_nb, vref_yr, trim_step,
+  zbuf_bw, obuf_bw), the well junctions' capacitance (well_caps) and the record decks (ea,
+  noise_parts, mz_floor, psrr, overload); fixture.inc, blocks.inc, photodiode.inc, wells_cap.inc
+  and wells_cap0.inc are the shared bench parts; eye.py, overload.py and noise_parts.py are
+  measurement scripts (product code, tested in tests/), and model.py with model_blocks.sp is the
+  model bench.
 - signoff/lynqor.limits.toml is the locked copy of the limits; signoff/lynqor.toml adds the cells,
-  the drawn core, benches and the project's own rows; signoff/lynqor_core.toml signs off the drawn
-  core alone; signoff/pending lists what is not met or not built.
-- runs/records.toml and scripts/records.sh: the record runs; scripts/startup_standin.py: the
-  start-up stand-in; scripts/overload_plot.py: the overload plots (`make overload-plots`).
+  every drawn block, benches and the project's own rows; signoff/lynqor_CELL.toml signs off each
+  drawn block alone; signoff/pending lists what is not built yet.
+- runs/records.toml and scripts/records.sh: the record runs; scripts/overload_plot.py: the
+  overload plots (`make overload-plots`).
 - doc/failures.md: every design failure met, its cause and fix; doc/design_review.rst: the review
   cases and the run that covers each.
 - doc/datasheet.md: the datasheet (design, pins, conditions, trim, application notes, supply

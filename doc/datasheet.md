@@ -3,9 +3,9 @@
 Transimpedance front end for a 500 Mb/s optical receiver, SKY130, 1.8 V devices only.
 
 Every figure here names the run that made it. "The sign-off run" is `signoff run
-signoff/lynqor.toml` (the run that `make test` makes), of 2026-12-25, with lynqor_core simulated
-from its drawn layout (Magic extraction, capacitance only) and the other five blocks as schematic
-with estimated wire loads. The corners are those of the locked limits (signoff/lynqor.limits.toml):
+signoff/lynqor.toml` (the run that `make test` makes), of 2026-12-25, with every block simulated
+from its drawn layout (Magic extraction, capacitance only), the well junctions at their drawn sizes
+and estimated wire loads between the blocks. The corners are those of the locked limits (signoff/lynqor.limits.toml):
 
 | corner | process | VDD | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -23,14 +23,14 @@ p-well. The photocurrent passes through MC into F and through the common-gate MZ
 gain of 1 that no device ratio sets, with no current mirror in the signal path. R_Z (res_high_po,
 about 2.5 kOhm) returns Z to YR and sets 68 dBOhm. YR is an active return: a regulated common gate
 senses YR and a shunt sinks R_Z's current, on 91 pF of MIM with 10 ohm in series, so that YR's
-impedance stays at most 20.5 ohm from 1 kHz to 300 MHz and the gain is flat from 1 kHz on. Quiet
+impedance stays at most 22.4 ohm from 1 kHz to 300 MHz and the gain is flat from 1 kHz on. Quiet
 degenerated sources I_X, I_F and I_0 carry the standing currents; a constant-gm bias with a
 start-up that lets go feeds every line, filtered at 25 kHz or lower. Two source followers
 (nfet_01v8_lvt in its own p-well, then pfet_01v8 in its own n-well) carry Z to OUT, which drives
 100 fF. A 5-bit offset-binary trim steers current into the error amplifier's fold node to null
-X - Y; its zero code holds within 1 mV at every corner. The core is drawn
-(layout/lynqor_core.tcl, Magic) and passes DRC and LVS (`signoff run signoff/lynqor_core.toml`:
-SIGNOFF PASS, 7606.8 um2).
+X - Y; its zero code holds within 1 mV at every corner. Every block is drawn (layout/, Magic) and
+passes DRC and LVS alone (`signoff run signoff/lynqor_CELL.toml`, SIGNOFF PASS each; section 12);
+the six blocks take 195,346 um2, most of it the bias's and the return's MIM.
 
 ## 2. Block diagram
 
@@ -52,10 +52,10 @@ SIGNOFF PASS, 7606.8 um2).
 
 | pin | type | level | what it is |
 |---|---|---|---|
-| VDD | supply | 1.71 to 1.89 V | supply, 1.64 mA at tt (sign-off run, supply row) |
+| VDD | supply | 1.71 to 1.89 V | supply, 1.72 mA at tt (sign-off run, supply row) |
 | VSS | ground | 0 V | ground, substrate |
 | IN | analog input | 0.85 V at tt (X = Y = 0.47 VDD) | the photodiode's anode; the photocurrent flows into IN |
-| OUT | analog output | 1.33 V at tt and 50 uA (model/params/tt.txt, vo_op) | O, rises with the photocurrent; rated into 100 fF |
+| OUT | analog output | 1.24 V at tt and 50 uA (model/params/tt.txt, vo_op) | O, rises with the photocurrent; rated into 100 fF |
 | TRIM4..TRIM0 | static digital inputs | 0 or VDD | offset trim code; 10000 is zero, a higher code lowers X (section 6) |
 
 Z, YR and the bias lines are internal: there is no pin to decouple or load.
@@ -77,33 +77,33 @@ on the supply.
 
 ## 5. Electrical characteristics
 
-The table of every row, with min, typical and max over the corners, the netlist (lynqor_core
-extracted, the rest schematic) and the run, is doc/electrical.md, written by doc/electrical.py
-from the sign-off run's spec/values.csv and report.json (`python3 doc/electrical.py`). Its main
-lines, from the same run:
+The table of every row, with min, typical and max over the corners, the netlist (every block
+extracted) and the run, is doc/electrical.md, written by doc/electrical.py from the sign-off run's
+spec/values.csv and report.json (`python3 doc/electrical.py`). Its main lines, from the same run:
 
 | parameter | condition | min | typ (tt) | max | limit | unit |
 |---|---|---|---|---|---|---|
-| transimpedance to Z | 100 kHz, 0/50/100 uA | 66.32 (ff_cold) | 67.68 / 67.88 / 67.89 | 69.21 (ss_hot) | 67 to 69 at tt, 66 to 69.5 at every corner | dBOhm |
-| flatness of the gain to Z | 1 kHz to 10 MHz against 100 kHz | 0.031 (ss_cold) | 0.039 to 0.054 | 0.057 (ff_cold) | at most 0.3 (own row) | dB |
-| bandwidth to O | -3 dB from 100 kHz, 0/50/100 uA | 330.1 (ss_hot, 0 uA) | 453 / 611 / 656 | 823.1 (ff_cold, 100 uA) | at least 250 (300 stretch, slow corners) | MHz |
-| input impedance at X | largest, 1 kHz to 100 MHz | 36.6 (ff_cold) | 53.2 to 58.8 | 86.8 (ss_hot, 0 uA) | at most 100 | ohm |
-| capacitance at Z | 100 MHz | 101.5 (ff_cold) | 109.2 | 122.3 (ss_hot) | at most 160 | fF |
-| input noise current | 1 to 300 MHz, tt | | 142.2 | | at most 150 | nA rms |
-| offset sigma X - Y | trim at zero code, 50 samples | | 2.06 | | at most 3 | mV |
-| eye opening at O | PRBS7, 500 Mb/s, 0 to 100 uA | 99.31 (ss_hot) | 99.98 | 99.99 (ss_cold) | at least 70 | % |
-| supply current | tt, photocurrent excluded | | 1.64 | | at most 2.5 | mA |
-| follower loop phase margin | 0/50/100 uA | 50.2 (ff_cold, 100 uA) | 51.9 to 56.8 | 60.6 (ss_cold) | at least 45 | deg |
-| YR's impedance | largest, 1 kHz to 300 MHz, 0/50/100 uA | 12.4 (ff_cold) | 14.2 to 15.5 | 20.5 (ss_hot, 0 uA) | at most 25 (own row) | ohm |
-| noise at YR | 1 to 300 MHz, 50 uA, tt | | 52.1 | | at most 61 (own row) | uV rms |
-| model bandwidth agreement | 0/50/100 uA | 0.68 (ss_cold, 50 uA) | 4.16 / 1.86 / 1.58 | 4.53 (ss_hot, 0 uA) | at most 10 | % |
-| X - Y at zero trim code | nominal devices | -0.58 (ss_hot) | +0.04 | +0.60 (ff_cold) | -1 to 1 (own row) | mV |
-| start-up gain, release | 1 us ramp from 0 V | no figure (section 10) | | | 66 dBOhm, 1 % | |
+| transimpedance to Z | 100 kHz, 0/50/100 uA | 66.41 (ff_cold) | 67.76 / 67.95 / 67.96 | 69.26 (ss_hot) | 67 to 69 at tt, 66 to 69.5 at every corner | dBOhm |
+| flatness of the gain to Z | 1 kHz to 10 MHz against 100 kHz | 0.024 (ss_cold) | 0.031 to 0.041 | 0.050 (ss_hot) | at most 0.3 (own row) | dB |
+| bandwidth to O | -3 dB from 100 kHz, 0/50/100 uA | 334.7 (ss_hot, 0 uA) | 470 / 592 / 626 | 786.9 (ff_cold, 100 uA) | at least 250 (300 stretch, slow corners) | MHz |
+| input impedance at X | largest, 1 kHz to 100 MHz | 35.9 (ff_cold) | 51.7 to 55.4 | 82.9 (ss_hot, 0 uA) | at most 100 | ohm |
+| capacitance at Z | 100 MHz | 103.6 (ff_cold) | 111.7 | 125.9 (ss_hot) | at most 160 | fF |
+| input noise current | 1 to 300 MHz, tt | | 142.3 | | at most 150 | nA rms |
+| offset sigma X - Y | trim at zero code, 50 samples | | 1.37 | | at most 3 | mV |
+| eye opening at O | PRBS7, 500 Mb/s, 0 to 100 uA | 97.88 (ss_hot) | 99.97 | 99.98 (ss_cold, ff_cold) | at least 70 | % |
+| supply current | tt, photocurrent excluded | | 1.72 | | at most 2.5 | mA |
+| follower loop phase margin | 0/50/100 uA | 51.8 (ff_cold, 100 uA) | 53.5 to 57.8 | 61.6 (ss_cold) | at least 45 | deg |
+| YR's impedance | largest, 1 kHz to 300 MHz, 0/50/100 uA | 14.4 (ff_cold) | 16.5 to 19.3 | 22.4 (ss_hot, 0 uA) | at most 25 (own row) | ohm |
+| noise at YR | 1 to 300 MHz, 50 uA, tt | | 47.0 | | at most 61 (own row) | uV rms |
+| model bandwidth agreement | 0/50/100 uA | MODEL_MIN | MODEL_TT | MODEL_MAX | at most 10 | % |
+| X - Y at zero trim code | nominal devices | -0.45 (ss_hot) | -0.04 | +0.30 (ss_cold) | -1 to 1 (own row) | mV |
+| start-up: gain after the ramp | 1 us ramp from 0 V, then 10 uA | 66.44 (ff_cold) | 67.80 | 68.88 (ss_hot) | at least 66 | dBOhm |
+| start-up device's current after the ramp | share of the reference branch | 2.3e-6 (ss_cold) | 4.7e-6 | 4.8e-6 (ff_cold) | at most 1 | % |
 
-Start-up, from the stand-in on the kit's noresistor junctions (`make startup-standin`, run by
-`make test`, the core as schematic): transimpedance after the ramp 67.80, 69.07, 68.67, 66.42
-dBOhm and start-up device current 2.18e-15, 1.55e-12, 2.24e-17, 5.14e-17 % of the reference branch
-at tt, ss_hot, ss_cold, ff_cold.
+Start-up: the supply ramps from 0 V in 1 us, the photocurrent steps to 10 uA at 120 us, after the
+25 kHz line filters have settled. The well junctions sit on the ramp as capacitors of their
+zero-bias value at ss_hot (benches/wells_cap0.inc), and the start-up device's current is read by
+KCL at nbi on copies of MREF and M4 that sit on the drawn circuit's node voltages.
 
 ## 6. Trim
 
@@ -113,17 +113,18 @@ lowering X. From the sign-off run (trim bench, nominal devices):
 
 | corner | X at 10000 (mV from Y) | 00000 raises X by (mV) | 11111 lowers X by (mV) | mean step (mV) |
 |---|---|---|---|---|
-| tt | +0.04 | 13.66 | 12.74 | 0.852 |
-| ss_hot | -0.58 | 15.37 | 14.34 | 0.958 |
-| ss_cold | +0.09 | 12.90 | 11.96 | 0.802 |
-| ff_cold | +0.60 | 12.99 | 12.15 | 0.811 |
+| tt | -0.04 | 13.80 | 12.88 | 0.861 |
+| ss_hot | -0.45 | 15.31 | 14.33 | 0.956 |
+| ss_cold | +0.30 | 12.81 | 11.92 | 0.798 |
+| ff_cold | +0.27 | 13.32 | 12.42 | 0.830 |
 
 X - Y at a code, to the step's accuracy: (X at 10000) - (code - 16) x (mean step), the code read
 as a binary number (00000 = 0, 10000 = 16, 11111 = 31). The zero code holds because the
 half-scale and every unit are built from the tail's unit device (MNT's finger, L 0.5 um) at a
 matched drain voltage, and G's load diode sees the load's own drain voltage through a cascode.
-With the offset sigma of 2.06 mV (tt) the range of at least 11.96 mV each way covers more than
-5.8 sigma at every corner. At the record crossings (runs/records.toml, `make records`) the zero
+With the offset sigma of 1.37 mV (tt) the range of at least 11.92 mV each way covers more than
+8.6 sigma at every corner. The half-scale and the units are one common-centroid array in
+lynqor_trim on one ground tap (section 12). At the record crossings (runs/records.toml, `make records`) the zero
 code reads -0.87 to +2.06 mV (ff, 85 C, 1.71 V with high resistors the largest); a product trims at
 its operating point.
 
@@ -152,23 +153,23 @@ every bench). The cathode goes to a quiet supply; the benches tie it to VDD.
 
 R_Z returns to YR, an active return inside lynqor_vref: M1 (nfet_01v8_lvt, W 180, in its own
 p-well with the body on YR) holds YR at its level as a regulated common gate, the follower MSF
-drives the shunt M2, which sinks R_Z's 0 to 100 uA beside the loop's own 150 uA, and C2 (91 pF of
+drives the shunt M2, which sinks R_Z's 0 to 100 uA beside the loop's own 170 uA, and C2 (91 pF of
 cap_mim_m3_1 with RS, 10 ohm, in series) takes over above the loop's reach; RS damps the loop's
 inductive rise against C2, so no resonance stands above 25 ohm. The largest |Z(YR)| from 1 kHz to
-300 MHz is 15.5 ohm at tt and 20.5 ohm at ss_hot (0 uA, near 75 MHz), against 25 ohm (own row
+300 MHz is 19.3 ohm at tt and 22.4 ohm at ss_hot (0 uA, near 70 MHz), against 25 ohm (own row
 yr_impedance, sign-off run; doc/yr_impedance.png). YR's level comes from a 1/27 copy of the first
 divider with a weak-inversion diode, so it falls with temperature as Z's window does, and M1's
-replica MR sets M1's gate from it; its noise at YR is 52.1 uV rms from 1 to 300 MHz at tt (own row
+replica MR sets M1's gate from it; its noise at YR is 47.0 uV rms from 1 to 300 MHz at tt (own row
 yr_noise, limit 61), which reaches Z in full. YR has no pin and needs nothing outside; its loop
 settles within 50 ns (doc/failures.md, the eye bench).
 
 ### 7.3 Low-frequency gain
 
-The gain to Z is flat from 1 kHz: it departs from its 100 kHz value by at most 0.057 dB up to
-10 MHz at every corner and photocurrent (own row flatness, sign-off run), and YR's 8 to 13 ohm at
-50 uA (model/params, r_yr) adds under 0.05 dB to R_Z's 2.2 to 3.0 kOhm. A decision circuit behind
+The gain to Z is flat from 1 kHz: it departs from its 100 kHz value by at most 0.050 dB up to
+10 MHz at every corner and photocurrent (own row flatness, sign-off run), and YR's 9.7 to 12.3 ohm
+at 50 uA (model/params, r_yr) adds under 0.05 dB to R_Z's 2.2 to 3.0 kOhm. A decision circuit behind
 OUT sees no baseline shift with the pattern's density. The DC level of OUT rises with the mean
-photocurrent (1.33 V at 50 uA at tt, 1.20 to 1.42 V over the corners, model/params vo_op); a
+photocurrent (1.24 V at 50 uA at tt, 1.11 to 1.31 V over the corners, model/params vo_op); a
 DC-coupled slicer should take its threshold from a filtered OUT, not from a fixed level.
 
 ### 7.4 Supply rejection
@@ -372,12 +373,12 @@ Each figure is printed by its bench as `name = number`; signoff judges each prin
 
 ## 10. Open items
 
-signoff/pending lists what is not met: the two start-up rows, which signoff's start-up runs can't
-give a figure for (the combined set's well junctions stall the ramp; the stand-in above runs the
-same bench on the kit's noresistor junctions and meets both at every corner). Both circuit faults
-(R_Z at half its length, the start-up device's gate on VDD) and the layout fault (a
-common-centroid pair cross-wired) are planted by the sign-off and caught. Not built yet, and
-listed on signoff/pending as well: the other blocks' layouts, the top's, and the low-gain mode.
+signoff/pending lists what is not built yet: the top's layout (the macro: placement, supply
+straps, YR's wire, its LEF and the headline row on the whole extracted layout) and the low-gain
+mode. Every row of the sign-off run is met, and each block's own configuration ends in SIGNOFF
+PASS. The three planted faults are caught: R_Z at half its length (transimpedance_tt), the
+start-up device's gate on VDD (startup_release) and a common-centroid pair cross-wired in the
+core's layout (LVS).
 
 ## 11. Plots
 
@@ -390,10 +391,52 @@ From the sign-off run unless stated:
 - doc/zin.png: |Zin| against frequency at 0, 50 and 100 uA, each corner.
 - doc/noise_density.png: input noise current density against frequency (tt, where the row is
   judged).
-- doc/eye_worst.png: the transistors' eye at ss_hot, the corner with the lowest opening (99.31 %);
+- doc/eye_worst.png: the transistors' eye at ss_hot, the corner with the lowest opening (97.88 %);
   doc/eye_tt.png the eye at tt (scripts/eye_plot.py on the same run's waveform).
 - doc/overload_tt.png, doc/overload_ss_cold.png: O through the 300 uA and 1 mA bursts (`make
   records`, then `make overload-plots`).
 - doc/model_eye_ff_cold.png: the model's long eye with noise at ff_cold, its lowest opening (`make
   -j4 model-eye`).
-- doc/lynqor_core_layout.png: the drawn core (`make layout-png`).
+- doc/lynqor_bias_layout.png, lynqor_vref_layout.png, lynqor_core_layout.png,
+  lynqor_trim_layout.png, lynqor_zbuf_layout.png, lynqor_obuf_layout.png: the drawn blocks (`make
+  layout-png`; section 12).
+
+## 12. Layout
+
+Every block is drawn by one short Magic Tcl script over a shared helper file
+(layout/lynqor_lib.tcl: device placement by centre, straps, vias, pins, tap rings, res_high_po
+segments, MIM arrays, the isolated p-well) and signed off alone by its own configuration
+(DRC in KLayout and Magic, LVS in Netgen, one row on the block with its extracted capacitance at
+the four corners). The top is not drawn yet: spice/lynqor.spice joins the extracted blocks with
+estimated wire loads.
+
+| block | script | area (bounding box) | its own row, worst of the four corners | sign-off |
+|---|---|---|---|---|
+| lynqor_bias | layout/lynqor_bias.tcl | 88,618 um2 (289.6 x 306.1 um) | one NB unit's current 7.72 uA at ss_cold (7.5 to 12.5) | signoff/lynqor_bias.toml, SIGNOFF PASS |
+| lynqor_vref | layout/lynqor_vref.tcl | 92,775 um2 (433.8 x 213.9 um) | the return's impedance alone 21.27 ohm at ss_hot (at most 25) | signoff/lynqor_vref.toml, SIGNOFF PASS |
+| lynqor_core | layout/lynqor_core.tcl | 7,606.8 um2 (84.7 x 89.8 um) | transimpedance at tt 67.92 dBOhm (67 to 69), the other blocks as schematic | signoff/lynqor_core.toml, SIGNOFF PASS, with the planted cross-wired pair caught by LVS |
+| lynqor_trim | layout/lynqor_trim.tcl | 4,240.3 um2 (49.8 x 85.1 um) | step of the current into TN 1.043 uA at ss_cold (1 to 2) | signoff/lynqor_trim.toml, SIGNOFF PASS |
+| lynqor_zbuf | layout/lynqor_zbuf.tcl | 418.95 um2 (20.1 x 20.9 um) | Z to ZB 2149 MHz at ss_hot (at least 1500) | signoff/lynqor_zbuf.toml, SIGNOFF PASS |
+| lynqor_obuf | layout/lynqor_obuf.tcl | 1,687.9 um2 (42.5 x 39.7 um) | Z to OUT through both buffers 1757 MHz at ss_cold (at least 1500) | signoff/lynqor_obuf.toml, SIGNOFF PASS |
+
+The matched groups: the core's N and P pairs in ABBA with end-finger dummies and its PMOS set
+interdigitated (row D); the bias's devices on nbi (MREF, M2, MSD, MB3, MC4) and on n2 (M3, M4,
+MB1, MQ1, MC1) each in one interdigitated strip with end-finger dummies; the vref's NB copies
+(MRC, MBR, MBD) in ABCCBA and MPRD with MPR in ABBA pairs; the trim's units and half-scale in one
+array of nine strips (one a series position), every bit's and the half-scale's fingers mirrored
+about the array's centre, on one VSS strap. The MIM arrays (36 units in the bias, 58 in the vref)
+keep metal 3 and 4 to themselves. Magic extracts no well junction; each isolated well's area and
+perimeter, as the scripts print them, stand in spice/lynqor_wells.spice:
+
+| well | node, to | area | perimeter | at ss_hot, at its node's bias |
+|---|---|---|---|---|
+| MC's p-well (core) | X, deep n-well on VDD | 96.35 um2 | 39.38 um | 47.8 fF |
+| M1's p-well (Z buffer) | ZB, deep n-well on VDD | 70.45 um2 | 33.68 um | 34.2 fF |
+| M1 and MR's p-well (vref) | YR, deep n-well on VDD | 322.58 um2 | 84.12 um | 142.8 fF |
+| M1's n-well (O buffer) | OUT, substrate | 209.85 um2 | 62.38 um | 45.4 fF |
+
+Magic's extraction also gives every well 120 aF/um2 to what lies under it, so each well's
+capacitance is counted twice in part (about 25 fF at OUT), on the side of more capacitance. The
+pictures: doc/lynqor_bias_layout.png, lynqor_vref_layout.png, lynqor_core_layout.png,
+lynqor_trim_layout.png, lynqor_zbuf_layout.png and lynqor_obuf_layout.png (`make layout-png`).
+The block areas and rows are from `signoff run signoff/lynqor_CELL.toml`, 2026-12-25.
