@@ -188,8 +188,8 @@ extracted (capacitance only) and the well junctions at their drawn sizes, unless
      - spice/lynqor_wells.spice carries the junction at the drawn area and perimeter in every
        simulated netlist, once; the layout script writes the area and perimeter it drew; the
        long transients take a capacitor of its ss_hot value (47.8 fF), as for the Z buffer's
-       junction (30.2 fF), doc/failures.md.
-     - tests/test_mc_well.py (netlist against build/layout/mc_well.txt, one include a deck, the
+       junction (34.2 fF at its drawn size), doc/failures.md.
+     - tests/test_wells.py (netlist against build/layout/mc_well.txt, one include a deck, the
        Z buffer's junction counted once); rows tz, zin and loops at every corner.
    * - R24
      - F - Z at ss_hot and 100 uA only 37 mV over MZ's VDsat, and the Z buffer's sink 19 to 60 mV
@@ -269,6 +269,6 @@ The two points taken into the plan without a fault number:
 - The X loop's closed-loop poles and their peaking: the real-number model carries the loop through
   Zin = (R_in + s L_in) || R_P || 1/(s C_X) with the photodiode's capacitance, read off the zin run
   at each corner and photocurrent (benches/model.py); row model_bandwidth_agreement holds within
-  4.53 % at every corner (``signoff run signoff/lynqor.toml``, bench model).
+  7.75 % at every corner (``signoff run signoff/lynqor.toml``, bench model).
 - The 25 kHz line filters' 30 us settling: the start-up bench steps the photocurrent at 120 us,
   after the lines and Z have settled, and checks Z before the step.

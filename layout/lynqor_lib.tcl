@@ -182,6 +182,19 @@ proc res {name w L n x y e} {
 proc t1 {n} {lindex $::dev($n) 0}
 proc t2 {n} {lindex $::dev($n) 1}
 
+# a gate strip's gate: the pads of both sides joined on the right on m1, out on m2 at y to x2, up
+# to m3 there with the pin NET on it
+proc gateout {n y x2 net} {
+  set xg [expr {[colx $n [g $n 4]] + 0.6}]
+  grail $n t "" $xg; grail $n b "" $xg
+  vw m1 $xg [pady $n b] [pady $n t] 0.23
+  v1 $xg $y
+  hw m2 $y $xg $x2
+  v2 $x2 $y
+  vw m3 $x2 [expr {$y-0.6}] [expr {$y+0.6}]
+  pin $net m3 $x2 [expr {$y+0.45}]
+}
+
 # an isolated p-well on deep n-well centred at (x, y), its body ring (p taps) at half sizes hx hy:
 # the deep n-well, the n-well frame and its n tap ring (the caller ties it to VDD), the p-well
 # inside; the p-well's junction printed as NAME (`well`). Returns the deep n-well's, the frame's

@@ -37,15 +37,8 @@ ring p [expr {$x1-$gx}] [expr {$y1-$gy}] [expr {$x1+$gx}] [expr {$y1+$gy}]
 hw m2 $yv [expr {$x1-$gx}] [colx M1 1] 0.8
 v1 [expr {$x1-$gx}] $yv
 # gate ZB: pads of both sides joined on the right, out over the rings on m2
-set xg [expr {[colx M1 $NF(M1)] + 0.6}]
-grail M1 t "" $xg; grail M1 b "" $xg
-vw m1 $xg [pady M1 b] [pady M1 t] 0.23
-v1 $xg $y1
 set xzb [expr {$x1 + $gx + 1.0}]
-hw m2 $y1 $xg $xzb
-v2 $xzb $y1
-vw m3 $xzb [expr {$y1-0.6}] [expr {$y1+0.6}]
-pin ZB m3 $xzb [expr {$y1+0.45}]
+gateout M1 $y1 $xzb ZB
 
 # M2 above, in its n-well on VDD: drains (OUT) on the odd columns, sources (VDD) on the even
 set hx2 [expr {$NF(M2)*[pitch $L(M2)]/2 + 0.145 + 1.2}]

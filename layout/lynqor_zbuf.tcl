@@ -33,15 +33,8 @@ hw m2 [expr {$by+1.2}] [colx M1 1] [expr {$bx+$tr}] 0.8
 v1 [expr {$bx+$tr}] [expr {$by+1.2}]
 pin VDD m1 [expr {$bx-$tr+0.15}] $by
 # gate Z: pads of both sides joined on the right, out over the rings on m2
-set xg [expr {[colx M1 $NF(M1)] + 0.6}]
-grail M1 t "" $xg; grail M1 b "" $xg
-vw m1 $xg [pady M1 b] [pady M1 t] 0.23
-v1 $xg $by
 set xz [expr {$bx+$ox+0.8}]
-hw m2 $by $xg $xz
-v2 $xz $by
-vw m3 $xz [expr {$by-0.6}] [expr {$by+0.6}]
-pin Z m3 $xz [expr {$by+0.45}]
+gateout M1 $by $xz Z
 
 # M2 under the block: drains (ZB) on the odd columns, sources (VSS) on the even
 set y2 [expr {$by - $oy - 2.0 - $w(M2)/2}]

@@ -1,7 +1,8 @@
 """Every isolated well's junction (review R29): Magic extracts none, so each stands in
 spice/lynqor_wells.spice at the area and perimeter that its block's layout script prints, is
 instantiated once in every simulated netlist, is in no schematic, and has a capacitor stand-in
-for the long transients (benches/wells_cap.inc)."""
+for the long transients (benches/wells_cap.inc) and for the start-up ramp at zero bias
+(benches/wells_cap0.inc)."""
 import pathlib
 import re
 
@@ -85,12 +86,14 @@ def test_no_schematic_carries_a_well_junction(name):
 
 
 @pytest.mark.parametrize("name", sorted(WELLS))
-def test_stand_ins_are_capacitors(name):
-    assert 10 < stand_in("benches/wells_cap.inc", name) < 500
+def test_stand_ins_are_capacitors_the_zero_bias_one_the_larger(name):
+    biased = stand_in("benches/wells_cap.inc", name)
+    zero = stand_in("benches/wells_cap0.inc", name)
+    assert 10 < biased < zero < 500
 
 
 def test_every_deck_with_the_top_carries_one_set_of_junctions():
-    pattern = r"^\.include (\.\./spice/lynqor_wells\.spice|wells_cap\.inc)$"
+    pattern = r"^\.include (\.\./spice/lynqor_wells\.spice|wells_cap\.inc|wells_cap0\.inc)$"
     decks = sorted((ROOT / "benches").glob("*.sp"))
     assert len(decks) > 10
     for deck in decks:
@@ -99,9 +102,9 @@ def test_every_deck_with_the_top_carries_one_set_of_junctions():
             assert len(re.findall(pattern, text, re.M)) == 1, f"{deck.name}: junctions missing or twice"
 
 
-def test_the_start_up_ramp_carries_the_junctions_themselves():
+def test_the_start_up_ramp_uses_the_zero_bias_stand_ins():
     text = (ROOT / "benches/startup.sp").read_text()
-    assert re.findall(r"^\.include (\S*well\S*)$", text, re.M) == ["../spice/lynqor_wells.spice"]
+    assert re.findall(r"^\.include (\S*well\S*)$", text, re.M) == ["wells_cap0.inc"]
 
 
 def test_the_noresistor_models_are_tied_to_the_corner():

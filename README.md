@@ -93,7 +93,7 @@ as the locked limits define them. The headline row comes first.
 | loop_phase_margin | >= 45 degrees | 53.5 | 54.7 | 55.5 | 51.8 | 51.8 at ff_cold, met |
 | startup | >= 66 dBOhm | 67.80 | 68.88 | 68.70 | 66.44 | 66.44 at ff_cold, met |
 | startup_release | <= 1 % | 4.7e-6 | 3.2e-6 | 2.3e-6 | 4.8e-6 | met |
-| model_bandwidth_agreement | <= 10 %, 0 / 50 / 100 uA | 6.53 | 8.80 | 6.25 | 4.17 | 8.80 % at ss_hot, 100 uA, met |
+| model_bandwidth_agreement | <= 10 %, 0 / 50 / 100 uA | 5.78 | 7.75 | 4.69 | 3.89 | 7.75 % at ss_hot, 100 uA, met |
 | yr_impedance (own) | <= 25 ohm, 1 kHz to 300 MHz | 19.3 | 22.4 | 21.5 | 16.6 | 22.4 ohm at ss_hot, 0 uA, met |
 | yr_noise (own) | <= 61 uV rms, 1 to 300 MHz | 47.0 | | | | met |
 | trim_zero (own) | -1 to 1 mV | -0.04 | -0.45 | +0.30 | +0.27 | -0.45 mV at ss_hot, met |
@@ -141,24 +141,25 @@ extracted):
 
 | corner | transistors, MHz (0 / 50 / 100 uA) | model, MHz | bw_error_pct | gain to Z at 50 uA, transistors / model |
 |---|---|---|---|---|
-| tt | 469.7 / 591.6 / 626.0 | 494.2 / 625.1 / 666.9 | 5.23 / 5.66 / 6.53 | 67.95 / 67.94 dBOhm |
-| ss_hot | 334.7 / 463.9 / 448.9 | 359.0 / 486.5 / 488.4 | 7.26 / 4.87 / 8.80 | 69.26 / 69.24 dBOhm |
-| ss_cold | 391.7 / 522.6 / 551.5 | 413.4 / 552.1 / 585.9 | 5.54 / 5.64 / 6.25 | 68.88 / 68.87 dBOhm |
-| ff_cold | 617.7 / 741.3 / 786.7 | 635.6 / 766.7 / 819.5 | 2.89 / 3.42 / 4.17 | 66.55 / 66.55 dBOhm |
+| tt | 469.7 / 591.6 / 626.0 | 492.9 / 622.5 / 662.2 | 4.94 / 5.22 / 5.78 | 67.95 / 67.94 dBOhm |
+| ss_hot | 334.7 / 463.9 / 448.9 | 355.6 / 483.0 / 483.7 | 6.23 / 4.12 / 7.75 | 69.26 / 69.24 dBOhm |
+| ss_cold | 391.7 / 522.6 / 551.5 | 409.4 / 545.8 / 577.4 | 4.51 / 4.44 / 4.69 | 68.88 / 68.87 dBOhm |
+| ff_cold | 617.7 / 741.3 / 786.7 | 634.6 / 765.4 / 817.3 | 2.73 / 3.25 / 3.89 | 66.55 / 66.55 dBOhm |
 
-The model reads high at every corner and photocurrent, by 2.9 to 8.8 %; on the tree before every
-block was drawn, with the combined set's well junctions, it read 0.7 to 4.5 %. The cause is not
-separated yet (doc/failures.md); the row holds.
+The model reads high at every corner and photocurrent, by 2.7 to 7.8 %; on the tree before every
+block was drawn it read 0.7 to 4.5 %. Part of the change was the buffers' pole pair, which no
+longer peaks and which the bench now reads for any q; the rest sits at 100 uA, where the model's
+response falls on its X loop's resonance edge (doc/failures.md). The row holds.
 
 The long eye, `make -j4 model-eye` (model/lynqor_eye.sv, 10,160 PRBS7 bits at
 500 Mb/s, 0 to 100 uA, seed 1; scripts/model_eye.py judges 10,033 bits; plot doc/model_eye_ff_cold.png):
 
 | corner | opening with noise | without noise | noise at O | Q | bit-error estimate |
 |---|---|---|---|---|---|
-| tt | 98.63 % (215.6 mV) | 100.00 % | 0.444 mV rms | 246 | 10^-13164 |
-| ss_hot | 98.65 % (251.5 mV) | 100.00 % | 0.506 mV rms | 252 | 10^-13760 |
-| ss_cold | 98.81 % (240.2 mV) | 100.00 % | 0.426 mV rms | 285 | 10^-17651 |
-| ff_cold | 98.47 % (182.5 mV) | 100.00 % | 0.413 mV rms | 224 | 10^-10912 |
+| tt | 98.65 % (215.4 mV) | 100.00 % | 0.444 mV rms | 246 | 10^-13114 |
+| ss_hot | 98.65 % (250.9 mV) | 100.00 % | 0.507 mV rms | 251 | 10^-13694 |
+| ss_cold | 98.82 % (241.4 mV) | 100.00 % | 0.429 mV rms | 285 | 10^-17583 |
+| ff_cold | 98.48 % (181.2 mV) | 100.00 % | 0.410 mV rms | 224 | 10^-10906 |
 
 The bit-error estimate counts the front end's own input noise alone. The model's own tests
 (tests/test_model.py) check a known gain and pole against its -3 dB point, a realistic set against

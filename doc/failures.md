@@ -265,7 +265,7 @@ corners; they chose the model's form and are not figures of the product.
   ss_hot at X's bias. Fix: spice/lynqor_mcwell.spice holds the kit's junction at the drawn area
   and perimeter, instantiated once in the top (and in benches/blocks.inc for the benches that
   place the core alone); the layout script writes the area and perimeter it drew
-  (build/layout/mc_well.txt) and tests/test_mc_well.py holds the netlist to them. Magic's 11.6 fF
+  (build/layout/mc_well.txt) and tests/test_mc_well.py (now tests/test_wells.py) holds the netlist to them. Magic's 11.6 fF
   overlap stays in the extraction beside it.
 - **The eye stalls on MC's junction.** With the kit's pw2dn at X the 1 us eye at tt ran past
   10 minutes of CPU without finishing; the junction's series resistance of picoohms holds the
@@ -330,7 +330,7 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
   150 ns; the Z buffer's junction left its cell for spice/lynqor_wells.spice beside MC's (renamed
   from lynqor_mcwell.spice), so that the long transients (eye, overload, mz_floor) include
   benches/wells_cap.inc, where it is 30.2 fF, its value at ss_hot with ZB at 0.426 V (100 uA).
-  Every other bench keeps the kit's junction; tests/test_mc_well.py holds each deck with the top
+  Every other bench keeps the kit's junction; tests/test_mc_well.py (now tests/test_wells.py) holds each deck with the top
   to one of the two files and the buffer's cell free of its own junction.
 - **The gain missed 66 dBOhm at a crossing once YR's R_th left it: 65.86 dBOhm at ss, 0 C, 1.71 V,
   res low (`make records`, crossing_ss_cold_rlow), and ff_cold read 66.12 against 66.** Cause:
@@ -342,7 +342,7 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
 
 - **The supply-rejection and overload decks simulated without MC's well junction.** Cause: both
   came in beside the junction's file and included the top alone. Fix: psrr.sp includes the kit's
-  junction, overload.sp the long transients' stand-in, and tests/test_mc_well.py now holds every
+  junction, overload.sp the long transients' stand-in, and tests/test_mc_well.py (now tests/test_wells.py) now holds every
   deck that includes the top to exactly one of the two.
 - **The supply-rejection deck gave no figure ("RHS invalid").** Cause: a vector made by `let`
   belongs to the plot of its analysis; the next `ac` opens a new plot that does not see it. Fix:
@@ -445,17 +445,42 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
   VDD. Copies at the schematic's geometry (one device of four fingers) read a release of 0.29 % at
   ss_cold, their drain current 22 nA off the drawn devices'; copies of the extraction's fingers
   (four devices of one finger, its diffusion areas) read 2.3e-6 %.
-- **The start-up ramp first ran on capacitor stand-ins, then on the junctions themselves.** The
-  ramp on the combined set's junctions had stalled at every corner (the 'tool:' rows). With each
-  junction a capacitor of its zero-bias value at ss_hot the ramp ran at every corner (67.78,
-  69.05, 68.65 and 66.41 dBOhm at tt, ss_hot, ss_cold and ff_cold, the bias as schematic); with the
-  noresistor junctions above it runs too (38 s at ss_cold), so the start-up bench carries the
-  junctions themselves and the capacitor file for it went. The long transients keep their
-  stand-ins (benches/wells_cap.inc): the eye at ss_cold on the junctions themselves ran more than
-  7 minutes and was stopped, against about 3 minutes on the capacitors.
+- **The start-up ramp: capacitor stand-ins, the junctions themselves, then the stand-ins again.**
+  The ramp on the combined set's junctions had stalled at every corner (the 'tool:' rows). With
+  each junction a capacitor of its zero-bias value at ss_hot (benches/wells_cap0.inc) it ran at
+  every corner (67.78, 69.05, 68.65 and 66.41 dBOhm at tt, ss_hot, ss_cold and ff_cold, the bias
+  as schematic). On the noresistor junctions above it ran too (38 s at ss_cold), but the planted
+  start-up fault then stopped at the first time point, and so it did on the capacitors until the
+  fault was drawn in the layout too (below); the ramp keeps the capacitors, each the largest value
+  its junction takes on the ramp. The long transients keep theirs (benches/wells_cap.inc): the eye
+  at ss_cold on the junctions themselves ran more than 7 minutes and was stopped, against about
+  3 minutes on the capacitors.
 - **OUT's n-well is counted twice.** Magic's extraction gives every n-well 120 aF/um2 to the
   substrate (about 25 fF on the O buffer's 209.85 um2 well) and spice/lynqor_wells.spice adds the
   kit's junction of the same well (45.4 fF at ss_hot); MC's, ZB's and YR's p-wells get Magic's
   120 aF/um2 overlap to their deep n-wells beside the kit's junction in the same way. Left as is:
   the sum errs on the side of more capacitance at OUT, X, ZB and YR; a capacitance-only
   extraction can't drop one well's share.
+- **With the junctions' true operating point, headroom_mz missed: F - Z 0.130 V at ss_hot (limit
+  0.15, 30 samples), while headroom_zb had 0.162 V (limit 0.12).** Cause: the junctions' spurious
+  currents had held Z about 40 mV low; at its true level Z left MZ too little at 100 uA. Fix: I_0
+  up by about 22 % (R0 from L 34.15 to 26.8 um, M0 as it was), which takes Z 36 mV lower at
+  ss_hot: headroom_mz 0.169 V and headroom_zb 0.130 V at ss_hot (R0 at L 28 first gave 0.154 and
+  0.136 V; `signoff sim signoff/lynqor.toml headroom --corner ss_hot --samples 30`).
+- **Then yr_impedance missed: 25.07 ohm at ss_hot, 0 uA (limit 25).** Cause: with more I_0, R_Z
+  takes about 12 uA back out of YR at no light, and the return's shunt M2 runs with that much less
+  current and gm. Fix: I1 from 15 to 17 MPD units (170 uA): 22.4 ohm at ss_hot.
+- **The start-up fault's run stopped at the first time point ("Timestep too small"), so signoff
+  saw no row go from pass to fail.** Cause: the patch changed MSU's gate in the bias's table and
+  schematic only; with the bias simulated from its layout, the drawn bias no longer matched the
+  planted schematic. Fix: the patch draws the fault too (MSU's gate off x's track and up to the
+  n-well ring on VDD); LVS matches and startup_release reads 17.0 to 23.1 %. A first try with the
+  gate on MSU's own drain n2 read 0.046 % at tt and would have caught nothing.
+- **model_bandwidth_agreement read 8.80 % at ss_hot, 100 uA (limit 10), 4.53 % at most before.**
+  Cause, in part: the buffers no longer peak (M1 of the O buffer at L 0.2), and the reader of their
+  pole pair took q_b from the peak alone, 0.707 with none; the O buffer's pair reads 0.68 at
+  ss_hot. An Icarus run of the ss_hot set with q_b at 0.6 read 343.7 MHz against 359.0 at 0.707.
+  Fix: q_b and f_b from the -3 dB point and the magnitude at half of it (exact for any pair,
+  tests/test_model_bench.py); worst 7.75 % (`signoff sim signoff/lynqor.toml model --corner
+  ss_hot`). Left: at 100 uA the model's response falls on its X loop's resonance edge at 483.7 MHz
+  at ss_hot for every set tried, against 448.9 MHz on the transistors.
