@@ -55,7 +55,7 @@ extracted (capacitance only) and the well junctions at their drawn sizes, unless
      - A pfet_01v8_lvt pair sized for 1.5 mV sigma loads X with 350 fF and adds 100 nA of noise.
      - blocks input_noise
      - The N pair (28 um2 a side) carries most of Gm; the P pair stays 4 um2.
-     - Row offset_sigma: 1.37 mV at tt (limit 3); the pairs alone 1.50 mV (``make records``).
+     - Row offset_sigma: 1.37 mV at tt (limit 3); the pairs alone 1.56 mV (``make records``).
    * - R7
      - C_Z aimed at 160 fF at tt grows past the limit at ss with cap high.
      - likely fails z_capacitance
@@ -79,9 +79,10 @@ extracted (capacitance only) and the well junctions at their drawn sizes, unless
    * - R10
      - I_F - I_X falls below its floor at 3 sigma and on 1-to-0 edges, and MZ nearly turns off.
      - likely fails eye
-     - Standing I_F - I_X taken off Z by I_0 (6.5 NQ units, about 55 uA at tt).
-     - MZ's least current on the PRBS7's falling edges (``make records``, mz_floor): 56.3 uA at
-       tt, 50.6 at ss_hot, 40.8 at ss_cold, 67.7 at ff_cold; row eye_opening, least 97.88 %.
+     - Standing I_F - I_X taken off Z by I_0 (6.5 NQ units wide; its current about 22 % above
+       theirs since R29 set Z's true level).
+     - MZ's least current on the PRBS7's falling edges (``make records``, mz_floor): 58.2 uA at
+       tt, 52.1 at ss_hot, 42.5 at ss_cold, 70.1 at ff_cold; row eye_opening, least 97.88 %.
    * - T1
      - Trim could not be bipolar: a half-scale sink on the side that does not reach G cancels
        nothing.
@@ -213,13 +214,13 @@ extracted (capacitance only) and the well junctions at their drawn sizes, unless
      - An overload bench of its own (benches/overload.sp, overload.py), figures in the datasheet
        until the low-gain mode, which is not built yet.
      - ``make records``, overload: eye open up to 300 uA at tt and 200 uA at ss_cold, recovery
-       within 10 % 5 and 6 bits after 1 mA (datasheet, section 7.5).
+       within 10 % 5 and 7 bits after 1 mA (datasheet, section 7.5).
    * - R27
      - 1 mV on VDD reached O with no figure in the datasheet.
      - no row
      - A supply-rejection bench of its own (benches/psrr.sp).
-     - ``make records``, psrr: 95.6, 99.2 and 416 uV at O at 1, 10 and 300 MHz at tt, 43.7 to
-       208 nA referred to the input (datasheet, section 7.4).
+     - ``make records``, psrr: 117.6, 120.3 and 447 uV at O at 1, 10 and 300 MHz at tt, 53.8 to
+       224 nA referred to the input (datasheet, section 7.4).
    * - R28
      - PC, MZ's gate line, had 1 pF only; the noise breakdown was not in the datasheet.
      - margin of input_noise

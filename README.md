@@ -184,49 +184,54 @@ both sign-off runs):
 ## Records
 
 These runs are outside CI; `make records` makes all of them on runs/records.toml and writes
-build/records/summary.txt (this one with JOBS=6, on this tree). The error amplifier's Gm, MC's
-figures, MZ's floor and the noise parts use the schematic core (named devices, `--schematic`);
-the rest use the drawn core.
+build/records/summary.txt (this one with JOBS=4, on this tree, 2026-12-25). The error amplifier's
+Gm, MC's figures, MZ's floor, the noise parts and the offset's groups use the schematic blocks
+(named devices, `--schematic`); the rest use every block drawn and extracted, as the sign-off run
+does.
 
 | record | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Gm, X to TN, at 0 / 50 / 100 uA (schematic) | 1.60 mS | 1.36 mS | 1.35 mS | 1.90 mS |
-| loop gain X to G at 100 kHz, least of 0 / 50 / 100 uA | 74.7 | 44.0 | 46.1 | 95.6 |
-| phase margin, least of 0 / 50 / 100 uA (degrees) | 51.9 | 54.0 | 54.0 | 50.2 |
-| I_MC at 100 uA (schematic) | 258 uA | 230 uA | 183 uA | 317 uA |
-| MZ's least current on the PRBS7's falling edges (schematic) | 56.3 uA | 50.6 uA | 40.8 uA | 67.7 uA |
-| 1 mV on VDD at O, 1 / 10 / 300 MHz (datasheet 7.4) | 95.6 / 99.2 / 416 uV | | 95.0 / 98.0 / 427 uV | |
-| largest burst whose eye stays open; bits to recover after 1 mA (datasheet 7.5) | 300 uA; 5 | | 200 uA; 6 | |
+| Gm, X to TN, at 0 / 50 / 100 uA (schematic) | 1.65 mS | 1.40 mS | 1.39 mS | 1.96 mS |
+| loop gain X to G at 100 kHz, least of 0 / 50 / 100 uA | 74.0 | 42.5 | 45.1 | 95.6 |
+| phase margin, least of 0 / 50 / 100 uA (degrees) | 53.5 | 54.7 | 55.5 | 51.8 |
+| I_MC at 100 uA (schematic) | 255 uA | 225 uA | 178 uA | 315 uA |
+| MZ's least current on the PRBS7's falling edges (schematic) | 58.2 uA | 52.1 uA | 42.5 uA | 70.1 uA |
+| 1 mV on VDD at O, 1 / 10 / 300 MHz (datasheet 7.4) | 117.6 / 120.3 / 447 uV | | 114.1 / 117.3 / 437 uV | |
+| largest burst whose eye stays open; bits to recover after 1 mA (datasheet 7.5) | 300 uA; 5 | | 200 uA; 7 | |
 
 Offset sigma at tt with the mismatch of one group of devices kept (50 samples each, schematic;
-scripts/mismatch_groups.py): N and P pairs 1.50 mV, PMOS set on PL with the cascodes 0.61 mV,
-trim 0.20 mV, tails 0.13 mV, bias lines 0.04 mV, output branch 0.02 mV, buffers and dividers
-0.01 mV. All devices together give 2.06 mV in the sign-off run.
+scripts/mismatch_groups.py): N and P pairs 1.56 mV, PMOS set on PL with the cascodes 0.73 mV,
+trim 0.15 mV, tails 0.12 mV, bias lines 0.04 mV, output branch 0.02 mV, buffers and dividers
+0.01 mV. All devices together give 1.37 mV in the sign-off run, with every block extracted; the
+groups' sum of squares, 1.73 mV, is larger than the whole, as 50-sample estimates of each group
+and of the whole carry their own spread.
 
 Input noise at tt, 133.9 nA rms from 1 to 282 MHz, the record deck's decade sweep, on the
-schematic core (benches/noise_parts.sp; the row's bench sweeps to 300 MHz); its largest devices,
-input-referred: RF (I_F's degeneration, four strips) 71.7 nA, RX 48.6, R_Z 44.1, MF 35.1, MX 33.7,
-MN2 29.0, MNT 27.9, ML 24.7, R0 21.6, MN1 20.9; these ten carry 83 % of the noise power (the
+schematic blocks (benches/noise_parts.sp; the row's bench sweeps to 300 MHz); its largest devices,
+input-referred: RF (I_F's degeneration, four strips) 72.1 nA, RX 48.8, R_Z 43.6, MF 34.9, MX 33.3,
+MN2 29.0, MNT 27.7, ML 24.8, R0 23.6, MN1 20.9; these ten carry 84 % of the noise power (the
 datasheet, section 7.6, lists more).
 
-Crossings of the specification's ranges, each block's shortest benches on the drawn core
+Crossings of the specification's ranges, each block's shortest benches on every drawn block
 (fast and hot at 1.71 V, and each process corner against the other resistor corner):
 
-| crossing | gain dBOhm | bw MHz | flatness dB | Zin ohm | C_Z fF | PM deg | ZB / VDD-F / F-Z / VDD-OUT V | trim zero mV | gain X to G | supply mA |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ff, 85 C, 1.71 V, res low | 66.33 to 66.76 | 454 | 0.083 | 49.0 | 128.8 | 52.1 | 0.240 / 0.529 / 0.190 / 0.387 | +1.48 | 54.1 | 2.23 |
-| ff, 85 C, 1.71 V, res high | 69.05 to 69.34 | 356 | 0.052 | 88.8 | 119.4 | 54.7 | 0.246 / 0.466 / 0.196 / 0.345 | +2.06 | 71.3 | 1.56 |
-| ff, 0 C, 1.89 V, res high | 68.81 to 69.03 | 440 | 0.039 | 76.0 | 101.2 | 52.1 | 0.304 / 0.400 / 0.369 / 0.333 | +0.72 | 97.9 | 1.34 |
-| ss, 0 C, 1.71 V, res low | 66.06 to 66.29 | 493 | 0.062 | 43.6 | 112.6 | 52.8 | 0.155 / 0.400 / 0.291 / 0.306 | +0.24 | 31.1 | 1.79 |
-| ss, 85 C, 1.71 V, res low | 66.23 to 66.67 | 418 | 0.082 | 48.0 | 129.9 | 52.0 | 0.152 / 0.517 / 0.196 / 0.430 | -0.87 | 26.7 | 2.21 |
+| crossing | gain dBOhm | bw MHz | flatness dB | Zin ohm | C_Z fF | PM deg | ZB / VDD-F / F-Z / VDD-OUT V | trim zero mV | trim step mV | gain X to G | supply mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.71 V, res low | 66.10 to 66.76 | 457 | 0.074 | 47.9 | 136.8 | 52.9 | 0.220 / 0.560 / 0.182 / 0.497 | +1.09 | 1.003 | 52.3 | 2.37 |
+| ff, 85 C, 1.71 V, res high | 68.89 to 69.37 | 362 | 0.051 | 89.3 | 123.3 | 55.6 | 0.229 / 0.492 / 0.189 / 0.452 | +1.68 | 0.941 | 70.5 | 1.65 |
+| ff, 0 C, 1.89 V, res high | 68.93 to 69.09 | 474 | 0.030 | 74.9 | 103.3 | 52.7 | 0.291 / 0.421 / 0.360 / 0.435 | +0.41 | 0.779 | 98.9 | 1.42 |
+| ss, 0 C, 1.71 V, res low | 66.17 to 66.38 | 505 | 0.046 | 41.0 | 114.9 | 54.0 | 0.130 / 0.425 / 0.289 / 0.387 | +0.41 | 0.844 | 29.6 | 1.85 |
+| ss, 85 C, 1.71 V, res low | 66.02 to 66.73 | 417 | 0.071 | 46.0 | 137.1 | 52.1 | 0.128 / 0.549 / 0.190 / 0.516 | -0.78 | 1.024 | 25.1 | 2.29 |
 
-Every specification row holds at the crossings. Two own rows, judged at the four sign-off corners
-only, miss there: the zero trim code reads +1.48 and +2.06 mV at ff, 85 C, 1.71 V (trim_zero,
-1 mV), which the trim's reach (at least 11.4 mV each way) covers, and the trim step is 1.021 mV at
-ss, 85 C, res low (trim_step, 1 mV). The loop gain from X to G falls under the
-plan's 40 at ss with low resistors (31.1 and 26.7), where the bias current is highest and G's load
-has least output resistance; Zin, trim reach and offset still hold there, and the gain target is
-not a row, so it is listed here as a miss.
+Every specification row holds at the crossings. Own rows, judged at the four sign-off corners
+only, miss there: the zero trim code reads +1.09 and +1.68 mV at ff, 85 C, 1.71 V (trim_zero,
+1 mV), which the trim's reach (at least 11.6 mV each way) covers, and the trim step is 1.003 mV
+at ff, 85 C, 1.71 V, res low and 1.024 mV at ss, 85 C, res low (trim_step, 1 mV). The loop gain
+from X to G falls under the plan's 40 at ss with low resistors (29.6 and 25.1), where the bias
+current is highest and G's load has least output resistance; Zin, trim reach and offset still
+hold there, and the gain target is not a row, so it is listed here as a miss. ZB's headroom reads
+0.128 V at ss, 85 C, res low on nominal devices, 8 mV over the 0.12 V that headroom_zb asks of
+every mismatch sample at the sign-off corners; the crossings run no mismatch.
 
 ## Open items
 

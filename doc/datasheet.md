@@ -124,9 +124,9 @@ half-scale and every unit are built from the tail's unit device (MNT's finger, L
 matched drain voltage, and G's load diode sees the load's own drain voltage through a cascode.
 With the offset sigma of 1.37 mV (tt) the range of at least 11.92 mV each way covers more than
 8.6 sigma at every corner. The half-scale and the units are one common-centroid array in
-lynqor_trim on one ground tap (section 12). At the record crossings (runs/records.toml, `make records`) the zero
-code reads -0.87 to +2.06 mV (ff, 85 C, 1.71 V with high resistors the largest); a product trims at
-its operating point.
+lynqor_trim on one ground tap (section 12). At the record crossings (runs/records.toml, `make
+records`) the zero code reads -0.78 to +1.68 mV (ff, 85 C, 1.71 V with high resistors the
+largest); a product trims at its operating point.
 
 ## 7. Application notes
 
@@ -176,56 +176,56 @@ DC-coupled slicer should take its threshold from a filtered OUT, not from a fixe
 
 1 mV on VDD alone (the photodiode's own supply and the trim drives quiet, the photocurrent at its
 50 uA average) gives at O, and referred to the input through the front end's own gain at the same
-frequency (`make records`: psrr at tt and ss_cold, drawn core; benches/psrr.sp):
+frequency (`make records`: psrr at tt and ss_cold, every block drawn; benches/psrr.sp):
 
 | corner | 1 MHz | 10 MHz | 300 MHz |
 |---|---|---|---|
-| tt, at O | 95.6 uV | 99.2 uV | 416 uV |
-| tt, at the input | 43.7 nA | 45.3 nA | 208 nA |
-| ss_cold, at O | 95.0 uV | 98.0 uV | 427 uV |
-| ss_cold, at the input | 39.0 nA | 40.3 nA | 194 nA |
+| tt, at O | 117.6 uV | 120.3 uV | 447 uV |
+| tt, at the input | 53.8 nA | 55.0 nA | 224 nA |
+| ss_cold, at O | 114.1 uV | 117.3 uV | 437 uV |
+| ss_cold, at the input | 46.7 nA | 48.0 nA | 199 nA |
 
-Supply noise of 1 mV rms near 300 MHz thus equals about 200 nA at the input, more than the
-front end's own 142 nA from 1 to 300 MHz: VDD wants its own quiet supply, decoupled on the
+Supply noise of 1 mV rms near 300 MHz thus equals about 200 to 224 nA at the input, more than
+the front end's own 142 nA from 1 to 300 MHz: VDD wants its own quiet supply, decoupled on the
 package. The output is single-ended; a differential output from a replica front end is left to
 the next product.
 
 ### 7.5 Overload
 
 A 50-bit burst of 200 uA to 1 mA inside the 0 to 100 uA PRBS7 stream (bits 32 to 81; `make
-records`: overload at tt and ss_cold, drawn core; benches/overload.sp and benches/overload.py):
+records`: overload at tt and ss_cold, every block drawn; benches/overload.sp and benches/overload.py):
 
 | corner | largest burst whose eye stays open | eye in the burst at 200 / 300 / 500 / 1000 uA (mV) | bits to return within 10 % after 1 mA |
 |---|---|---|---|
-| tt | 300 uA | 420 / 512 / -20 / -8 | 5 bits (10 ns) |
-| ss_cold | 200 uA | 433 / -88 / -8 / 9 | 6 bits (12 ns) |
+| tt | 300 uA | 427 / 555 / -37 / -34 | 5 bits (10 ns) |
+| ss_cold | 200 uA | 463 / -132 / -24 / -5 | 7 bits (14 ns) |
 
 At ss_cold and 300 uA MC cuts off as X falls and O sticks; above that O sits at its upper limit
-through the burst. The stream's eye returns within 10 % of its swing 5 to 6 bits after a 1 mA
+through the burst. The stream's eye returns within 10 % of its swing 5 to 7 bits after a 1 mA
 burst (doc/overload_tt.png, doc/overload_ss_cold.png). These are figures, not rows, until the
 low-gain mode.
 
 ### 7.6 Noise by device
 
-The input noise row reads 142.2 nA rms from 1 to 300 MHz at tt (sign-off run, drawn core). The
-record deck benches/noise_parts.sp (schematic core, decade sweep from 1 to 282 MHz, 133.9 nA;
+The input noise row reads 142.3 nA rms from 1 to 300 MHz at tt (sign-off run, every block drawn).
+The record deck benches/noise_parts.sp (schematic blocks, decade sweep from 1 to 282 MHz, 133.9 nA;
 `make records`) splits it by device, input-referred:
 
 | device | nA rms | cumulative share of the noise power |
 |---|---|---|
-| RF1..RF4, I_F's degeneration | 71.7 | 28.7 % |
-| RX1, RX2, I_X's degeneration | 48.6 | 41.8 % |
-| RZ, R_Z | 44.1 | 52.7 % |
-| MF, I_F | 35.1 | 59.6 % |
-| MX, I_X | 33.7 | 65.9 % |
+| RF1..RF4, I_F's degeneration | 72.1 | 29.0 % |
+| RX1, RX2, I_X's degeneration | 48.8 | 42.3 % |
+| RZ, R_Z | 43.6 | 52.9 % |
+| MF, I_F | 34.9 | 59.7 % |
+| MX, I_X | 33.3 | 65.9 % |
 | MN2, the N pair's X side | 29.0 | 70.6 % |
-| MNT, the N tail | 27.9 | 75.0 % |
-| ML, G's load | 24.7 | 78.4 % |
-| R0, I_0's degeneration | 21.6 | 81.0 % |
-| MN1, the N pair's Y side | 20.9 | 83.4 % |
-| M1 and M2 of the Z buffer | 20.7, 19.7 | 88.0 % |
-| MS, the fold's source | 18.5 | 89.9 % |
-| M1 of YR's return | 17.7 | 91.6 % |
+| MNT, the N tail | 27.7 | 74.9 % |
+| ML, G's load | 24.8 | 78.3 % |
+| R0, I_0's degeneration | 23.6 | 81.4 % |
+| MN1, the N pair's Y side | 20.9 | 83.8 % |
+| M1 and M2 of the Z buffer | 20.2, 19.3 | 88.2 % |
+| MS, the fold's source | 18.5 | 90.1 % |
+| M1 of YR's return | 16.8 | 91.7 % |
 
 The three quiet sources and R_Z set the floor, as planned; every bias line sits behind a filter at
 25 kHz or lower (PC included) and none of the bias block's devices is among the largest.
