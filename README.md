@@ -267,7 +267,8 @@ _obuf, _trim, _vref, _zbuf) and then on signoff/lynqor.toml, and prints signoff/
 
     make test
 
-CI_TIME_TEXT The longest benches are the model bench (about 3 minutes a corner), the eye (2.5 to
+The whole sign-off run of signoff/lynqor.toml alone took its specification rows 490 s on 8 cores
+(`signoff run signoff/lynqor.toml -j 8`, 2026-12-25). The longest benches are the model bench (about 3 minutes a corner), the eye (2.5 to
 3.5 minutes a corner, 420 ns of transient) and the headroom rows' 30 samples at two corners; each
 block's own configuration takes under a minute.
 
