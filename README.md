@@ -126,6 +126,10 @@ PASS with DRC clean and LVS matched:
 | lynqor_zbuf | zbuf_bandwidth: Z to ZB into the O buffer | >= 1500 MHz | | 2149 (worst) | | 3042 (highest) | 418.95 um2 |
 | lynqor_obuf | obuf_bandwidth: Z to OUT through both buffers | >= 1500 MHz | | | 1757 (worst) | 2714 (highest) | 1,687.9 um2 |
 
+The bias block draws 190 uA at tt (148 to 224 uA over the corners; bench bias_nb's supply_ua),
+against the plan's budget of 0.12 mA (architecture, Budgets); the front end's whole 1.72 mA stays
+under the plan's 1.80 mA and the limit's 2.5 mA. The budget is the plan's, not a row.
+
 ## The real-number model
 
 model/lynqor.sv is a real-number SystemVerilog model of the front end (Icarus 13, `iverilog
@@ -249,7 +253,7 @@ The project needs `signoff`, the project's sign-off command (`signoff help`). On
 of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending. It also needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under
 `$PDK_ROOT` (default /opt/pdk), Icarus Verilog 13 for the model, GNU make, and Python 3.11 or
-later with numpy, matplotlib and pytest.
+later with its venv module; the Makefile puts numpy, matplotlib and pytest into build/venv.
 
 ## Commands for a fresh machine
 
@@ -267,10 +271,13 @@ _obuf, _trim, _vref, _zbuf) and then on signoff/lynqor.toml, and prints signoff/
 
     make test
 
-The whole sign-off run of signoff/lynqor.toml alone took its specification rows 490 s on 8 cores
-(`signoff run signoff/lynqor.toml -j 8`, 2026-12-25). The longest benches are the model bench (about 3 minutes a corner), the eye (2.5 to
-3.5 minutes a corner, 420 ns of transient) and the headroom rows' 30 samples at two corners; each
-block's own configuration takes under a minute.
+The whole test run took 14.1 minutes on 8 cores from a clean clone (`bash .ci/run` with an empty
+HOME at commit 15d164d, whose sources the later commits leave as they are, `make test` 702 s;
+the specification rows of signoff/lynqor.toml 433 s). It ended in SIGNOFF PASS for every block's
+configuration and for lynqor, with signoff/pending holding only the parts not built yet. The
+longest benches are the model bench (about 3 minutes a corner), the eye (2.5 to 3.5 minutes a
+corner, 420 ns of transient) and the headroom rows' 30 samples at two corners; each block's own
+configuration takes under a minute.
 
 ## Files
 
