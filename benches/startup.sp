@@ -22,7 +22,8 @@ cout out 0 100f
 
 * The start-up device's current, read by its node voltages, since an extraction renumbers the
 * devices: MSU feeds n2 into nbi beside M4, and MREF sinks both, so I_MSU = I_MREF - I_M4. Copies
-* of MREF and M4 (as in xschem/lynqor_bias.dev) sit on buffered copies of nbi, n2 and VDD, and
+* of MREF and M4, four fingers each at the drawn block's extracted geometry (a copy at the
+* schematic's geometry read 22 nA off at ss_cold), sit on buffered copies of nbi, n2 and VDD, and
 * their currents are read through their sources; they load no node of the front end.
 enbi cnbi 0 xdut.xbias.nbi 0 1
 en2 cn2 0 xdut.xbias.n2 0 1

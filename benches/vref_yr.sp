@@ -27,18 +27,14 @@ iyr 0 yr dc 0 ac 1
 save yr
 foreach current 0 50u 100u
   alterparam iz=$current
-  reset
-  op
-  let level = v(yr)
-  set yr_level = $&level
-  destroy all
-  alterparam vyr=$yr_level
-  reset
-  op
-  let level = v(yr)
-  set yr_level = $&level
-  destroy all
-  alterparam vyr=$yr_level
+  repeat 2
+    reset
+    op
+    let level = v(yr)
+    set yr_level = $&level
+    destroy all
+    alterparam vyr=$yr_level
+  end
   reset
   op
   let yr_v = v(yr)

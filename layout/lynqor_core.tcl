@@ -140,12 +140,8 @@ grail MX t
 
 # MC in its isolated p-well on deep n-well
 set pC [pitch $L(MC)]
-set hxs [expr {$NF(MC)*$pC/2 + 0.145}]
-set hx [expr {$hxs + 1.5}]
-set hy [expr {$w(MC)/2 + 0.44 + 0.8}]
-set dx [expr {$hx + 0.205 + 0.6 + 1.03}]
-set dy [expr {$hy + 0.205 + 0.6 + 1.03}]
-set bx [expr {$xAend + 1.5 + $dx + 0.4}]
+lassign [isoring [expr {$NF(MC)*$pC/2 + 0.145}] $w(MC)] hx hy
+set bx [expr {$xAend + 1.5 + [isodnw $hx] + 0.4}]
 set by $yB
 mos MC nfet_01v8_lvt $L(MC) $w(MC) $NF(MC) $bx $by
 set cols {}; for {set j 0} {$j <= $NF(MC)} {incr j} {lappend cols [expr {$j % 2 ? "F" : "X"}]}

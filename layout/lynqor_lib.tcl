@@ -195,13 +195,19 @@ proc gateout {n y x2 net} {
   pin $net m3 $x2 [expr {$y+0.45}]
 }
 
+# an isolated p-well's body ring (p taps) around a device strip of half width hxs and finger width
+# w: its half sizes hx hy
+proc isoring {hxs w} {list [expr {$hxs + 1.5}] [expr {$w/2 + 0.44 + 0.8}]}
+# the deep n-well's half size around a body ring's half size h
+proc isodnw {h} {expr {$h + 0.205 + 0.6 + 1.03}}
+
 # an isolated p-well on deep n-well centred at (x, y), its body ring (p taps) at half sizes hx hy:
 # the deep n-well, the n-well frame and its n tap ring (the caller ties it to VDD), the p-well
 # inside; the p-well's junction printed as NAME (`well`). Returns the deep n-well's, the frame's
 # and the n ring's half sizes: dx dy ox oy tr tt
 proc isowell {name x y hx hy} {
   ring p [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
-  set dx [expr {$hx + 0.205 + 0.6 + 1.03}]; set dy [expr {$hy + 0.205 + 0.6 + 1.03}]
+  set dx [isodnw $hx]; set dy [isodnw $hy]
   rect dnwell [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
   set ix [expr {$dx-1.03}]; set iy [expr {$dy-1.03}]
   set ox [expr {$dx+0.4}]; set oy [expr {$dy+0.4}]

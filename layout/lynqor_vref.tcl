@@ -109,11 +109,8 @@ set p1 [pitch $L(M1)]
 set wM1 [expr {$NF(M1)*$p1 + 0.29}]
 set wMR [expr {$NF(MR)*$p1 + 0.29}]
 set hxs [expr {($wM1 + 1.5 + $wMR)/2}]
-set hx [expr {$hxs + 1.5}]
-set hy [expr {$w(M1)/2 + 0.44 + 0.8}]
-set dx [expr {$hx + 0.205 + 0.6 + 1.03}]
-set dy [expr {$hy + 0.205 + 0.6 + 1.03}]
-set ox [expr {$dx+0.4}]; set oy [expr {$dy+0.4}]
+lassign [isoring $hxs $w(M1)] hx hy
+set ox [expr {[isodnw $hx]+0.4}]
 set bx [expr {[colx MDY $NF(MDY)] + 1.5 + $ox}]
 set by $yL
 set xMR [expr {$bx - $hxs + $wMR/2}]

@@ -15,11 +15,7 @@ sizes
 
 # M1 in its isolated p-well: body ring, then the n-well frame with its tap ring on the deep n-well
 set bx 0.0; set by 0.0
-set hxs [expr {$NF(M1)*[pitch $L(M1)]/2 + 0.145}]
-set hx [expr {$hxs + 1.5}]
-set hy [expr {$w(M1)/2 + 0.44 + 0.8}]
-set dx [expr {$hx + 0.205 + 0.6 + 1.03}]
-set dy [expr {$hy + 0.205 + 0.6 + 1.03}]
+lassign [isoring [expr {$NF(M1)*[pitch $L(M1)]/2 + 0.145}] $w(M1)] hx hy
 mos M1 nfet_01v8_lvt $L(M1) $w(M1) $NF(M1) $bx $by
 # sources (ZB) on the even columns, drains (VDD) on the odd
 set cols {}; for {set j 0} {$j <= $NF(M1)} {incr j} {lappend cols [expr {$j % 2 ? "VDD" : "ZB"}]}
