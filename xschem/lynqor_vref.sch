@@ -19,14 +19,17 @@ C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=0.35 L=46.2 model=res_high
 C {devices/lab_pin.sym} 400 -30 0 1 {name=lR2p lab=ya1}
 C {devices/lab_pin.sym} 400 30 0 1 {name=lR2m lab=ya2}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lR2b lab=VSS}
+T {as R1: the upper arm in four equal strips} 450 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R3 W=0.35 L=46.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=lR3p lab=ya2}
 C {devices/lab_pin.sym} 800 30 0 1 {name=lR3m lab=ya3}
 C {devices/lab_pin.sym} 780 0 0 0 {name=lR3b lab=VSS}
+T {as R1: the upper arm in four equal strips} 850 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R4 W=0.35 L=46.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=lR4p lab=ya3}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=lR4m lab=Y}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=lR4b lab=VSS}
+T {as R1: the upper arm in four equal strips} 1250 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=40.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=lR5p lab=Y}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=lR5m lab=yb1}
@@ -36,14 +39,17 @@ C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R6 W=0.35 L=40.97 model=res_hig
 C {devices/lab_pin.sym} 0 170 0 1 {name=lR6p lab=yb1}
 C {devices/lab_pin.sym} 0 230 0 1 {name=lR6m lab=yb2}
 C {devices/lab_pin.sym} -20 200 0 0 {name=lR6b lab=VSS}
+T {as R5: the lower arm in four equal strips} 50 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=R7 W=0.35 L=40.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 1 {name=lR7p lab=yb2}
 C {devices/lab_pin.sym} 400 230 0 1 {name=lR7m lab=yb3}
 C {devices/lab_pin.sym} 380 200 0 0 {name=lR7b lab=VSS}
+T {as R5: the lower arm in four equal strips} 450 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=R8 W=0.35 L=40.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 170 0 1 {name=lR8p lab=yb3}
 C {devices/lab_pin.sym} 800 230 0 1 {name=lR8m lab=VSS}
 C {devices/lab_pin.sym} 780 200 0 0 {name=lR8b lab=VSS}
+T {as R5: the lower arm in four equal strips} 850 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 170 0 1 {name=lC1c0 lab=Y}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=lC1c1 lab=VSS}
