@@ -16,7 +16,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/lynqor.spice
+
+# the macro's LVS netlist: the top's blocks without its estimated resistors, loads and junctions
+build/netlist/lynqor.spice: spice/lynqor.spice scripts/lvsnet.py $(NETLISTS)
+	python3 scripts/lvsnet.py spice/lynqor.spice $(NETLISTS) -o $@
 
 # xschem fails without a user folder, and runs started together need the undo buffer in memory
 build/netlist/%.spice: xschem/%.sch
@@ -69,7 +73,7 @@ build/model_eye/%.log: model/params/%.txt model/lynqor.sv model/lynqor_eye.sv sc
 # signoff run ends in SIGNOFF OPEN (exit 0) while everything that fails stands in signoff/pending
 JOBS ?= 8
 BLOCK_CONFIGS := $(sort $(wildcard signoff/lynqor_*.toml))
-test: venv netlist layout
+test: venv netlist layout wireloads
 	python3 -m pytest -q tests
 	status=0; for config in $(BLOCK_CONFIGS) signoff/lynqor.toml; do \
 	  signoff run $$config -j $(JOBS) || status=1; done; \
@@ -91,20 +95,30 @@ clean:
 # the pictures of the drawn blocks in the datasheet, doc/CELL_layout.png (KLayout, the kit's
 # layer colours)
 layout-png: layout
-	for cell in $(DRAWN); do klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds \
+	for cell in $(DRAWN) lynqor; do klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds \
 	  -rd png=doc/$${cell}_layout.png || exit 1; done
 
 # the drawn blocks: Magic runs each layout/CELL.tcl (over layout/lynqor_lib.tcl) and writes
 # build/layout/ (cells, GDS and the isolated wells' sizes); one after another, since the blocks
 # share the kit's PCells there
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN := $(filter-out lynqor_lib,$(basename $(notdir $(wildcard layout/lynqor*.tcl))))
-.PHONY: layout
+DRAWN := $(filter-out lynqor_lib lynqor,$(basename $(notdir $(wildcard layout/lynqor*.tcl))))
+.PHONY: layout wireloads
 layout: build/layout/.drawn
 
-build/layout/.drawn: $(DRAWN:%=layout/%.tcl) layout/lynqor_lib.tcl
+# then the macro over them (layout/lynqor.tcl): its cell, GDS and LEF, the straps' resistances
+build/layout/.drawn: $(DRAWN:%=layout/%.tcl) layout/lynqor.tcl layout/lynqor_lib.tcl
 	rm -rf build/layout
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) lynqor; do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null || exit 1; \
 	  test -s build/layout/$$cell.mag && test -s build/layout/$$cell.gds || exit 1; done
+	test -s build/layout/lynqor.lef && test -s build/layout/straps.txt
 	touch $@
+
+# the top's estimated wire loads against the macro's extraction (scripts/wireloads.py): signoff
+# extracts each block and the macro (LVS and Magic's netlist, seconds each); fails on a low one
+wireloads: netlist layout
+	for cell in $(CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/lynqor_macro.toml lynqor
+	python3 scripts/wireloads.py spice/lynqor.spice build/extracted/lynqor.spice \
+	  $(CELLS:%=build/extracted/%.spice)

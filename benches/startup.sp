@@ -23,13 +23,16 @@ cout out 0 100f
 * The start-up device's current, read by its node voltages, since an extraction renumbers the
 * devices: MSU feeds n2 into nbi beside M4, and MREF sinks both, so I_MSU = I_MREF - I_M4. Copies
 * of MREF and M4, four fingers each at the drawn block's extracted geometry (a copy at the
-* schematic's geometry read 22 nA off at ss_cold), sit on buffered copies of nbi, n2 and VDD, and
-* their currents are read through their sources; they load no node of the front end.
+* schematic's geometry read 22 nA off at ss_cold), sit on buffered copies of nbi, n2 and the bias
+* block's own VDD and VSS pins (behind the straps of spice/lynqor.spice: on the macro's pins, 0.2 mV
+* of strap drop read as 0.17 % of start-up current), and their currents are read through their
+* sources; they load no node of the front end.
 enbi cnbi 0 xdut.xbias.nbi 0 1
 en2 cn2 0 xdut.xbias.n2 0 1
-evdd cvdd 0 vdd 0 1
+evdd cvdd 0 xdut.vdd_b 0 1
+evss cvss 0 xdut.vss_b 0 1
 vmref cnbi dref 0
-xref dref dref 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=4
+xref dref dref cvss cvss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=4
 vm4 cvdd s4 0
 xm4 cnbi cn2 s4 s4 sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=4
 

@@ -342,9 +342,22 @@ v2 $xR0 [expr {$yB-1.5}]; stack $xR0 [lindex [t1 R0] 1] 1 3
 vw m3 $xZ [lindex [t1 RZ] 1] $yZ
 stack $xZ [lindex [t1 RZ] 1] 1 3; v2 $xZ [expr {$yB+1.5}]; v2 $xZ $yZ
 pin Z m3 $xZ [expr {$ytapA + 0.6}]
+# YR: R_Z's lower head up to metal 4 through via arrays, metal 2 to 4 over R_Z's body, where the
+# top takes YR to the return (YR's wire under 2 ohm, review R30)
+# (the plates stop 2.6 um under the upper head, Z's)
 lassign [t2 RZ] xa ya
-stack $xa $ya 1 3
-vw m3 $xa $ya [expr {$ya+1.0}]
+set yp [expr {[lindex [t1 RZ] 1] - 2.6}]
+plate 1 [expr {$xa-0.52}] [expr {$ya-0.98}] [expr {$xa+0.52}] [expr {$ya+0.98}]
+plate 2 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp
+plate 3 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp
+rect m4 [expr {$xa-1.5}] [expr {$ya-0.9}] [expr {$xa+1.5}] [expr {$yp+0.05}]
+# the head's own li-to-m1 contacts (the PCell's, 1.25 x 1.985 um; mcon squares 0.17 um at 0.19)
+# and the three arrays, for the top's sum of YR's wire
+set rhead [expr {9.3/(4*6) + [rcuts 1 [expr {$xa-0.52}] [expr {$ya-0.98}] [expr {$xa+0.52}] [expr {$ya+0.98}]] \
+  + [rcuts 2 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp] \
+  + [rcuts 3 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp]}]
+note yr_plate [format %.3f [expr {$yp - $ya}]]
+note yr_core [format %.3f $rhead]
 pin YR m3 $xa [expr {$ya+0.7}]
 # supply ends: RX to the tap row above or the ring below, R0 to the ring beside
 lassign [t2 RX] xa ya; vw m1 $xa $ya [expr {$ya > [rh RX]/2 ? $ytapB : $yo1}] 0.5

@@ -46,6 +46,15 @@ proc well {name area perim} {
   close $out
 }
 
+# a figure that another script reads: printed, and written to build/layout/NAME.txt
+proc note {name text} {
+  puts "$name: $text"
+  file mkdir build/layout
+  set out [open build/layout/$name.txt w]
+  puts $out $text
+  close $out
+}
+
 # helpers (um)
 proc f {v} {format %.3f $v}
 proc rect {layer x1 y1 x2 y2} {
@@ -62,6 +71,27 @@ proc v1 {x y {o v}} {
 }
 proc v2 {x y} {cbox m2 $x $y 0.185 0.14; cbox m3 $x $y 0.25 0.25; cbox via2 $x $y 0.14 0.14}
 proc v3 {x y} {cbox m3 $x $y 0.19 0.2; cbox m4 $x $y 0.2 0.2; cbox via3 $x $y 0.16 0.16}
+# via4: metal 4 and 5 pads
+proc v4 {x y} {cbox m4 $x $y 0.59 0.59; cbox m5 $x $y 0.8 0.8; cbox via4 $x $y 0.59 0.59}
+# an array of vias k (metal k to k+1) over a rectangle, each metal a little past it; Magic cuts it
+# into the kit's squares. cuts k: how many cuts the kit's spacing places there (squares-grid of
+# the technology: border, size, space), for the array's resistance
+array set ::via_grow {1 {0.03 0.03} 2 {0.045 0.11} 3 {0.03 0.04} 4 {0 0.21}}
+array set ::via_grid {1 {0.055 0.15 0.17 4.5} 2 {0.04 0.2 0.2 3.41} 3 {0.06 0.2 0.2 3.41} 4 {0.19 0.8 0.8 0.38}}
+proc plate {k x1 y1 x2 y2} {
+  lassign $::via_grow($k) a b
+  rect m$k [expr {$x1-$a}] [expr {$y1-$a}] [expr {$x2+$a}] [expr {$y2+$a}]
+  rect m[expr {$k+1}] [expr {$x1-$b}] [expr {$y1-$b}] [expr {$x2+$b}] [expr {$y2+$b}]
+  rect [lindex {x via1 via2 via3 via4} $k] $x1 $y1 $x2 $y2
+}
+proc cuts {k x1 y1 x2 y2} {
+  lassign $::via_grid($k) b c s
+  set nx [expr {int(floor(($x2-$x1-2*$b+$s)/($c+$s) + 1e-6))}]
+  set ny [expr {int(floor(($y2-$y1-2*$b+$s)/($c+$s) + 1e-6))}]
+  expr {$nx*$ny}
+}
+# resistance of plate k's cuts in parallel (the technology's contact resistance)
+proc rcuts {k x1 y1 x2 y2} {expr {[lindex $::via_grid($k) 3] / [cuts $k $x1 $y1 $x2 $y2]}}
 proc stack {x y from to {o v}} {
   for {set k $from} {$k < $to} {incr k} {
     switch $k {1 {v1 $x $y $o} 2 {v2 $x $y} 3 {v3 $x $y}}

@@ -19,8 +19,8 @@ WELLS = {
     "lynqor_obwell": ("ob_well", ("OUT", "SUB"), "ps2nw", "lynqor_obuf"),
 }
 # how each subcircuit is instantiated in the top and in benches/blocks.inc
-TOP = {"lynqor_mcwell": "IN VDD", "lynqor_zbwell": "ZB VDD", "lynqor_yrwell": "YR VDD",
-       "lynqor_obwell": "OUT VSS"}
+TOP = {"lynqor_mcwell": "IN VDD_C", "lynqor_zbwell": "ZB VDD_Z", "lynqor_yrwell": "YRV VDD_V",
+       "lynqor_obwell": "OUT VSS_O"}
 BLOCKS = {"lynqor_mcwell": "in vdd", "lynqor_zbwell": "zb vdd", "lynqor_yrwell": "yr vdd",
           "lynqor_obwell": "out 0"}
 
