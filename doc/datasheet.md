@@ -4,8 +4,10 @@ Transimpedance front end for a 500 Mb/s optical receiver, SKY130, 1.8 V devices 
 
 Every figure here names the run that made it. "The sign-off run" is `signoff run
 signoff/lynqor.toml` (the run that `make test` makes), of 2026-12-25, with every block simulated
-from its drawn layout (Magic extraction, capacitance only), the well junctions at their drawn sizes
-and estimated wire loads between the blocks. The corners are those of the locked limits (signoff/lynqor.limits.toml):
+from its drawn layout (Magic extraction, capacitance only), the well junctions at their drawn sizes,
+and the top carrying the macro's strap and YR-wire resistances and estimated wire loads between the
+blocks (each at least the macro's extraction of its net). "The macro's run" is `signoff run
+signoff/lynqor_macro.toml` of the same day: the headline bandwidth on the whole extracted macro. The corners are those of the locked limits (signoff/lynqor.limits.toml):
 
 | corner | process | VDD | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -23,14 +25,17 @@ p-well. The photocurrent passes through MC into F and through the common-gate MZ
 gain of 1 that no device ratio sets, with no current mirror in the signal path. R_Z (res_high_po,
 about 2.5 kOhm) returns Z to YR and sets 68 dBOhm. YR is an active return: a regulated common gate
 senses YR and a shunt sinks R_Z's current, on 91 pF of MIM with 10 ohm in series, so that YR's
-impedance stays at most 22.4 ohm from 1 kHz to 300 MHz and the gain is flat from 1 kHz on. Quiet
+impedance at R_Z's end, YR's 1.02 ohm wire included, stays at most 23.7 ohm from 1 kHz to 300 MHz and the gain is flat from 1 kHz on. Quiet
 degenerated sources I_X, I_F and I_0 carry the standing currents; a constant-gm bias with a
 start-up that lets go feeds every line, filtered at 25 kHz or lower. Two source followers
 (nfet_01v8_lvt in its own p-well, then pfet_01v8 in its own n-well) carry Z to OUT, which drives
 100 fF. A 5-bit offset-binary trim steers current into the error amplifier's fold node to null
 X - Y; its zero code holds within 1 mV at every corner. Every block is drawn (layout/, Magic) and
-passes DRC and LVS alone (`signoff run signoff/lynqor_CELL.toml`, SIGNOFF PASS each; section 12);
-the six blocks take 195,346 um2, most of it the bias's and the return's MIM.
+passes DRC and LVS alone (`signoff run signoff/lynqor_CELL.toml`, SIGNOFF PASS each), and the
+macro that places them (layout/lynqor.tcl, 782.8 x 329.3 um, 257,776 um2) passes DRC, LVS and its
+LEF with the headline bandwidth, 342.5 MHz at ss_hot, on its whole extraction (the macro's run,
+SIGNOFF PASS; section 12); the six blocks take 195,346 um2, most of it the bias's and the return's
+MIM.
 
 ## 2. Block diagram
 
@@ -58,7 +63,8 @@ the six blocks take 195,346 um2, most of it the bias's and the return's MIM.
 | OUT | analog output | 1.24 V at tt and 50 uA (model/params/tt.txt, vo_op) | O, rises with the photocurrent; rated into 100 fF |
 | TRIM4..TRIM0 | static digital inputs | 0 or VDD | offset trim code; 10000 is zero, a higher code lowers X (section 6) |
 
-Z, YR and the bias lines are internal: there is no pin to decouple or load.
+Z, YR and the bias lines are internal: there is no pin to decouple or load. On the macro
+(section 12.1) IN and VDD are on the west edge, OUT, TRIM4..0 and VSS on the north edge.
 
 ## 4. Operating conditions
 
@@ -83,27 +89,30 @@ spec/values.csv and report.json (`python3 doc/electrical.py`). Its main lines, f
 
 | parameter | condition | min | typ (tt) | max | limit | unit |
 |---|---|---|---|---|---|---|
-| transimpedance to Z | 100 kHz, 0/50/100 uA | 66.41 (ff_cold) | 67.76 / 67.95 / 67.96 | 69.26 (ss_hot) | 67 to 69 at tt, 66 to 69.5 at every corner | dBOhm |
-| flatness of the gain to Z | 1 kHz to 10 MHz against 100 kHz | 0.024 (ss_cold) | 0.031 to 0.041 | 0.050 (ss_hot) | at most 0.3 (own row) | dB |
-| bandwidth to O | -3 dB from 100 kHz, 0/50/100 uA | 334.7 (ss_hot, 0 uA) | 470 / 592 / 626 | 786.9 (ff_cold, 100 uA) | at least 250 (300 stretch, slow corners) | MHz |
-| input impedance at X | largest, 1 kHz to 100 MHz | 35.9 (ff_cold) | 51.7 to 55.4 | 82.9 (ss_hot, 0 uA) | at most 100 | ohm |
-| capacitance at Z | 100 MHz | 103.6 (ff_cold) | 111.7 | 125.9 (ss_hot) | at most 160 | fF |
-| input noise current | 1 to 300 MHz, tt | | 142.3 | | at most 150 | nA rms |
+| transimpedance to Z | 100 kHz, 0/50/100 uA | 66.42 (ff_cold) | 67.77 / 67.95 / 67.96 | 69.26 (ss_hot) | 67 to 69 at tt, 66 to 69.5 at every corner | dBOhm |
+| flatness of the gain to Z | 1 kHz to 10 MHz against 100 kHz | 0.022 (ss_cold) | 0.030 to 0.040 | 0.048 (ss_hot) | at most 0.3 (own row) | dB |
+| bandwidth to O, whole extracted macro | -3 dB from 100 kHz, 0/50/100 uA (the macro's run) | 342.5 (ss_hot, 0 uA) | 479 / 597 / 626 | 778.7 (ff_cold, 100 uA) | at least 250 | MHz |
+| bandwidth to O, blocks extracted, top estimated | -3 dB from 100 kHz, 0/50/100 uA | 345.1 (ss_hot, 0 uA) | 483 / 600 / 629 | 781.9 (ff_cold, 100 uA) | at least 250 (300 stretch, slow corners) | MHz |
+| input impedance at X | largest, 1 kHz to 100 MHz | 37.5 (ff_cold) | 54.0 to 57.7 | 86.7 (ss_hot) | at most 100 | ohm |
+| capacitance at Z | 100 MHz | 103.7 (ff_cold) | 111.8 | 126.0 (ss_hot) | at most 160 | fF |
+| input noise current | 1 to 300 MHz, tt | | 142.9 | | at most 150 | nA rms |
 | offset sigma X - Y | trim at zero code, 50 samples | | 1.37 | | at most 3 | mV |
-| eye opening at O | PRBS7, 500 Mb/s, 0 to 100 uA | 97.88 (ss_hot) | 99.97 | 99.98 (ss_cold, ff_cold) | at least 70 | % |
+| eye opening at O | PRBS7, 500 Mb/s, 0 to 100 uA | 99.86 (ss_hot) | 99.97 | 99.99 (ss_cold) | at least 70 | % |
 | supply current | tt, photocurrent excluded | | 1.72 | | at most 2.5 | mA |
-| follower loop phase margin | 0/50/100 uA | 51.8 (ff_cold, 100 uA) | 53.5 to 57.8 | 61.6 (ss_cold) | at least 45 | deg |
-| YR's impedance | largest, 1 kHz to 300 MHz, 0/50/100 uA | 14.4 (ff_cold) | 16.5 to 19.3 | 22.4 (ss_hot, 0 uA) | at most 25 (own row) | ohm |
-| noise at YR | 1 to 300 MHz, 50 uA, tt | | 47.0 | | at most 61 (own row) | uV rms |
-| model bandwidth agreement | 0/50/100 uA | 2.73 (ff_cold, 0 uA) | 4.94 / 5.22 / 5.78 | 7.75 (ss_hot, 100 uA) | at most 10 | % |
-| X - Y at zero trim code | nominal devices | -0.45 (ss_hot) | -0.04 | +0.30 (ss_cold) | -1 to 1 (own row) | mV |
-| start-up: gain after the ramp | 1 us ramp from 0 V, then 10 uA | 66.44 (ff_cold) | 67.80 | 68.88 (ss_hot) | at least 66 | dBOhm |
-| start-up device's current after the ramp | share of the reference branch | 2.3e-6 (ss_cold) | 4.7e-6 | 4.8e-6 (ff_cold) | at most 1 | % |
+| follower loop phase margin | 0/50/100 uA | 48.0 (ff_cold) | 49.4 to 53.6 | 57.3 (ss_cold) | at least 45 | deg |
+| YR's impedance at R_Z's end | largest, 1 kHz to 300 MHz, 0/50/100 uA | 15.7 (ff_cold) | 17.8 to 20.7 | 23.7 (ss_hot) | at most 25 (own row) | ohm |
+| noise at YR | 1 to 300 MHz, 50 uA, tt | | 47.1 | | at most 61 (own row) | uV rms |
+| model bandwidth agreement | 0/50/100 uA | 0.23 (ff_cold, 100 uA) | 1.31 / 1.52 / 0.45 | 4.17 (ss_hot, 50 uA) | at most 10 | % |
+| X - Y at zero trim code | nominal devices | -0.44 (ss_hot) | -0.04 | +0.31 (ss_cold) | -1 to 1 (own row) | mV |
+| start-up: gain after the ramp | 1 us ramp from 0 V, then 10 uA | 66.44 (ff_cold) | 67.80 | 68.89 (ss_hot) | at least 66 | dBOhm |
+| start-up device's current after the ramp | share of the reference branch (`signoff sim signoff/lynqor.toml startup --corner C`) | 1.3e-6 (ss_cold) | 4.4e-6 | 4.7e-6 (ff_cold) | at most 1 | % |
+| supply straps' spread | largest difference of two blocks' VDD or VSS pins, 0 and 100 uA | 0.149 (ss_cold) | 0.205 | 0.241 (ff_cold, VDD) | at most 0.5 (own row) | mV |
 
 Start-up: the supply ramps from 0 V in 1 us, the photocurrent steps to 10 uA at 120 us, after the
 25 kHz line filters have settled. The well junctions sit on the ramp as capacitors of their
 zero-bias value at ss_hot (benches/wells_cap0.inc), and the start-up device's current is read by
-KCL at nbi on copies of MREF and M4 that sit on the drawn circuit's node voltages.
+KCL at nbi on copies of MREF and M4 that sit on the drawn circuit's node voltages and on the bias
+block's own supply pins.
 
 ## 6. Trim
 
@@ -156,10 +165,10 @@ p-well with the body on YR) holds YR at its level as a regulated common gate, th
 drives the shunt M2, which sinks R_Z's 0 to 100 uA beside the loop's own 170 uA, and C2 (91 pF of
 cap_mim_m3_1 with RS, 10 ohm, in series) takes over above the loop's reach; RS damps the loop's
 inductive rise against C2, so no resonance stands above 25 ohm. The largest |Z(YR)| from 1 kHz to
-300 MHz is 19.3 ohm at tt and 22.4 ohm at ss_hot (0 uA, near 70 MHz), against 25 ohm (own row
+300 MHz, at R_Z's end with YR's 1.02 ohm wire, is 20.7 ohm at tt and 23.7 ohm at ss_hot, against 25 ohm (own row
 yr_impedance, sign-off run; doc/yr_impedance.png). YR's level comes from a 1/27 copy of the first
 divider with a weak-inversion diode, so it falls with temperature as Z's window does, and M1's
-replica MR sets M1's gate from it; its noise at YR is 47.0 uV rms from 1 to 300 MHz at tt (own row
+replica MR sets M1's gate from it; its noise at YR is 47.1 uV rms from 1 to 300 MHz at tt (own row
 yr_noise, limit 61), which reaches Z in full. YR has no pin and needs nothing outside; its loop
 settles within 50 ns (doc/failures.md, the eye bench).
 
@@ -180,13 +189,13 @@ frequency (`make records`: psrr at tt and ss_cold, every block drawn; benches/ps
 
 | corner | 1 MHz | 10 MHz | 300 MHz |
 |---|---|---|---|
-| tt, at O | 117.6 uV | 120.3 uV | 447 uV |
-| tt, at the input | 53.8 nA | 55.0 nA | 224 nA |
-| ss_cold, at O | 114.1 uV | 117.3 uV | 437 uV |
-| ss_cold, at the input | 46.7 nA | 48.0 nA | 199 nA |
+| tt, at O | 117.0 uV | 119.6 uV | 449 uV |
+| tt, at the input | 53.5 nA | 54.7 nA | 223 nA |
+| ss_cold, at O | 113.5 uV | 116.8 uV | 440 uV |
+| ss_cold, at the input | 46.4 nA | 47.8 nA | 198 nA |
 
-Supply noise of 1 mV rms near 300 MHz thus equals about 200 to 224 nA at the input, more than
-the front end's own 142 nA from 1 to 300 MHz: VDD wants its own quiet supply, decoupled on the
+Supply noise of 1 mV rms near 300 MHz thus equals about 198 to 223 nA at the input, more than
+the front end's own 143 nA from 1 to 300 MHz: VDD wants its own quiet supply, decoupled on the
 package. The output is single-ended; a differential output from a replica front end is left to
 the next product.
 
@@ -197,8 +206,8 @@ records`: overload at tt and ss_cold, every block drawn; benches/overload.sp and
 
 | corner | largest burst whose eye stays open | eye in the burst at 200 / 300 / 500 / 1000 uA (mV) | bits to return within 10 % after 1 mA |
 |---|---|---|---|
-| tt | 300 uA | 427 / 555 / -37 / -34 | 5 bits (10 ns) |
-| ss_cold | 200 uA | 463 / -132 / -24 / -5 | 7 bits (14 ns) |
+| tt | 300 uA | 429 / 562 / -42 / -33 | 5 bits (10 ns) |
+| ss_cold | 200 uA | 463 / -134 / -23 / -6 | 7 bits (14 ns) |
 
 At ss_cold and 300 uA MC cuts off as X falls and O sticks; above that O sits at its upper limit
 through the burst. The stream's eye returns within 10 % of its swing 5 to 7 bits after a 1 mA
@@ -207,25 +216,25 @@ low-gain mode.
 
 ### 7.6 Noise by device
 
-The input noise row reads 142.3 nA rms from 1 to 300 MHz at tt (sign-off run, every block drawn).
-The record deck benches/noise_parts.sp (schematic blocks, decade sweep from 1 to 282 MHz, 133.9 nA;
+The input noise row reads 142.9 nA rms from 1 to 300 MHz at tt (sign-off run, every block drawn).
+The record deck benches/noise_parts.sp (schematic blocks, decade sweep from 1 to 282 MHz, 134.1 nA;
 `make records`) splits it by device, input-referred:
 
 | device | nA rms | cumulative share of the noise power |
 |---|---|---|
-| RF1..RF4, I_F's degeneration | 72.1 | 29.0 % |
-| RX1, RX2, I_X's degeneration | 48.8 | 42.3 % |
-| RZ, R_Z | 43.6 | 52.9 % |
-| MF, I_F | 34.9 | 59.7 % |
-| MX, I_X | 33.3 | 65.9 % |
-| MN2, the N pair's X side | 29.0 | 70.6 % |
-| MNT, the N tail | 27.7 | 74.9 % |
-| ML, G's load | 24.8 | 78.3 % |
-| R0, I_0's degeneration | 23.6 | 81.4 % |
-| MN1, the N pair's Y side | 20.9 | 83.8 % |
-| M1 and M2 of the Z buffer | 20.2, 19.3 | 88.2 % |
-| MS, the fold's source | 18.5 | 90.1 % |
-| M1 of YR's return | 16.8 | 91.7 % |
+| RF1..RF4, I_F's degeneration | 72.0 | 28.8 % |
+| RX1, RX2, I_X's degeneration | 48.7 | 42.0 % |
+| RZ, R_Z | 43.5 | 52.5 % |
+| MF, I_F | 34.8 | 59.3 % |
+| MX, I_X | 33.3 | 65.4 % |
+| MN2, the N pair's X side | 29.2 | 70.2 % |
+| MNT, the N tail | 28.1 | 74.5 % |
+| ML, G's load | 25.2 | 78.1 % |
+| R0, I_0's degeneration | 23.5 | 81.1 % |
+| MN1, the N pair's Y side | 21.2 | 83.6 % |
+| M1 and M2 of the Z buffer | 20.2, 19.2 | 87.9 % |
+| MS, the fold's source | 18.6 | 89.9 % |
+| M1 of YR's return | 16.7 | 91.4 % |
 
 The three quiet sources and R_Z set the floor, as planned; every bias line sits behind a filter at
 25 kHz or lower (PC included) and none of the bias block's devices is among the largest.
@@ -256,17 +265,17 @@ Parameters, one file a corner, model/params/CORNER.txt, generated by benches/mod
 
 | parameter | what | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| r_in | Zin at low frequency (ohm) | 2.65 | 5.36 | 4.83 | 1.74 |
-| l_in | Zin's rise (nH) | 81.6 | 119.2 | 111.6 | 56.0 |
-| r_p | 1/gm of MC (ohm) | 378 | 420 | 442 | 312 |
-| c_x | capacitance at X (fF) | 348 | 411 | 359 | 321 |
-| alpha | conveyed share | 0.952 | 0.955 | 0.949 | 0.950 |
-| f_f | F's pole (MHz) | 723 | 595 | 654 | 873 |
-| r_z | R_Z (ohm) | 2612 | 3021 | 2915 | 2226 |
-| c_z | capacitance at Z (fF) | 111.7 | 125.9 | 114.6 | 103.6 |
-| r_yr | YR's return (ohm) | 9.98 | 12.28 | 11.20 | 9.68 |
-| a_b, f_b, q_b | buffers (-, MHz, -) | 0.875, 1714, 0.69 | 0.878, 1361, 0.69 | 0.880, 1344, 0.68 | 0.866, 2208, 0.71 |
-| in_density | input noise (pA/rtHz) | 8.23 | 9.12 | 7.58 | 8.10 |
+| r_in | Zin at low frequency (ohm) | 2.90 | 5.61 | 5.09 | 1.98 |
+| l_in | Zin's rise (nH) | 84.8 | 123.9 | 115.9 | 58.3 |
+| r_p | 1/gm of MC (ohm) | 355 | 388 | 409 | 303 |
+| c_x | capacitance at X (fF) | 376 | 429 | 378 | 358 |
+| alpha | conveyed share | 0.952 | 0.955 | 0.949 | 0.951 |
+| f_f | F's pole (MHz) | 680 | 569 | 624 | 809 |
+| r_z | R_Z (ohm) | 2611 | 3021 | 2914 | 2225 |
+| c_z | capacitance at Z (fF) | 111.9 | 126.0 | 114.7 | 103.8 |
+| r_yr | YR's return (ohm) | 11.31 | 13.61 | 12.54 | 11.00 |
+| a_b, f_b, q_b | buffers (-, MHz, -) | 0.875, 1702, 0.69 | 0.878, 1351, 0.68 | 0.880, 1333, 0.67 | 0.866, 2190, 0.70 |
+| in_density | input noise (pA/rtHz) | 8.26 | 9.20 | 7.63 | 8.12 |
 
 Each parameter is read off a block run of the transistors at the same corner, never off the
 response that it is compared with (benches/model.py gives the reading of each). The model bench
@@ -275,25 +284,25 @@ Icarus, with the transistors' at 0, 50 and 100 uA, both against their response a
 
 | corner | transistors (MHz) 0 / 50 / 100 uA | model (MHz) | error (%) | gain to Z at 50 uA, transistors / model (dBOhm) |
 |---|---|---|---|---|
-| tt | 469.7 / 591.6 / 626.0 | 492.9 / 622.5 / 662.2 | 4.94 / 5.22 / 5.78 | 67.95 / 67.94 |
-| ss_hot | 334.7 / 463.9 / 448.9 | 355.6 / 483.0 / 483.7 | 6.23 / 4.12 / 7.75 | 69.26 / 69.24 |
-| ss_cold | 391.7 / 522.6 / 551.5 | 409.4 / 545.8 / 577.4 | 4.51 / 4.44 / 4.69 | 68.88 / 68.87 |
-| ff_cold | 617.7 / 741.3 / 786.7 | 634.6 / 765.4 / 817.3 | 2.73 / 3.25 / 3.89 | 66.55 / 66.55 |
+| tt | 482.4 / 599.9 / 628.8 | 476.1 / 590.8 / 626.0 | 1.31 / 1.52 / 0.45 | 67.95 / 67.94 |
+| ss_hot | 344.9 / 476.6 / 463.7 | 343.2 / 456.7 / 455.6 | 0.50 / 4.17 / 1.73 | 69.26 / 69.24 |
+| ss_cold | 401.5 / 527.7 / 549.4 | 393.7 / 516.3 / 546.8 | 1.95 / 2.16 / 0.46 | 68.88 / 68.87 |
+| ff_cold | 631.5 / 744.8 / 781.7 | 619.2 / 735.0 / 779.9 | 1.96 / 1.31 / 0.23 | 66.55 / 66.55 |
 
 Long eye (`make -j4 model-eye`: model/lynqor_eye.sv, 10,160 bits of PRBS7 at 500 Mb/s, 0 to
 100 uA with 100 ps edges, seed 1, step 5 ps; scripts/model_eye.py, 10,033 bits judged):
 
 | corner | opening with noise (%) | opening (mV) | without noise (%) | noise at O (mV rms) | Q | bit-error estimate |
 |---|---|---|---|---|---|---|
-| tt | 98.65 | 215.4 | 100.00 | 0.444 | 246 | 10^-13114 |
-| ss_hot | 98.65 | 250.9 | 100.00 | 0.507 | 251 | 10^-13694 |
-| ss_cold | 98.82 | 241.4 | 100.00 | 0.429 | 285 | 10^-17583 |
-| ff_cold | 98.48 | 181.2 | 100.00 | 0.410 | 224 | 10^-10906 |
+| tt | 98.65 | 215.5 | 100.00 | 0.438 | 249 | 10^-13497 |
+| ss_hot | 98.65 | 251.1 | 100.00 | 0.506 | 251 | 10^-13727 |
+| ss_cold | 98.83 | 241.4 | 100.00 | 0.423 | 289 | 10^-18114 |
+| ff_cold | 98.50 | 181.4 | 100.00 | 0.406 | 227 | 10^-11175 |
 
 The bit-error estimate is that of the front end's own input noise alone: below any figure that a
 receiver's other noise sources leave, so read it as "no error from the front end's noise". The
-model's eye without noise lies within 2.2 points of the transistors' at every corner (99.98,
-99.97, 97.88, 99.98 % at ff_cold, tt, ss_hot, ss_cold in the sign-off run); the transistors'
+model's eye without noise lies within 0.2 points of the transistors' at every corner (99.98,
+99.97, 99.86, 99.99 % at ff_cold, tt, ss_hot, ss_cold in the sign-off run); the transistors'
 eye at ss_hot is the lower.
 
 ## 9. Measurement definitions
@@ -374,10 +383,8 @@ Each figure is printed by its bench as `name = number`; signoff judges each prin
 
 ## 10. Open items
 
-signoff/pending lists what is not built yet: the top's layout (the macro: placement, supply
-straps, YR's wire, its LEF and the headline row on the whole extracted layout) and the low-gain
-mode. Every row of the sign-off run is met, and each block's own configuration ends in SIGNOFF
-PASS. The three planted faults are caught: R_Z at half its length (transimpedance_tt), the
+signoff/pending lists what is not built yet: the low-gain mode. Every row of the sign-off run
+and of the macro's run is met, and each block's own configuration ends in SIGNOFF PASS. The three planted faults are caught: R_Z at half its length (transimpedance_tt), the
 start-up device's gate on VDD (startup_release) and a common-centroid pair cross-wired in the
 core's layout (LVS).
 
@@ -392,15 +399,15 @@ From the sign-off run unless stated:
 - doc/zin.png: |Zin| against frequency at 0, 50 and 100 uA, each corner.
 - doc/noise_density.png: input noise current density against frequency (tt, where the row is
   judged).
-- doc/eye_worst.png: the transistors' eye at ss_hot, the corner with the lowest opening (97.88 %);
+- doc/eye_worst.png: the transistors' eye at ss_hot, the corner with the lowest opening (99.86 %);
   doc/eye_tt.png the eye at tt (scripts/eye_plot.py on the same run's waveform).
 - doc/overload_tt.png, doc/overload_ss_cold.png: O through the 300 uA and 1 mA bursts (`make
   records`, then `make overload-plots`).
 - doc/model_eye_ff_cold.png: the model's long eye with noise at ff_cold, its lowest opening (`make
   -j4 model-eye`).
 - doc/lynqor_bias_layout.png, lynqor_vref_layout.png, lynqor_core_layout.png,
-  lynqor_trim_layout.png, lynqor_zbuf_layout.png, lynqor_obuf_layout.png: the drawn blocks (`make
-  layout-png`; section 12).
+  lynqor_trim_layout.png, lynqor_zbuf_layout.png, lynqor_obuf_layout.png: the drawn blocks, and
+  doc/lynqor_layout.png the macro (`make layout-png`; section 12).
 
 ## 12. Layout
 
@@ -408,8 +415,7 @@ Every block is drawn by one short Magic Tcl script over a shared helper file
 (layout/lynqor_lib.tcl: device placement by centre, straps, vias, pins, tap rings, res_high_po
 segments, MIM arrays, the isolated p-well) and signed off alone by its own configuration
 (DRC in KLayout and Magic, LVS in Netgen, one row on the block with its extracted capacitance at
-the four corners). The top is not drawn yet: spice/lynqor.spice joins the extracted blocks with
-estimated wire loads.
+the four corners). The macro places them as one block (section 12.1).
 
 | block | script | area (bounding box) | its own row, worst of the four corners | sign-off |
 |---|---|---|---|---|
@@ -441,3 +447,88 @@ capacitance is counted twice in part (about 25 fF at OUT), on the side of more c
 pictures: doc/lynqor_bias_layout.png, lynqor_vref_layout.png, lynqor_core_layout.png,
 lynqor_trim_layout.png, lynqor_zbuf_layout.png and lynqor_obuf_layout.png (`make layout-png`).
 The block areas and rows are from `signoff run signoff/lynqor_CELL.toml`, 2026-12-25.
+
+### 12.1 The macro
+
+layout/lynqor.tcl, one short script over the same helper file, places the six blocks as subcells
+and writes build/layout/lynqor.gds and lynqor.lef (CLASS BLOCK, SIZE 782.8 BY 329.3: 257,776 um2;
+the blocks' bounding boxes take 195,346 um2). `signoff run signoff/lynqor_macro.toml` (2026-12-25)
+ends in SIGNOFF PASS: DRC clean (KLayout's deck and Magic's full rules), LVS matched against the
+top's blocks (build/netlist/lynqor.spice, scripts/lvsnet.py), the LEF's pins on their own metal
+at the edge with the rest of each metal an obstruction, and the headline row: 342.5 MHz at
+ss_hot, 0 uA, on the whole extracted macro with the well junctions (section 5).
+
+Floorplan (x east, y north; doc/lynqor_layout.png):
+
+```
+ y 329 +---------------------------------------------------------------+
+       | VSS band (m5)  ===== OUT  TRIM4..0 pins on the north edge ==== |
+ IN -->| VDD band (m5)  core | Z buffer | O buffer | trim  |   (empty)  |
+  VDD->| upper row, y 237 to 327                                       |
+       |--- channel, y 216 to 237: bias lines on metal 4 ---------------|  bias
+       | vref, upside down (Y, YR, NB at its top left),  MIM field       | (lines' heads
+       | VDD band y 120..168, VSS band y 172..203 over vref and bias     |  at y 107, MIM
+ y 0   +-----------------------------------------------------------------+  field above)
+       x 0          x 42                                  x 476  x 492        x 781
+```
+
+The core sits at the IN edge: X 48 um from the pin on metal 4, Z 39 um on metal 4 to the Z buffer,
+ZB 42 um to the O buffer, G joined to GC inside the core on metal 4. The blocks with MIM arrays
+(bias, vref) are a field of their own under and beside the signal row; metal 5 runs north-south
+and over the arrays, metal 4 east-west in the channel and over the blocks without MIM, so no wire
+crosses an array on metal 3 or 4. The six bias lines leave the bias's line heads on metal 5 west
+under the field's bands, rise in the west strip and run the channel on metal 4 to each block.
+
+Pins (build/layout/lynqor.lef):
+
+| pin | metal | edge | at (um) |
+|---|---|---|---|
+| IN | met4 | west | y 271.755 to 272.255 |
+| OUT | met3 | north | x 162.36 to 162.86 |
+| TRIM0 to TRIM4 | met4 | north | x 261.245 to 261.645, then every 1.6 um to 267.645 to 268.045 |
+| VDD | met5 | west | y 291.0 to 309.0 |
+| VSS | met5 | north | x 113.085 to 268.815 |
+
+Supply straps. VDD and VSS are metal-5 bands across every block: in the upper row VDD 18 um and
+VSS 18.3 um wide over the core, the buffers and the trim; in the lower row VDD 48 um and VSS
+31 um wide over the vref and the bias, each fed by one join (28 and 26 um wide). Each block's tap is
+a via array along its ring or supply trunk (metal 1 or 3 up to metal 5); the Z and O buffers' VSS
+reach the band on metal-4 straps under the VDD band. The script prints every strap's and tap's
+resistance from Magic's sheet resistance (metal 5 0.029, metal 4 0.047 ohm/sq) and the kit's
+contact resistance (via1 4.5, via2 and via3 3.41, via4 0.38 ohm a cut); spice/lynqor.spice
+carries them (tests/test_straps.py): bands 0.03 to 0.25 ohm a piece, taps 0.003 (the vref's
+eight VSS lines) to 0.57 ohm (the Z buffer's VDD). At the full operating point the blocks' VDD
+pins spread by at most 0.241 mV and their VSS pins by 0.141 mV (row strap_drop, ff_cold, limit
+0.5 mV; the sign-off run): each mV between the bias and the core would move I_F by about 1.4 uA
+(review R30).
+
+YR's wire, from R_Z's lower head to the return's M1 and M2: the head's li-to-m1 contacts and
+via arrays over R_Z's body up to a metal-4 plate in the core (0.76 ohm), one metal-5 bar 8 um
+wide (0.16 ohm) and via arrays on the return's m2 strap (0.07 ohm): 1.021 ohm, under the 2 ohm
+that review R30 allows, in the top as r_yr; row yr_impedance, taken at R_Z's end with it, is
+23.7 ohm at worst (limit 25) and flatness 0.048 dB.
+
+Wire loads: each estimate that stays in the top's SPICE against the macro's extraction of the same
+net, its top wiring being the macro's capacitance on the net less its blocks' own (`make
+wireloads`, scripts/wireloads.py; every capacitor on the net, coupling included):
+
+| net | estimate | fF | macro fF | blocks fF | top wiring fF | |
+|---|---|---:|---:|---:|---:|---|
+| IN | cw_in | 10.0 | 69.6 | 63.8 | 5.8 | ok |
+| Z | cw_z | 4.0 | 29.3 | 25.6 | 3.7 | ok |
+| ZB | cw_zb | 5.0 | 53.0 | 48.4 | 4.7 | ok |
+| OUT | cw_out | 10.0 | 110.1 | 100.6 | 9.5 | ok |
+| G | cw_g | 10.0 | 64.5 | 55.0 | 9.5 | ok |
+| Y | cw_y | 20.0 | 278.2 | 261.8 | 16.4 | ok |
+| YRV | cw_yr | 15.0 | 142.7 | 128.8 | 13.9 | ok |
+| TN | cw_tn | 45.0 | 81.1 | 37.0 | 44.0 | ok |
+| HD | cw_hd | 45.0 | 95.9 | 52.7 | 43.2 | ok |
+| NB | cw_line | 370.0 | 1186.3 | 822.0 | 364.3 | ok |
+| PB | cw_line | 370.0 | 843.1 | 624.5 | 218.7 | ok |
+| NQ | cw_line | 370.0 | 875.4 | 514.1 | 361.3 | ok |
+| PQ | cw_line | 370.0 | 863.2 | 628.2 | 235.0 | ok |
+| NC | cw_line | 370.0 | 889.5 | 527.8 | 361.7 | ok |
+| PC | cw_line | 370.0 | 846.1 | 617.9 | 228.2 | ok |
+
+The bias lines' estimate (cw_line, 370 fF on each of the six) was 20 fF and TN's 2 fF before the
+floorplan set their lengths (doc/failures.md); every row was re-run with these.

@@ -484,3 +484,45 @@ alone on lynqor_bias with a test current, or the whole front end with an operati
   tests/test_model_bench.py); worst 7.75 % (`signoff sim signoff/lynqor.toml model --corner
   ss_hot`). Left: at 100 uA the model's response falls on its X loop's resonance edge at 483.7 MHz
   at ss_hot for every set tried, against 448.9 MHz on the transistors.
+
+## The macro (layout/lynqor.tcl, signoff/lynqor_macro.toml)
+
+- **The macro's extraction with the four junctions added was refused as its `extracted`
+  netlist: "model__parasitic__diode_pw2dn_noresistor: 3 in the layout, 0 in the schematic".**
+  Cause: signoff matches a project's own netlist against the schematic, and the junctions are no
+  layout devices, so they can be in neither the LVS netlist nor an `extracted` one. Fix: the
+  headline row's bench is a command (benches/macro_tz.py) that adds the junctions to the netlist
+  that signoff hands it ($SIGNOFF_NETLIST, Magic's flat netlist of lynqor) on the extraction's
+  names of the top's nets, and runs benches/tz.sp on it.
+- **R_Z's head reached YR through one via1 and one via2, about 7.9 ohm, against the 2 ohm that
+  YR's wire may have (review R30).** Fix: the core's script draws arrays over R_Z's lower head and
+  on up over its body to a metal-4 plate (the head's own li-to-m1 contacts 0.39 ohm, the arrays
+  0.39 ohm); with the top's metal-5 bar and the vref's arrays on the return's m2 strap, YR's wire
+  is 1.033 ohm (build/layout/yr_wire.txt).
+- **The first assembly of the macro had 47 DRC errors in Magic's full rules.** Causes: metal-5 and
+  metal-4 L-routes drawn as legs that stop at the corner's centre (a notch under the width at every
+  corner); the via1 pads of PQ and PC set between two gate-contact pads of the core's rails
+  (0.035 um from each); the NB drop onto the vref's NB strap at a place where a second metal-4
+  line runs 0.2 um beside it; the Z buffer's ring top taken as 0.21 um of metal 1 (the finder's
+  range of pad centres, not the line). Fixes: legs run on by half their width (`path`), the vias
+  placed inside one contact pad each, the drop moved to x 80 where the strap stands alone, the ring
+  top taken whole (0.41 um).
+- **Every estimated wire load but cw_in and cw_z was below the macro's extraction: ZB 4.7 fF
+  (estimate 3), OUT 9.4 (5), TN 44.0 (2), the bias lines 218 to 364 fF (20).** Cause: the estimates
+  were set before the floorplan; TN and HD cross the upper row on metal 4 (about 190 um), and the
+  bias lines run about 700 um from the bias's line heads round the vref to the core. Fix: cw_zb
+  5 fF, cw_out 10, cw_tn 45, cw_line 370 on all six lines (NC and PC newly loaded), and loads of
+  their own on HD (45), G (10), Y (20) and YR (15), each at least its net's top wiring (`make
+  wireloads`); every row re-run.
+- **The straps first spread the blocks' VSS pins by 0.44 mV at ff_cold (bench straps, limit
+  0.5 mV), with VSS entering at the west edge.** Cause: every block's VSS current crossed the upper
+  band from the core's end, and the bias's on through the join and the lower band. Fix: the Z
+  buffer's VSS taken on two ring sides and the O buffer's on both, on wider metal-4 straps, and
+  the VSS pin moved to the north edge between the buffers, where the band splits the current:
+  0.14 mV (VDD 0.24 mV) at ff_cold.
+- **With the straps in the top, startup_release read 0.16 to 0.18 % at every corner (4.8e-6 %
+  before).** Cause: the bench's copies of MREF and M4, which read the start-up device's current by
+  KCL at nbi, sat on the macro's VDD pin and on ground, 0.2 mV from the bias block's own pins
+  behind the straps. Fix: the copies sit on buffered copies of the bias's VDD and VSS pins
+  (xdut.vdd_b, xdut.vss_b): 4.7e-6 % at ff_cold (`signoff sim signoff/lynqor.toml startup
+  --corner ff_cold`).
