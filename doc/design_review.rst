@@ -75,7 +75,7 @@ extracted (capacitance only) and the well junctions at their drawn sizes, unless
      - Rows startup and startup_release at every corner (66.44 dBOhm at least, ff_cold; release
        4.8e-6 % at most). The planted start-up fault (tests/faults/startup_gate.patch, MSU's
        gate on VDD in the bias's table, schematic and layout) is caught by startup_release in
-       ``signoff run signoff/lynqor.toml``'s faults: 17.0 to 23.1 %.
+       ``signoff run signoff/lynqor.toml``'s faults: 16.9 to 23.0 %.
    * - R10
      - I_F - I_X falls below its floor at 3 sigma and on 1-to-0 edges, and MZ nearly turns off.
      - likely fails eye

@@ -120,12 +120,11 @@ as the locked limits define them.
 | headroom_mz (own) | >= 0.15 V, 30 samples | | 0.168 | 0.239 | | met |
 | headroom_out (own) | >= 0.12 V, 30 samples | | 0.453 | 0.317 | | met |
 
-The start-up figures are from that run but for startup_release, which is from `signoff sim
-signoff/lynqor.toml startup --corner C` at each corner after the bench's KCL copies moved onto the
-bias block's own supply pins (doc/failures.md, the macro; the run above read 0.16 to 0.18 %).
+The same figures came out of `.ci/run` on a clean clone of commit b96e354 (2026-12-25), whose
+sign-off runs are those that `make test` makes.
 
-doc/electrical.md, generated from the same run (`python3 doc/electrical.py`), gives every row's
-minimum, typical and maximum.
+doc/electrical.md, generated from that clean clone's run (`python3 doc/electrical.py RUN`), gives
+every row's minimum, typical and maximum.
 
 The start-up rows are judged by signoff's own run: the supply ramp carries each well junction as
 a capacitor of its zero-bias value at ss_hot (benches/wells_cap0.inc, its largest as the ramp
@@ -239,8 +238,8 @@ both sign-off runs):
   so that the planted shorter R_Z does not short YR to Z in the layout.
 - tests/faults/startup_gate.patch (signoff/lynqor.toml): the start-up device MSU's gate on VDD, in
   the bias's device table, schematic and layout script (so that the drawn bias still matches its
-  planted schematic); startup_release fails at every corner, 16.7 to 22.7 % (16.71, 17.65, 20.18
-  and 22.69 % at ss_hot, ss_cold, tt and ff_cold in the sign-off run).
+  planted schematic); startup_release fails at every corner, 16.9 to 23.0 % (16.94, 17.88, 20.46
+  and 23.03 % at ss_hot, ss_cold, tt and ff_cold in the sign-off run).
 
 ## Records
 
@@ -331,13 +330,12 @@ and prints signoff/pending:
 
     make test
 
-The whole test run took 14.1 minutes on 8 cores from a clean clone (`bash .ci/run` with an empty
-HOME at commit 15d164d, whose sources the later commits leave as they are, `make test` 702 s;
-the specification rows of signoff/lynqor.toml 433 s). It ended in SIGNOFF PASS for every block's
-configuration and for lynqor, with signoff/pending holding only the parts not built yet. The
-longest benches are the model bench (about 3 minutes a corner), the eye (2.5 to 3.5 minutes a
-corner, 420 ns of transient) and the headroom rows' 30 samples at two corners; each block's own
-configuration takes under a minute.
+The whole test run took 17.3 minutes on 8 cores from a clean clone (`bash .ci/run` with an empty
+HOME at commit b96e354, `make test` 687 s). It ended in SIGNOFF PASS for every block's
+configuration, for lynqor_macro and for lynqor, with signoff/pending holding only the part not
+built yet. The longest benches are the model bench (about 3 minutes a corner), the eye (2.5 to 3.5
+minutes a corner, 420 ns of transient) and the headroom rows' 30 samples at two corners; each
+block's own configuration takes under a minute, the macro's about two (its DRC a minute).
 
 ## Files
 

@@ -105,7 +105,7 @@ spec/values.csv and report.json (`python3 doc/electrical.py`). Its main lines, f
 | model bandwidth agreement | 0/50/100 uA | 0.23 (ff_cold, 100 uA) | 1.31 / 1.52 / 0.45 | 4.17 (ss_hot, 50 uA) | at most 10 | % |
 | X - Y at zero trim code | nominal devices | -0.44 (ss_hot) | -0.04 | +0.31 (ss_cold) | -1 to 1 (own row) | mV |
 | start-up: gain after the ramp | 1 us ramp from 0 V, then 10 uA | 66.44 (ff_cold) | 67.80 | 68.89 (ss_hot) | at least 66 | dBOhm |
-| start-up device's current after the ramp | share of the reference branch (`signoff sim signoff/lynqor.toml startup --corner C`) | 1.3e-6 (ss_cold) | 4.4e-6 | 4.7e-6 (ff_cold) | at most 1 | % |
+| start-up device's current after the ramp | share of the reference branch | 1.3e-6 (ss_cold) | 4.4e-6 | 4.7e-6 (ff_cold) | at most 1 | % |
 | supply straps' spread | largest difference of two blocks' VDD or VSS pins, 0 and 100 uA | 0.149 (ss_cold) | 0.205 | 0.241 (ff_cold, VDD) | at most 0.5 (own row) | mV |
 
 Start-up: the supply ramps from 0 V in 1 us, the photocurrent steps to 10 uA at 120 us, after the
