@@ -461,15 +461,17 @@ ss_hot, 0 uA, on the whole extracted macro with the well junctions (section 5).
 Floorplan (x east, y north; doc/lynqor_layout.png):
 
 ```
- y 329 +---------------------------------------------------------------+
-       | VSS band (m5)  ===== OUT  TRIM4..0 pins on the north edge ==== |
- IN -->| VDD band (m5)  core | Z buffer | O buffer | trim  |   (empty)  |
-  VDD->| upper row, y 237 to 327                                       |
-       |--- channel, y 216 to 237: bias lines on metal 4 ---------------|  bias
-       | vref, upside down (Y, YR, NB at its top left),  MIM field       | (lines' heads
-       | VDD band y 120..168, VSS band y 172..203 over vref and bias     |  at y 107, MIM
- y 0   +-----------------------------------------------------------------+  field above)
-       x 0          x 42                                  x 476  x 492        x 781
+        x 0     x 30                            x 270   x 300                 x 492         x 781
+ y 329  +------------------------------------------------------------------------------------+
+        |  VSS band (m5, y 311..329; VSS pin on the north edge, OUT, TRIM4..0 beside it)     |
+ VDD -> |  VDD band (m5, y 291..309)                     |      |                            |
+ IN  -> |   core | Z buffer | O buffer | VDD join | trim  | VSS  |                            |
+        |  upper row, y 237..327                         | join |        bias                |
+ y 237  |---- channel, y 216..237: the bias lines on m4 --+------+        (line heads at      |
+        |   vref, upside down (Y, YR, NB at its top left) over its MIM field    y 107, MIM  |
+        |   VSS band (m5, y 172..203) and VDD band (m5, y 120..168) over vref     field      |
+        |   and bias; the bias lines west on m5 at y 85..101, up the west strip   above)     |
+ y 0    +------------------------------------------------------------------------------------+
 ```
 
 The core sits at the IN edge: X 48 um from the pin on metal 4, Z 39 um on metal 4 to the Z buffer,
