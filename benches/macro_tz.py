@@ -1,8 +1,9 @@
 """The transimpedance bench (benches/tz.sp) on the whole extracted macro with its wells' junctions.
 
 At signoff's corner, in $SIGNOFF_DIR: $SIGNOFF_NETLIST, Magic's flat netlist of lynqor (capacitance
-only), gets each isolated well's junction that the top instantiates (scripts/macro_wells.py: Magic
-extracts none, and ZB and YR are nets inside the macro), and benches/tz.sp runs on it in place of
+only), gets each isolated well's junction that the top instantiates (Magic extracts none, and ZB
+and YR are nets inside the macro, so a deck can't add them from outside), and benches/tz.sp runs
+on it in place of
 spice/lynqor.spice. Its figures are printed as ngspice printed them: gain_dbohm, bw_mhz and
 flatness_db at 0, 50 and 100 uA. Exits non-zero when a net is missing, ngspice fails or a figure
 is missing or not a number.
@@ -12,8 +13,9 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+import ngrun  # benches/ngrun.py, beside this file
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -21,8 +23,6 @@ import lvsnet  # noqa: E402
 
 FIGURES = ("gain_dbohm", "bw_mhz", "flatness_db")
 CURRENTS = 3
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-             "set ngbehavior=hsa\n")
 
 
 class BenchError(Exception):
@@ -38,13 +38,11 @@ def deck(bench_text, header, netlist, bench_dir):
     out = [lines[0], f".include {header}", f".include {netlist}"]
     dropped = 0
     for line in lines[1:]:
-        match = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
-        if match and pathlib.PurePath(match.group(1)).name == "lynqor.spice":
+        path = ngrun.include_of(line)
+        if path and pathlib.PurePath(path).name == "lynqor.spice":
             dropped += 1
             continue
-        if match and not os.path.isabs(match.group(1)):
-            line = f".include {(pathlib.Path(bench_dir) / match.group(1)).resolve()}"
-        out.append(line)
+        out.append(ngrun.resolve(line, bench_dir))
     if dropped != 1:
         raise BenchError(f"the bench includes spice/lynqor.spice {dropped} times, not once")
     return "\n".join(out) + "\n"
@@ -120,13 +118,10 @@ def main():
         raise BenchError(f"the macro's netlist: {err}") from None
     (folder / "tz_macro.sp").write_text(
         deck((ROOT / "benches/tz.sp").read_text(), header, macro.resolve(), ROOT / "benches"))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    with open(folder / "tz_macro.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "tz_macro.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    text = (folder / "tz_macro.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        raise BenchError(f"ngspice failed (exit {result.returncode}); see {folder / 'tz_macro.log'}")
+    try:
+        text = ngrun.run(folder, "tz_macro.sp", "tz_macro.log")
+    except ngrun.RunError as err:
+        raise BenchError(str(err)) from None
     found = figures(text)
     for k in range(CURRENTS):
         for name in FIGURES:

@@ -39,10 +39,10 @@ import sys
 
 import numpy
 
+import ngrun  # benches/ngrun.py, beside this file
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CURRENTS = (("0", 0.0), ("50u", 50e-6), ("100u", 100e-6))
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-             "set ngbehavior=hsa\n")
 F_REF = 10e6
 # the gain and the bandwidth are read against the flat band at 100 kHz, as benches/tz.sp does
 TZ_REF = 100e3
@@ -214,22 +214,13 @@ def run_blocks(folder):
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run by signoff)")
     body = (ROOT / "benches" / "model_blocks.sp").read_text().splitlines()
-
-    def resolve(line):
-        match = re.match(r"\.include\s+(\S+)", line)
-        if match and not os.path.isabs(match.group(1)):
-            return f".include {(ROOT / 'benches' / match.group(1)).resolve()}"
-        return line
-    deck = [body[0], f".include {header}", f".include {netlist}"] + [resolve(l) for l in body[1:]]
+    deck = [body[0], f".include {header}", f".include {netlist}"]
+    deck += [ngrun.resolve(l, ROOT / "benches") for l in body[1:]]
     (folder / "blocks.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    with open(folder / "blocks.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    text = (folder / "blocks.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        raise BenchError(f"ngspice failed on the block runs (exit {result.returncode}); "
-                         f"see {folder / 'blocks.log'}")
+    try:
+        ngrun.run(folder, "blocks.sp", "blocks.log")
+    except ngrun.RunError as err:
+        raise BenchError(f"the block runs: {err}") from None
 
 
 def run_model(folder, params_path, label):

@@ -84,8 +84,7 @@ proc tap {name from x1 y1 x2 y2 {to 4}} {
       set cx [expr {($x1+$x2)/2}]; set cy [expr {($y1+$y2)/2}]
       set a [expr {$v ? [list [expr {$cx-0.59}] $y1 [expr {$cx+0.59}] $y2] : [list $x1 [expr {$cy-0.59}] $x2 [expr {$cy+0.59}]]}]
     }
-    plate $k {*}$a
-    set r [expr {$r + [rcuts $k {*}$a]}]
+    set r [expr {$r + [plate $k {*}$a]}]
   }
   set ::R($name) $r
   puts [format "tap   %-10s via%d..%d along %6.2f um  %.4f ohm" $name $from $to [expr {max($x2-$x1,$y2-$y1)}] $r]
@@ -125,18 +124,15 @@ edge OUT m3 [expr {$xO-0.25}] [expr {$H-0.5}] [expr {$xO+0.25}] $H output
 # the core's plate reaches yr_plate.txt above the head's centre)
 lassign [at core 60.44 1.08] xh yh
 set a [list [expr {$xh-1.48}] [expr {$yh-0.88}] [expr {$xh+1.48}] [expr {$yh+[readnote yr_plate]+0.03}]]
-plate 4 {*}$a
-set ryr_core4 [rcuts 4 {*}$a]
+set ryr [plate 4 {*}$a]
 lassign [at vref 47.4 7.0] xs1 ys
 lassign [at vref 76.4 7.0] xs2 ys
 set b [list $xs1 [expr {$ys-0.45}] $xs2 [expr {$ys+0.45}]]
-plate 2 {*}$b
-plate 3 {*}$b
+set ryr [expr {$ryr + [plate 2 {*}$b] + [plate 3 {*}$b]}]
 set c [list $xs1 [expr {$ys-0.59}] $xs2 [expr {$ys+0.59}]]
-plate 4 {*}$c
+set ryr [expr {$ryr + [plate 4 {*}$c]}]
 strap yr_bar m5 [expr {$xs1-0.21}] [expr {$ys-0.8}] [expr {$xh+1.69}] [expr {[lindex $a 3]+0.21}] y
-set ryr_head [readnote yr_core]
-set ryr [expr {$ryr_head + $ryr_core4 + $R(yr_bar) + [rcuts 4 {*}$c] + [rcuts 3 {*}$b] + [rcuts 2 {*}$b]}]
+set ryr [expr {$ryr + [readnote yr_core] + $R(yr_bar)}]
 note yr_wire [format %.3f $ryr]
 
 # --- Y: the vref's divider output (its m3 trunk) straight up to the core's Y trunk, metal 5
@@ -235,28 +231,26 @@ lassign [at zbuf 9.5 -5.0] x1 y1; lassign [at zbuf 9.905 7.68] x2 y2
 tap zbuf_vss_e 1 $x1 $y1 $x2 $y2 3
 lassign [at zbuf -9.4 7.27] x3 y3; lassign [at zbuf 9.905 7.68] x4 y4
 tap zbuf_vss_n 1 $x3 $y3 $x4 $y4 3
-set R(zbuf_vss) [expr {1.0/(1.0/$R(zbuf_vss_e) + 1.0/$R(zbuf_vss_n))}]
+set R(zbuf_vss) [rpar $R(zbuf_vss_e) $R(zbuf_vss_n)]
 lassign [at obuf -21.12 3.5] x5 y5; lassign [at obuf -20.71 24.0] x6 y6
 tap obuf_vss_w 1 $x5 $y5 $x6 $y6 3
 rect m4 [expr {$x1-1.0}] [expr {$y1-0.04}] [expr {$x6+0.2}] [expr {$y3}]
 strap zbuf_vss_s m4 [expr {$x3-0.2}] [expr {$y3-0.3}] [expr {$x6+0.2}] [expr {$yS1+4.0}] y
 set a [list [expr {$x3-0.2}] [expr {$yS1+0.3}] [expr {$x6+0.2}] [expr {$yS1+3.7}]]
-plate 4 {*}$a
-set R(zbuf_vss_s) [expr {$R(zbuf_vss_s) + [rcuts 4 {*}$a]}]
+set R(zbuf_vss_s) [expr {$R(zbuf_vss_s) + [plate 4 {*}$a]}]
 # output buffer: VDD on its ring's top (the band reaches down over it), VSS on its east side
 # (in two parts either side of OUT's metal-3 trunk)
 lassign [at obuf -17.0 25.18] x1 y1; lassign [at obuf -3.0 25.58] x2 y2
 tap obuf_vdd_w 1 $x1 $y1 $x2 $y2
 lassign [at obuf 1.5 25.18] x3 y1; lassign [at obuf 17.0 25.58] x4 y2
 tap obuf_vdd_e 1 $x3 $y1 $x4 $y2
-set R(obuf_vdd) [expr {1.0/(1.0/$R(obuf_vdd_w) + 1.0/$R(obuf_vdd_e))}]
+set R(obuf_vdd) [rpar $R(obuf_vdd_w) $R(obuf_vdd_e)]
 strap obuf_vdd_s m5 [expr {$x1-0.21}] [expr {$y1-0.2}] [expr {$x4+0.21}] $yD1 y
 lassign [at obuf 20.71 -8.0] x1 y1; lassign [at obuf 21.12 26.3] x2 y2
 tap obuf_vss 1 $x1 $y1 $x2 $y2
 strap obuf_vss_s m4 [expr {$x1-3.0}] [expr {$y2-1.0}] [expr {$x1+13.0}] [expr {$yS1+4.0}] y
 set a [list [expr {$x1-3.0}] [expr {$yS1+0.3}] [expr {$x1+13.0}] [expr {$yS1+3.7}]]
-plate 4 {*}$a
-set R(obuf_vss_s) [expr {$R(obuf_vss_s) + [rcuts 4 {*}$a]}]
+set R(obuf_vss_s) [expr {$R(obuf_vss_s) + [plate 4 {*}$a]}]
 # trim: VSS on its ring's east side under the VSS band
 lassign [at trim 28.9 -1.7] x1 y1; lassign [at trim 29.31 10.7] x2 y2
 tap trim_vss 1 $x1 $y1 $x2 $y2
@@ -283,22 +277,22 @@ rect m5 $xJS1 $yBS1 $xJS2 [expr {($yBS1+$yBS2)/2}]
 lassign [at vref 98.05 47.5] x1 y1; lassign [at vref 98.45 0] x2 y2
 tap vref_vdd 3 $x1 [expr {$yBD1+0.6}] $x2 [expr {$yBD2-0.6}]
 strap vdd_b1 m5 $xBD $yBD1 $xJD1 $yBD2 x
-set xs {}
+set rs {}
 foreach lx {199.21 232.27 265.33 298.39 331.45 364.51 397.57 430.63} {
   lassign [at vref $lx 0] x1 y1
   tap vref_vss_$lx 4 [expr {$x1-0.06}] [expr {$yBS1+1.0}] [expr {$x1+0.58}] [expr {$yBS2-1.6}]
-  lappend xs $x1
+  lappend rs $R(vref_vss_$lx)
 }
-set R(vref_vss) 0.0
-foreach lx {199.21 232.27 265.33 298.39 331.45 364.51 397.57 430.63} {set R(vref_vss) [expr {$R(vref_vss) + 1.0/$R(vref_vss_$lx)}]}
-set R(vref_vss) [expr {1.0/$R(vref_vss)}]
+set R(vref_vss) [rpar {*}$rs]
 lassign [at bias -1.05 0] x1 y1; lassign [at bias -0.66 0] x2 y2
 tap bias_vdd 3 $x1 [expr {$yBD1+0.6}] $x2 [expr {$yBD2-0.6}]
+set rs {}
 foreach lx {33.48 70.48 107.48} {
   lassign [at bias $lx 0] x1 y1
   tap bias_vss_$lx 4 [expr {$x1-0.06}] [expr {$yBS1+0.6}] [expr {$x1+0.58}] [expr {$yBS2-0.6}]
+  lappend rs $R(bias_vss_$lx)
 }
-set R(bias_vss) [expr {1.0/(1.0/$R(bias_vss_33.48) + 1.0/$R(bias_vss_70.48) + 1.0/$R(bias_vss_107.48))}]
+set R(bias_vss) [rpar {*}$rs]
 strap vdd_b2 m5 $xJD2 $yBD1 [lindex [at bias -0.86 0] 0] $yBD2 x
 rect m5 $xBS $yBS1 $xJS1 $yBS2
 strap vss_b2 m5 $xJS2 $yBS1 [lindex [at bias 70.48 0] 0] $yBS2 x

@@ -347,15 +347,13 @@ pin Z m3 $xZ [expr {$ytapA + 0.6}]
 # (the plates stop 2.6 um under the upper head, Z's)
 lassign [t2 RZ] xa ya
 set yp [expr {[lindex [t1 RZ] 1] - 2.6}]
-plate 1 [expr {$xa-0.52}] [expr {$ya-0.98}] [expr {$xa+0.52}] [expr {$ya+0.98}]
-plate 2 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp
-plate 3 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp
-rect m4 [expr {$xa-1.5}] [expr {$ya-0.9}] [expr {$xa+1.5}] [expr {$yp+0.05}]
 # the head's own li-to-m1 contacts (the PCell's, 1.25 x 1.985 um; mcon squares 0.17 um at 0.19)
 # and the three arrays, for the top's sum of YR's wire
-set rhead [expr {9.3/(4*6) + [rcuts 1 [expr {$xa-0.52}] [expr {$ya-0.98}] [expr {$xa+0.52}] [expr {$ya+0.98}]] \
-  + [rcuts 2 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp] \
-  + [rcuts 3 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp]}]
+set rhead [expr {9.3/(4*6)}]
+set rhead [expr {$rhead + [plate 1 [expr {$xa-0.52}] [expr {$ya-0.98}] [expr {$xa+0.52}] [expr {$ya+0.98}]]}]
+set rhead [expr {$rhead + [plate 2 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp]}]
+set rhead [expr {$rhead + [plate 3 [expr {$xa-0.5}] [expr {$ya-0.9}] [expr {$xa+0.5}] $yp]}]
+rect m4 [expr {$xa-1.5}] [expr {$ya-0.9}] [expr {$xa+1.5}] [expr {$yp+0.05}]
 note yr_plate [format %.3f [expr {$yp - $ya}]]
 note yr_core [format %.3f $rhead]
 pin YR m3 $xa [expr {$ya+0.7}]

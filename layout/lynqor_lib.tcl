@@ -74,8 +74,8 @@ proc v3 {x y} {cbox m3 $x $y 0.19 0.2; cbox m4 $x $y 0.2 0.2; cbox via3 $x $y 0.
 # via4: metal 4 and 5 pads
 proc v4 {x y} {cbox m4 $x $y 0.59 0.59; cbox m5 $x $y 0.8 0.8; cbox via4 $x $y 0.59 0.59}
 # an array of vias k (metal k to k+1) over a rectangle, each metal a little past it; Magic cuts it
-# into the kit's squares. cuts k: how many cuts the kit's spacing places there (squares-grid of
-# the technology: border, size, space), for the array's resistance
+# into the kit's squares. Returns the array's resistance (rcuts). cuts k: how many cuts the kit's
+# spacing places there (squares-grid of the technology: border, size, space)
 array set ::via_grow {1 {0.03 0.03} 2 {0.045 0.11} 3 {0.03 0.04} 4 {0 0.21}}
 array set ::via_grid {1 {0.055 0.15 0.17 4.5} 2 {0.04 0.2 0.2 3.41} 3 {0.06 0.2 0.2 3.41} 4 {0.19 0.8 0.8 0.38}}
 proc plate {k x1 y1 x2 y2} {
@@ -83,6 +83,7 @@ proc plate {k x1 y1 x2 y2} {
   rect m$k [expr {$x1-$a}] [expr {$y1-$a}] [expr {$x2+$a}] [expr {$y2+$a}]
   rect m[expr {$k+1}] [expr {$x1-$b}] [expr {$y1-$b}] [expr {$x2+$b}] [expr {$y2+$b}]
   rect [lindex {x via1 via2 via3 via4} $k] $x1 $y1 $x2 $y2
+  rcuts $k $x1 $y1 $x2 $y2
 }
 proc cuts {k x1 y1 x2 y2} {
   lassign $::via_grid($k) b c s
@@ -92,6 +93,12 @@ proc cuts {k x1 y1 x2 y2} {
 }
 # resistance of plate k's cuts in parallel (the technology's contact resistance)
 proc rcuts {k x1 y1 x2 y2} {expr {[lindex $::via_grid($k) 3] / [cuts $k $x1 $y1 $x2 $y2]}}
+# resistances in parallel
+proc rpar {args} {
+  set g 0.0
+  foreach r $args {set g [expr {$g + 1.0/$r}]}
+  expr {1.0/$g}
+}
 proc stack {x y from to {o v}} {
   for {set k $from} {$k < $to} {incr k} {
     switch $k {1 {v1 $x $y $o} 2 {v2 $x $y} 3 {v3 $x $y}}

@@ -103,13 +103,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         ports, instances = drawn(pathlib.Path(args.top).read_text())
-        blocks = {}
-        for path in args.blocks:
-            text = pathlib.Path(path).read_text()
+        texts = [pathlib.Path(path).read_text() for path in args.blocks]
+        blocks = set()
+        for path, text in zip(args.blocks, texts):
             names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
             if not names:
                 raise NetError(f"{path}: no subcircuit")
-            blocks.update({n: text for n in names})
+            blocks.update(names)
         for words in instances:
             if words[-1] not in blocks:
                 raise NetError(f"no netlist for {words[-1]}")
@@ -120,8 +120,7 @@ def main(argv=None):
            f".subckt {TOP} {' '.join(ports)}"]
     out += [" ".join(w) for w in instances]
     out += [f".ends {TOP}", ""]
-    for path in args.blocks:
-        out.append(pathlib.Path(path).read_text().rstrip() + "\n")
+    out += [text.rstrip() + "\n" for text in texts]
     pathlib.Path(args.output).write_text("\n".join(out))
     return 0
 

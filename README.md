@@ -356,8 +356,8 @@ block's own configuration takes under a minute, the macro's about two (its DRC a
   extraction with the wells' junctions), the well junctions' capacitance (well_caps) and the record decks (ea,
   noise_parts, mz_floor, psrr, overload); fixture.inc, blocks.inc, photodiode.inc, wells_cap.inc
   and wells_cap0.inc are the shared bench parts; eye.py, overload.py and noise_parts.py are
-  measurement scripts (product code, tested in tests/), and model.py with model_blocks.sp is the
-  model bench.
+  measurement scripts (product code, tested in tests/), model.py with model_blocks.sp is the
+  model bench, and ngrun.py the batch ngspice run that model.py and macro_tz.py share.
 - signoff/lynqor.limits.toml is the locked copy of the limits; signoff/lynqor.toml adds the cells,
   every drawn block, benches and the project's own rows; signoff/lynqor_CELL.toml signs off each
   drawn block alone and signoff/lynqor_macro.toml the macro; signoff/pending lists what is not
