@@ -213,14 +213,16 @@ from them.
 The long eye, `make -j4 model-eye` (model/lynqor_eye.sv, 10,160 PRBS7 bits at
 500 Mb/s, 0 to 100 uA, seed 1; scripts/model_eye.py judges 10,033 bits; plot doc/model_eye_ff_cold.png):
 
-| corner | opening with noise | without noise | noise at O | Q | bit-error estimate |
+| corner | opening with the model's noise | without noise | model's noise at O | model's Q | model's bit-error estimate |
 |---|---|---|---|---|---|
 | tt | 98.65 % (215.5 mV) | 100.00 % | 0.438 mV rms | 249 | 10^-13497 |
 | ss_hot | 98.65 % (251.1 mV) | 100.00 % | 0.506 mV rms | 251 | 10^-13727 |
 | ss_cold | 98.83 % (241.4 mV) | 100.00 % | 0.423 mV rms | 289 | 10^-18114 |
 | ff_cold | 98.50 % (181.4 mV) | 100.00 % | 0.406 mV rms | 227 | 10^-11175 |
 
-The bit-error estimate counts the front end's own input noise alone. The model's own tests
+The model's input noise is white, at the input-noise row's 1 to 300 MHz density (in_density), so
+its noise at O, Q and bit-error estimate leave out the rise of the front end's input noise above
+300 MHz and understate the front end's noise at O. The model's own tests
 (tests/test_model.py) check a known gain and pole against its -3 dB point, a realistic set against
 its equations solved in the frequency domain, a gain that holds when resistance moves from r_z to
 r_yr, a step's rise, a known noise density's rms, power-up and every kind of bad parameter file.
@@ -257,7 +259,7 @@ does.
 | phase margin, least of 0 / 50 / 100 uA (degrees) | 49.4 | 50.4 | 51.4 | 48.0 |
 | I_MC at 100 uA (schematic) | 255 uA | 225 uA | 178 uA | 315 uA |
 | MZ's least current on the PRBS7's falling edges (schematic) | 55.8 uA | 49.3 uA | 40.3 uA | 67.9 uA |
-| 1 mV on VDD at O, 1 / 10 / 300 MHz (datasheet 7.4) | 117.0 / 119.6 / 449 uV | | 113.5 / 116.8 / 440 uV | |
+| 1 mV on VDD at O, 1 / 10 / 300 MHz (datasheet 7.4; the blocks under the estimated top, which leaves out the bias lines' coupling to the other rail in the drawn macro: the macro's rejection is worse at each frequency) | 117.0 / 119.6 / 449 uV | | 113.5 / 116.8 / 440 uV | |
 | largest burst whose eye stays open; bits to recover after 1 mA (datasheet 7.5) | 300 uA; 5 | | 200 uA; 7 | |
 
 Offset sigma at tt with the mismatch of one group of devices kept (50 samples each, schematic;

@@ -194,10 +194,15 @@ frequency (`make records`: psrr at tt and ss_cold, every block drawn; benches/ps
 | ss_cold, at O | 113.5 uV | 116.8 uV | 440 uV |
 | ss_cold, at the input | 46.4 nA | 47.8 nA | 198 nA |
 
-Supply noise of 1 mV rms near 300 MHz thus equals about 198 to 223 nA at the input, more than
-the front end's own 143 nA from 1 to 300 MHz: VDD wants its own quiet supply, decoupled on the
-package. The output is single-ended; a differential output from a replica front end is left to
-the next product.
+These figures come from the blocks, each extracted alone, under the top's estimated wire loads.
+That top puts each bias line's capacitance on its own rail and leaves out the lines' coupling to
+the other rail in the drawn macro (the NMOS lines' to VDD, the PMOS lines' to VSS), so the macro's
+rejection is worse than the table at every frequency given.
+
+Supply noise of 1 mV rms near 300 MHz thus equals about 198 to 223 nA at the input on the blocks,
+and more on the macro, above the front end's own 143 nA from 1 to 300 MHz: VDD wants its own
+quiet supply, decoupled on the package. The output is single-ended; a differential output from a
+replica front end is left to the next product.
 
 ### 7.5 Overload
 
@@ -292,18 +297,18 @@ Icarus, with the transistors' at 0, 50 and 100 uA, both against their response a
 Long eye (`make -j4 model-eye`: model/lynqor_eye.sv, 10,160 bits of PRBS7 at 500 Mb/s, 0 to
 100 uA with 100 ps edges, seed 1, step 5 ps; scripts/model_eye.py, 10,033 bits judged):
 
-| corner | opening with noise (%) | opening (mV) | without noise (%) | noise at O (mV rms) | Q | bit-error estimate |
+| corner | opening with the model's noise (%) | opening (mV) | without noise (%) | model's noise at O (mV rms) | model's Q | model's bit-error estimate |
 |---|---|---|---|---|---|---|
 | tt | 98.65 | 215.5 | 100.00 | 0.438 | 249 | 10^-13497 |
 | ss_hot | 98.65 | 251.1 | 100.00 | 0.506 | 251 | 10^-13727 |
 | ss_cold | 98.83 | 241.4 | 100.00 | 0.423 | 289 | 10^-18114 |
 | ff_cold | 98.50 | 181.4 | 100.00 | 0.406 | 227 | 10^-11175 |
 
-The bit-error estimate is that of the front end's own input noise alone: below any figure that a
-receiver's other noise sources leave, so read it as "no error from the front end's noise". The
-model's eye without noise lies within 0.2 points of the transistors' at every corner (99.98,
-99.97, 99.86, 99.99 % at ff_cold, tt, ss_hot, ss_cold in the sign-off run); the transistors'
-eye at ss_hot is the lower.
+The model's input noise is white, at the input-noise row's 1 to 300 MHz density (in_density), so
+its noise at O, Q and bit-error estimate leave out the rise of the front end's input noise above
+300 MHz and understate the front end's noise at O. The model's eye without noise lies within 0.2
+points of the transistors' at every corner (99.98, 99.97, 99.86, 99.99 % at ff_cold, tt, ss_hot,
+ss_cold in the sign-off run); the transistors' eye at ss_hot is the lower.
 
 ## 9. Measurement definitions
 
